@@ -1,0 +1,73 @@
+function: the channel in four quadrants at +/-10 mV, equalization running
+.include channel.inc
+.include interface.inc
+.include $ROOT/benches/sequencer.inc
+vclk clk 0 pulse(0 {vdd} 312n 1n 1n 311.5n 625n)
+vrst rst_n 0 pwl(0 0 2u 0 2.001u {vdd})
+vten test_en 0 0
+vtp1 test_phase1 0 0
+vtp0 test_phase0 0 0
+xseq clk rst_n test_en test_phase1 test_phase0 sx sy so p1 p2 sequencer_drive
+
+* quadrants pp, pn, np, nn for five periods each from 2.8125 us; the first period of each settles
+.param t0=2.8125u
+vxd xd 0 pwl(0 10m {t0+100u} 10m {t0+100.001u} -10m)
+vyd yd 0 pwl(0 10m {t0+50u} 10m {t0+50.001u} -10m {t0+100u} -10m {t0+100.001u} 10m {t0+150u} 10m {t0+150.001u} -10m)
+
+.control
+tran 20n 202.9u
+let vout = v(outp) - v(outn)
+let vsum = v(sum_p) - v(sum_n)
+
+* frozen phase 0 at +10/+10 mV, the starting operating point
+meas tran op_vout find vout at=0
+meas tran op_vsum find vsum at=0
+meas tran op_ip find i(vsump) at=0
+meas tran op_in find i(vsumn) at=0
+let op_isum = op_ip - op_in
+echo "op_vout = $&op_vout"
+echo "op_vsum = $&op_vsum"
+echo "op_isum = $&op_isum"
+
+* equalized quadrants: summing-node current and voltage over four periods
+let vcmdev_out = (v(outp) + v(outn))/2 - v(vcm)
+let vcmdev_sum = (v(sum_p) + v(sum_n))/2 - v(vcm)
+meas tran ip_pp avg i(vsump) from=12.8125u to=52.8125u
+meas tran in_pp avg i(vsumn) from=12.8125u to=52.8125u
+meas tran vsum_pp avg vsum from=12.8125u to=52.8125u
+meas tran ip_pn avg i(vsump) from=62.8125u to=102.8125u
+meas tran in_pn avg i(vsumn) from=62.8125u to=102.8125u
+meas tran vsum_pn avg vsum from=62.8125u to=102.8125u
+meas tran ip_np avg i(vsump) from=112.8125u to=152.8125u
+meas tran in_np avg i(vsumn) from=112.8125u to=152.8125u
+meas tran vsum_np avg vsum from=112.8125u to=152.8125u
+meas tran ip_nn avg i(vsump) from=162.8125u to=202.8125u
+meas tran in_nn avg i(vsumn) from=162.8125u to=202.8125u
+meas tran vsum_nn avg vsum from=162.8125u to=202.8125u
+let isum_pp = ip_pp - in_pp
+let isum_pn = ip_pn - in_pn
+let isum_np = ip_np - in_np
+let isum_nn = ip_nn - in_nn
+echo "isum_pp = $&isum_pp"
+echo "isum_pn = $&isum_pn"
+echo "isum_np = $&isum_np"
+echo "isum_nn = $&isum_nn"
+echo "vsum_pp = $&vsum_pp"
+echo "vsum_pn = $&vsum_pn"
+echo "vsum_np = $&vsum_np"
+echo "vsum_nn = $&vsum_nn"
+
+* supply current and common modes over the first quadrant's window
+meas tran idd avg i(vdd) from=12.8125u to=52.8125u
+let supply_current_a = -idd
+echo "supply_current_a = $&supply_current_a"
+meas tran cmdev_out_max max vcmdev_out from=12.8125u to=202.8125u
+meas tran cmdev_out_min min vcmdev_out from=12.8125u to=202.8125u
+meas tran cmdev_sum_max max vcmdev_sum from=12.8125u to=202.8125u
+meas tran cmdev_sum_min min vcmdev_sum from=12.8125u to=202.8125u
+echo "cmdev_out_max = $&cmdev_out_max"
+echo "cmdev_out_min = $&cmdev_out_min"
+echo "cmdev_sum_max = $&cmdev_sum_max"
+echo "cmdev_sum_min = $&cmdev_sum_min"
+.endc
+.end

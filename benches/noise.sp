@@ -1,0 +1,36 @@
+noise: output noise from 1 to 100 Hz at zero input, phase 0 frozen
+.include ../cells/core.spice
+.include ../cells/detector.spice
+.include interface.inc
+.include frozen.inc
+vxd xd 0 dc 0 ac 1
+vyd yd 0 dc 0
+xdut xp xn yp yn outp outn vxcm vycm ibias sx sy so p1 p2 vdd 0 detector
+
+.options sparse
+.control
+
+* full scale
+alter vxd dc=0.01
+alter vyd dc=0.01
+op
+let op_vout = v(outp) - v(outn)
+echo "op_vout = $&op_vout"
+alter vxd dc=0
+alter vyd dc=0
+op
+let op_zero_vout = v(outp) - v(outn)
+let cmdev_out = (v(outp) + v(outn))/2 - v(xdut.vcm)
+let cmdev_sum = (v(xdut.sum_p) + v(xdut.sum_n))/2 - v(xdut.vcm)
+let cmdev_vcm = v(xdut.vcm) - v(vdd)/2
+echo "op_zero_vout = $&op_zero_vout"
+echo "cmdev_out = $&cmdev_out"
+echo "cmdev_sum = $&cmdev_sum"
+echo "cmdev_vcm = $&cmdev_vcm"
+
+* frozen-phase noise at zero input
+noise v(outp,outn) vxd dec 20 1 100
+let noise_v = onoise_total
+echo "noise_v = $&noise_v"
+.endc
+.end

@@ -1,0 +1,57 @@
+.subckt gilbert xp xn yp yn outp outn tailbias cascbias loadbias vdd vss
+
+* tail, four units mirrored from one bias unit at 1 uA
+xtail0 tail tailbias vss vss sky130_fd_pr__nfet_01v8 l=4 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ gm/ID 20 keeps vdsat near 0.1 V for the 0.15 V left at slow_cold
+xtail1 tail tailbias vss vss sky130_fd_pr__nfet_01v8 l=4 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ gm/ID 20 keeps vdsat near 0.1 V for the 0.15 V left at slow_cold
+xtail2 tail tailbias vss vss sky130_fd_pr__nfet_01v8 l=4 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ gm/ID 20 keeps vdsat near 0.1 V for the 0.15 V left at slow_cold
+xtail3 tail tailbias vss vss sky130_fd_pr__nfet_01v8 l=4 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ gm/ID 20 keeps vdsat near 0.1 V for the 0.15 V left at slow_cold
+
+* x pair, two units a side
+xxp0 xa xp tail vss sky130_fd_pr__nfet_01v8 l=2 w=50 ad=14.5 as=14.5 pd=101 ps=101 $ 200 um2 a side at IC near 0.1, gm/ID 25 at tt
+xxp1 xa xp tail vss sky130_fd_pr__nfet_01v8 l=2 w=50 ad=14.5 as=14.5 pd=101 ps=101 $ 200 um2 a side at IC near 0.1, gm/ID 25 at tt
+xxn0 xb xn tail vss sky130_fd_pr__nfet_01v8 l=2 w=50 ad=14.5 as=14.5 pd=101 ps=101 $ 200 um2 a side at IC near 0.1, gm/ID 25 at tt
+xxn1 xb xn tail vss sky130_fd_pr__nfet_01v8 l=2 w=50 ad=14.5 as=14.5 pd=101 ps=101 $ 200 um2 a side at IC near 0.1, gm/ID 25 at tt
+
+* y quad, four units a device
+xypa0 ya yp xa vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+xypa1 ya yp xa vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+xypa2 ya yp xa vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+xypa3 ya yp xa vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+xyna0 yb yn xa vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+xyna1 yb yn xa vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+xyna2 yb yn xa vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+xyna3 yb yn xa vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+xynb0 ya yn xb vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+xynb1 ya yn xb vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+xynb2 ya yn xb vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+xynb3 ya yn xb vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+xypb0 yb yp xb vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+xypb1 yb yp xb vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+xypb2 yb yp xb vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+xypb3 yb yp xb vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+
+* cascodes on the y drains
+xcp0 outp cascbias ya vss sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow to keep the output node near 10 fF
+xcp1 outp cascbias ya vss sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow to keep the output node near 10 fF
+xcn0 outn cascbias yb vss sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow to keep the output node near 10 fF
+xcn1 outn cascbias yb vss sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow to keep the output node near 10 fF
+
+* loads, four units a side
+xlp0 outp loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+xlp1 outp loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+xlp2 outp loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+xlp3 outp loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+xln0 outn loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+xln1 outn loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+xln2 outn loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+xln3 outn loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+
+* estimated wiring
+cwtail tail vss 10f
+cwxa xa vss 15f
+cwxb xb vss 15f
+cwya ya vss 10f
+cwyb yb vss 10f
+cwoutp outp vss 3f
+cwoutn outn vss 3f
+.ends gilbert

@@ -1,0 +1,2 @@
+* an included part
+r1 a 0 1k

@@ -1,0 +1,57 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import run_decks  # noqa: E402
+
+DECKS = Path(__file__).resolve().parent / "cases/decks"
+
+
+def test_compose_reads_in_includes_and_links_the_cosimulation(tmp_path):
+    text = run_decks.compose(DECKS / "top.sp", tmp_path, "/h/header.spice", "/h/cells.spice")
+    lines = text.splitlines()
+    assert lines[0] == "top deck for the deck runner's tests"
+    assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
+    assert "r1 a 0 1k" in lines
+    assert 'sim_args=["./logic.vvp"]' in text
+    assert (tmp_path / "logic.vvp").resolve() == (DECKS / "logic.vvp").resolve()
+    assert "$ROOT" not in text
+
+
+def test_compose_refuses_a_missing_include(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("bad deck\n.include nowhere.inc\n.end\n")
+    with pytest.raises(measure.MeasureError):
+        run_decks.compose(deck, tmp_path, "h", "n")
+
+
+def test_compose_refuses_an_unbuilt_cosimulation(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text('bad deck\n.model m d_cosim sim_args=["/nowhere/logic.vvp"]\n.end\n')
+    with pytest.raises(measure.MeasureError):
+        run_decks.compose(deck, tmp_path, "h", "n")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector as v(x)",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-06",
+    "tran simulation(s) aborted",
+    "Error on line 12 or its substitute:",
+    "x.sp: Unable to open input file.",
+])
+def test_failures_are_found(line):
+    assert run_decks.failures(f"Circuit: x\n{line}\nNote: done\n")
+
+
+def test_a_clean_log_has_no_failure():
+    assert run_decks.failures("Circuit: x\nNo. of Data Rows : 41\nop_vout = 0.6\nerrors = 0\n") == []
+
+
+def test_main_needs_the_signoff_environment(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(measure.MeasureError):
+        run_decks.main(["testmode", "benches/testmode_frozen.sp"])
