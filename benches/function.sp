@@ -1,6 +1,8 @@
 function: the channel in four quadrants at +/-10 mV, equalization running
 .include channel.inc
 .include interface.inc
+.include rf_replica.inc
+vdd vdd 0 {vdd}
 .include $ROOT/benches/sequencer.inc
 vclk clk 0 pulse(0 {vdd} 312n 1n 1n 311.5n 625n)
 vrst rst_n 0 pwl(0 0 2u 0 2.001u {vdd})
@@ -19,15 +21,10 @@ tran 20n 202.9u
 let vout = v(outp) - v(outn)
 let vsum = v(sum_p) - v(sum_n)
 
-* frozen phase 0 at +10/+10 mV, the starting operating point
-meas tran op_vout find vout at=0
-meas tran op_vsum find vsum at=0
-meas tran op_ip find i(vsump) at=0
-meas tran op_in find i(vsumn) at=0
-let op_isum = op_ip - op_in
-echo "op_vout = $&op_vout"
-echo "op_vsum = $&op_vsum"
-echo "op_isum = $&op_isum"
+* R_f at this corner
+meas tran rf_current find i(vrfcopy) at=0
+let rf_ohms = -0.3/rf_current
+echo "rf_ohms = $&rf_ohms"
 
 * equalized quadrants: summing-node current and voltage over four periods
 let vcmdev_out = (v(outp) + v(outn))/2 - v(vcm)

@@ -1,5 +1,4 @@
-* supply and reference current
-vdd vdd 0 {vdd}
+* reference current
 ibias 0 ibias dc 1u
 rbias ibias 0 100meg
 

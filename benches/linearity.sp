@@ -2,15 +2,13 @@ linearity: each input swept over +/-10 mV with the other at +/-10 mV, phase 0 fr
 .include ../cells/core.spice
 .include ../cells/detector.spice
 .include interface.inc
+vdd vdd 0 {vdd}
 .include frozen.inc
 vxd xd 0 dc 0
 vyd yd 0 dc 0
 xdut xp xn yp yn outp outn vxcm vycm ibias sx sy so p1 p2 vdd 0 detector
 
 .control
-set wr_vecnames
-set wr_singlescale
-
 * full scale from two operating points
 op
 let op_zero_vout = v(outp) - v(outn)
@@ -31,36 +29,30 @@ echo "op_vout = $&op_vout"
 echo "cmdev_full_out = $&cmdev_full_out"
 echo "cmdev_full_sum = $&cmdev_full_sum"
 
-* x swept, y at +10 mV
-alter vyd dc=0.01
-dc vxd -0.01 0.01 0.002
-let vout = v(outp) - v(outn)
-let cmdev_xp = vecmax(abs((v(outp) + v(outn))/2 - v(xdut.vcm)))
-echo "cmdev_xp = $&cmdev_xp"
-wrdata sweep_x_yplus.dat vout
-
-* x swept, y at -10 mV
-alter vyd dc=-0.01
-dc vxd -0.01 0.01 0.002
-let vout = v(outp) - v(outn)
-let cmdev_xn = vecmax(abs((v(outp) + v(outn))/2 - v(xdut.vcm)))
-echo "cmdev_xn = $&cmdev_xn"
-wrdata sweep_x_yminus.dat vout
-
-* y swept, x at +10 mV
-alter vxd dc=0.01
-dc vyd -0.01 0.01 0.002
-let vout = v(outp) - v(outn)
-let cmdev_yp = vecmax(abs((v(outp) + v(outn))/2 - v(xdut.vcm)))
-echo "cmdev_yp = $&cmdev_yp"
-wrdata sweep_y_xplus.dat vout
-
-* y swept, x at -10 mV
-alter vxd dc=-0.01
-dc vyd -0.01 0.01 0.002
-let vout = v(outp) - v(outn)
-let cmdev_yn = vecmax(abs((v(outp) + v(outn))/2 - v(xdut.vcm)))
-echo "cmdev_yn = $&cmdev_yn"
-wrdata sweep_y_xminus.dat vout
+* each input swept in 2 mV steps with the other at +/-10 mV, one operating point a step
+* A dc sweep here can jump to a false solution beyond the rails, so every point is solved afresh.
+foreach other 0.01 -0.01
+  alter vyd dc=$other
+  foreach step -0.01 -0.008 -0.006 -0.004 -0.002 0 0.002 0.004 0.006 0.008 0.01
+    alter vxd dc=$step
+    op
+    let vout = v(outp) - v(outn)
+    let cmout = (v(outp) + v(outn))/2 - v(xdut.vcm)
+    let cmsum = (v(xdut.sum_p) + v(xdut.sum_n))/2 - v(xdut.vcm)
+    echo "sweep x_at_$other $step $&vout $&cmout $&cmsum"
+  end
+end
+alter vyd dc=0
+foreach other 0.01 -0.01
+  alter vxd dc=$other
+  foreach step -0.01 -0.008 -0.006 -0.004 -0.002 0 0.002 0.004 0.006 0.008 0.01
+    alter vyd dc=$step
+    op
+    let vout = v(outp) - v(outn)
+    let cmout = (v(outp) + v(outn))/2 - v(xdut.vcm)
+    let cmsum = (v(xdut.sum_p) + v(xdut.sum_n))/2 - v(xdut.vcm)
+    echo "sweep y_at_$other $step $&vout $&cmout $&cmsum"
+  end
+end
 .endc
 .end

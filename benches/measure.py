@@ -42,15 +42,21 @@ def require(values, *names):
     return [values[name] for name in names]
 
 
-def read_sweep(path):
-    """Columns of an ngspice wrdata file with a header line: the swept input and the differential output."""
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if data.shape[0] < 3 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: fewer than three points or a value that is not a number")
-    return data[:, 0], data[:, 1]
+def read_sweeps(text):
+    """Lines 'sweep NAME INPUT OUTPUT CMOUT CMSUM' of a log, as {NAME: rows}."""
+    sweeps = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "sweep":
+            continue
+        try:
+            row = [float(word) for word in words[2:]]
+        except ValueError:
+            raise MeasureError(f"garbled sweep line: {line.strip()}") from None
+        if len(words) != 6 or not all(map(math.isfinite, row)):
+            raise MeasureError(f"garbled sweep line: {line.strip()}")
+        sweeps.setdefault(words[1], []).append(row)
+    return {name: np.array(rows) for name, rows in sweeps.items()}
 
 
 def best_line_error(x, y):
@@ -77,11 +83,8 @@ def output_referred(values, tag, feedback_ohms):
 
 
 def feedback_resistance(values):
-    """R_f from the frozen full-scale operating point, where C_f carries no current."""
-    output, summing, current = require(values, "op_vout", "op_vsum", "op_isum")
-    if abs(current) < 1e-9:
-        raise MeasureError(f"the full-scale operating point drew only {current:.3g} A, too little to give R_f")
-    resistance = (output - summing) / current
+    """R_f at the run's corner, from the bench's copy of it."""
+    resistance = require(values, "rf_ohms")[0]
     if not 1e6 < resistance < 1e8:
         raise MeasureError(f"R_f came out as {resistance:.4g} ohm, outside 1 to 100 Mohm")
     return resistance
@@ -124,12 +127,27 @@ def testmode(values):
     return {"testmode_error_pct": (sum(frozen) / 4 - equalized) / full_scale * 100}
 
 
-def linearity(values, folder):
+def sine(values):
+    """Mean of the squared sine against half the dc full scale, which a true square gives."""
+    resistance = feedback_resistance(values)
+    full_scale = output_referred(values, "full", resistance)
+    if full_scale <= 0:
+        raise MeasureError(f"full scale {full_scale:.4g} V is not positive")
+    mean = output_referred(values, "sine", resistance)
+    ripple = require(values, "ripple_pp")[0]
+    return {"sine_mean_error_pct": (2 * mean / full_scale - 1) * 100, "sine_ripple_pct": ripple / full_scale * 100}
+
+
+def linearity(values, text):
     full_scale = full_scale_frozen(values)
-    sweeps = sorted(Path(folder).glob("sweep_*.dat"))
-    if len(sweeps) != 4:
-        raise MeasureError(f"expected four sweeps in {folder}, found {len(sweeps)}")
-    worst = max(best_line_error(*read_sweep(path)) for path in sweeps)
+    sweeps = read_sweeps(text)
+    if len(sweeps) != 4 or any(len(rows) != 11 for rows in sweeps.values()):
+        raise MeasureError(f"expected four sweeps of 11 points, found {[len(rows) for rows in sweeps.values()]}")
+    for name, rows in sweeps.items():
+        worst = np.max(np.abs(rows[:, 2:]))
+        if worst > CM_LIMIT_V:
+            raise MeasureError(f"sweep {name} has a common mode {1000 * worst:.1f} mV from vcm (limit 20 mV)")
+    worst = max(best_line_error(rows[:, 0], rows[:, 1]) for rows in sweeps.values())
     return {"nonlinearity_pct": worst / full_scale * 100}
 
 
@@ -148,6 +166,21 @@ def noise(values):
     return {"noise_pct": rms / full_scale_frozen(values) * 100, "noise_uv": rms * 1e6}
 
 
+def worst(values):
+    """The value farthest from zero, with its sign."""
+    return max(values, key=abs)
+
+
+def startup(values):
+    deviations = require(values, "started_out", "started_sum", "stopped_out", "stopped_sum")
+    base, peak, final, trough = require(values, "step_base", "step_peak", "step_final", "step_trough")
+    if peak - final <= 0:
+        raise MeasureError("the common-mode step gave no excursion above its final value")
+    return {"cm_error_mv": worst(deviations) * 1000,
+            "cmfb_overshoot_pct": max(0.0, final - trough) / (peak - final) * 100,
+            "cm_step_peak_mv": (peak - base) * 1000}
+
+
 def main(arguments):
     if len(arguments) not in (1, 2):
         raise MeasureError(__doc__.strip())
@@ -156,16 +189,20 @@ def main(arguments):
     log = folder / "run.log"
     if not log.is_file():
         raise MeasureError(f"no run.log in {folder}")
-    values = read_values(log.read_text(errors="replace"))
-    if not any(name.startswith("cmdev_") for name in values):
-        raise MeasureError("the run printed no common-mode check (cmdev_*)")
-    check_common_modes(values)
+    text = log.read_text(errors="replace")
+    values = read_values(text)
+    if bench != "startup":
+        if not any(name.startswith("cmdev_") for name in values):
+            raise MeasureError("the run printed no common-mode check (cmdev_*)")
+        check_common_modes(values)
     figures = {
         "function": lambda: function(values),
         "offset": lambda: offset(values),
         "testmode": lambda: testmode(values),
-        "linearity": lambda: linearity(values, folder),
+        "linearity": lambda: linearity(values, text),
         "noise": lambda: noise(values),
+        "sine": lambda: sine(values),
+        "startup": lambda: startup(values),
     }
     if bench not in figures:
         raise MeasureError(f"no figures for bench {bench}")

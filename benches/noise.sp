@@ -2,6 +2,7 @@ noise: output noise from 1 to 100 Hz at zero input, phase 0 frozen
 .include ../cells/core.spice
 .include ../cells/detector.spice
 .include interface.inc
+vdd vdd 0 {vdd}
 .include frozen.inc
 vxd xd 0 dc 0 ac 1
 vyd yd 0 dc 0
@@ -15,7 +16,11 @@ alter vxd dc=0.01
 alter vyd dc=0.01
 op
 let op_vout = v(outp) - v(outn)
+let cmdev_full_out = (v(outp) + v(outn))/2 - v(xdut.vcm)
+let cmdev_full_sum = (v(xdut.sum_p) + v(xdut.sum_n))/2 - v(xdut.vcm)
 echo "op_vout = $&op_vout"
+echo "cmdev_full_out = $&cmdev_full_out"
+echo "cmdev_full_sum = $&cmdev_full_sum"
 alter vxd dc=0
 alter vyd dc=0
 op

@@ -1,6 +1,8 @@
 offset: equalized output at zero input and at +10/+10 mV, from the summing-node currents
 .include channel.inc
 .include interface.inc
+.include rf_replica.inc
+vdd vdd 0 {vdd}
 .include $ROOT/benches/sequencer.inc
 vclk clk 0 pulse(0 {vdd} 312n 1n 1n 311.5n 625n)
 vrst rst_n 0 pwl(0 0 2u 0 2.001u {vdd})
@@ -9,33 +11,28 @@ vtp1 test_phase1 0 0
 vtp0 test_phase0 0 0
 xseq clk rst_n test_en test_phase1 test_phase0 sx sy so p1 p2 sequencer_drive
 
-* +10/+10 mV for five periods from 2.8125 us, then zero; the first period of each settles
+* zero input for five periods from 2.8125 us, then +10/+10 mV; the first period of each settles
 .param t0=2.8125u
-vxd xd 0 pwl(0 10m {t0+50u} 10m {t0+50.001u} 0)
-vyd yd 0 pwl(0 10m {t0+50u} 10m {t0+50.001u} 0)
+vxd xd 0 pwl(0 0 {t0+50u} 0 {t0+50.001u} 10m)
+vyd yd 0 pwl(0 0 {t0+50u} 0 {t0+50.001u} 10m)
 
 .control
 tran 20n 102.9u
 let vout = v(outp) - v(outn)
 let vsum = v(sum_p) - v(sum_n)
 
-* frozen phase 0 at +10/+10 mV, the starting operating point
-meas tran op_vout find vout at=0
-meas tran op_vsum find vsum at=0
-meas tran op_ip find i(vsump) at=0
-meas tran op_in find i(vsumn) at=0
-let op_isum = op_ip - op_in
-echo "op_vout = $&op_vout"
-echo "op_vsum = $&op_vsum"
-echo "op_isum = $&op_isum"
+* R_f at this corner
+meas tran rf_current find i(vrfcopy) at=0
+let rf_ohms = -0.3/rf_current
+echo "rf_ohms = $&rf_ohms"
 
 * equalized, four periods each
-meas tran ip_full avg i(vsump) from=12.8125u to=52.8125u
-meas tran in_full avg i(vsumn) from=12.8125u to=52.8125u
-meas tran vsum_full avg vsum from=12.8125u to=52.8125u
-meas tran ip_zero avg i(vsump) from=62.8125u to=102.8125u
-meas tran in_zero avg i(vsumn) from=62.8125u to=102.8125u
-meas tran vsum_zero avg vsum from=62.8125u to=102.8125u
+meas tran ip_zero avg i(vsump) from=12.8125u to=52.8125u
+meas tran in_zero avg i(vsumn) from=12.8125u to=52.8125u
+meas tran vsum_zero avg vsum from=12.8125u to=52.8125u
+meas tran ip_full avg i(vsump) from=62.8125u to=102.8125u
+meas tran in_full avg i(vsumn) from=62.8125u to=102.8125u
+meas tran vsum_full avg vsum from=62.8125u to=102.8125u
 let isum_full = ip_full - in_full
 let isum_zero = ip_zero - in_zero
 echo "isum_full = $&isum_full"

@@ -1,6 +1,8 @@
 testmode, equalized part: output at zero input from the summing-node currents
 .include channel.inc
 .include interface.inc
+.include rf_replica.inc
+vdd vdd 0 {vdd}
 .include $ROOT/benches/sequencer.inc
 vclk clk 0 pulse(0 {vdd} 312n 1n 1n 311.5n 625n)
 vrst rst_n 0 pwl(0 0 2u 0 2.001u {vdd})
@@ -9,22 +11,16 @@ vtp1 test_phase1 0 0
 vtp0 test_phase0 0 0
 xseq clk rst_n test_en test_phase1 test_phase0 sx sy so p1 p2 sequencer_drive
 
-* +10/+10 mV at the operating point for R_f, then zero from 2.8125 us; one period settles
-vxd xd 0 pwl(0 10m 2.8125u 10m 2.8135u 0)
-vyd yd 0 pwl(0 10m 2.8125u 10m 2.8135u 0)
+* zero input from the start; the first period settles
+vxd xd 0 dc 0
+vyd yd 0 dc 0
 
 .control
 tran 20n 52.9u
-let vout = v(outp) - v(outn)
 let vsum = v(sum_p) - v(sum_n)
-meas tran op_vsum find vsum at=0
-meas tran op_ip find i(vsump) at=0
-meas tran op_in find i(vsumn) at=0
-meas tran op_vout find vout at=0
-let op_isum = op_ip - op_in
-echo "op_vsum = $&op_vsum"
-echo "op_isum = $&op_isum"
-echo "op_vout = $&op_vout"
+meas tran rf_current find i(vrfcopy) at=0
+let rf_ohms = -0.3/rf_current
+echo "rf_ohms = $&rf_ohms"
 meas tran ip_zero avg i(vsump) from=12.8125u to=52.8125u
 meas tran in_zero avg i(vsumn) from=12.8125u to=52.8125u
 meas tran vsum_zero avg vsum from=12.8125u to=52.8125u

@@ -1,6 +1,7 @@
 testmode, frozen part: the four phases at zero input, each from an operating point
 .include channel.inc
 .include interface.inc
+vdd vdd 0 {vdd}
 .include frozen.inc
 vxd xd 0 dc 0
 vyd yd 0 dc 0
@@ -10,7 +11,11 @@ alter vxd dc=0.01
 alter vyd dc=0.01
 op
 let op_vout = v(outp) - v(outn)
+let cmdev_full_out = (v(outp) + v(outn))/2 - v(vcm)
+let cmdev_full_sum = (v(sum_p) + v(sum_n))/2 - v(vcm)
 echo "op_vout = $&op_vout"
+echo "cmdev_full_out = $&cmdev_full_out"
+echo "cmdev_full_sum = $&cmdev_full_sum"
 let supply = v(vdd)
 set supplyvolts = "$&supply"
 

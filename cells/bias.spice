@@ -32,14 +32,8 @@ xrclow clow vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=81 $ 600 kohm, 0.15 V ac
 xdecx vxcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 
 * mid-supply
-xrtop0 vdd mt1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=61 $ four segments of 450 kohm a half
-xrtop1 mt1 mt2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=61 $ four segments of 450 kohm a half
-xrtop2 mt2 mt3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=61 $ four segments of 450 kohm a half
-xrtop3 mt3 vcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=61 $ four segments of 450 kohm a half
-xrbot0 vcm mb1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=61 $ four segments of 450 kohm a half
-xrbot1 mb1 mb2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=61 $ four segments of 450 kohm a half
-xrbot2 mb2 mb3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=61 $ four segments of 450 kohm a half
-xrbot3 mb3 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=61 $ four segments of 450 kohm a half
+xrtop0 vdd vcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=244 $ 1.8 Mohm, one body so that no node hangs between resistors
+xrbot0 vcm vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=244 $ matches xrtop0
 xdecm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 xdecy vycm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 

@@ -35,8 +35,20 @@ def test_probed_channel_is_the_detector():
     assert elements(probed_channel()) == elements(detector_body())
 
 
-def test_probed_channel_separates_only_the_summing_nodes():
+def test_probed_channel_separates_only_the_summing_nodes_and_loadbias():
     lines = (ROOT / "benches/channel.inc").read_text().splitlines()
     sources = [line.split() for line in lines if line[:1].lower() == "v"]
-    assert sorted(words[1] for words in sources) == ["sum_n", "sum_p"]
+    assert sorted(words[1] for words in sources) == ["loadbias", "sum_n", "sum_p"]
     assert all(words[3] == "0" for words in sources)
+
+
+def test_the_benches_copy_of_rf_is_the_averagers():
+    def geometry(line):
+        return re.findall(r"\b[wl]=\S+", line)
+
+    averager = (ROOT / "cells/averager.spice").read_text()
+    feedback = [line for line in averager.splitlines() if line.startswith(("xrfp", "xrfn"))]
+    copy = [line for line in (ROOT / "benches/rf_replica.inc").read_text().splitlines() if line.startswith("xrfcopy")]
+    assert len(feedback) == 2 and len(copy) == 1
+    assert geometry(feedback[0]) == geometry(feedback[1]) == geometry(copy[0])
+    assert "res_xhigh_po" in copy[0] and "res_xhigh_po" in feedback[0]

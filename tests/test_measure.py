@@ -15,15 +15,6 @@ def write_log(folder, text):
     return folder
 
 
-def write_sweeps(folder, curves):
-    x = np.linspace(-0.01, 0.01, 11)
-    for name, y in curves.items():
-        with (folder / f"sweep_{name}.dat").open("w") as handle:
-            handle.write(" v-sweep vout\n")
-            for a, b in zip(x, y(x)):
-                handle.write(f" {a:.9e} {b:.9e}\n")
-
-
 def test_best_line_of_a_parabola():
     x = np.linspace(-1, 1, 11)
     assert measure.best_line_error(x, x**2) == pytest.approx(0.6)
@@ -60,21 +51,21 @@ def test_quadrant_error_needs_a_positive_full_scale():
         measure.quadrant_error_pct({"pp": -0.6, "pn": 0.6, "np": 0.6, "nn": -0.6}, -0.6)
 
 
-def test_feedback_resistance_from_the_operating_point():
-    values = {"op_vout": 0.6, "op_vsum": 0.0006, "op_isum": 51e-9}
-    assert measure.feedback_resistance(values) == pytest.approx(0.5994 / 51e-9)
+def test_feedback_resistance_from_the_copy():
+    assert measure.feedback_resistance({"rf_ohms": 12.7e6}) == pytest.approx(12.7e6)
 
 
 def test_feedback_resistance_refuses_nonsense():
+    for value in (-12.7e6, 300.0, 5e14):
+        with pytest.raises(measure.MeasureError):
+            measure.feedback_resistance({"rf_ohms": value})
     with pytest.raises(measure.MeasureError):
-        measure.feedback_resistance({"op_vout": 300.0, "op_vsum": 0.0, "op_isum": 51e-9})
-    with pytest.raises(measure.MeasureError):
-        measure.feedback_resistance({"op_vout": 0.6, "op_vsum": 0.0, "op_isum": 1e-12})
+        measure.feedback_resistance({})
 
 
 def test_function_figures():
     rf = 11.7e6
-    values = {"op_vout": 51e-9 * rf, "op_vsum": 0.0, "op_isum": 51e-9, "supply_current_a": 27.5e-6}
+    values = {"rf_ohms": rf, "supply_current_a": 27.5e-6}
     for name, current in {"pp": 51e-9, "pn": -50e-9, "np": -51.5e-9, "nn": 50.5e-9}.items():
         values[f"isum_{name}"] = current
         values[f"vsum_{name}"] = 0.0
@@ -86,7 +77,7 @@ def test_function_figures():
 
 def test_offset_adds_the_summing_node_voltage():
     rf = 10e6
-    values = {"op_vout": 0.5, "op_vsum": 0.0, "op_isum": 50e-9,
+    values = {"rf_ohms": 10e6,
               "isum_zero": 0.2e-9, "vsum_zero": 0.001, "isum_full": 50.2e-9, "vsum_full": 0.001}
     figures = measure.offset(values)
     assert figures["offset_pct"] == pytest.approx((0.2e-9 * rf + 0.001) / 0.5 * 100)
@@ -96,7 +87,7 @@ def test_offset_adds_the_summing_node_voltage():
 
 
 def test_testmode_mean_of_four_phases():
-    values = {"op_vout": 0.61, "op_zero_vout": 0.01, "op_vsum": 0.0, "op_isum": 61e-9,
+    values = {"op_vout": 0.61, "op_zero_vout": 0.01, "rf_ohms": 10e6,
               "isum_zero": 0.1e-9, "vsum_zero": 0.0,
               "frozen0_vout": 0.010, "frozen1_vout": -0.004, "frozen2_vout": 0.006, "frozen3_vout": -0.004}
     assert measure.testmode(values)["testmode_error_pct"] == pytest.approx((0.002 - 0.001) / 0.6 * 100)
@@ -125,28 +116,44 @@ def test_read_values_skips_garbled_lines():
     assert values == {"a": 1.5e-3}
 
 
-def test_linearity_from_sweep_files(tmp_path):
-    write_sweeps(tmp_path, {
-        "x_yplus": lambda x: 30 * x,
-        "x_yminus": lambda x: -30 * x + 1e3 * x**2,
-        "y_xplus": lambda x: 30 * x,
-        "y_xminus": lambda x: -30 * x,
-    })
-    write_log(tmp_path, "op_vout = 0.3\nop_zero_vout = 0.0\ncmdev_a = 0.001\n")
-    figures = measure.linearity(measure.read_values((tmp_path / "run.log").read_text()), tmp_path)
+def sweep_text(curves, cm=0.001):
+    x = np.linspace(-0.01, 0.01, 11)
+    return "".join(f"sweep {name} {a:.6g} {b:.9g} {cm} {-cm}\n" for name, y in curves.items() for a, b in zip(x, y(x)))
+
+
+CURVES = {
+    "x_at_0.01": lambda x: 30 * x,
+    "x_at_-0.01": lambda x: -30 * x + 1e3 * x**2,
+    "y_at_0.01": lambda x: 30 * x,
+    "y_at_-0.01": lambda x: -30 * x,
+}
+
+
+def test_linearity_from_sweeps():
+    values = {"op_vout": 0.3, "op_zero_vout": 0.0}
+    figures = measure.linearity(values, sweep_text(CURVES))
     assert figures["nonlinearity_pct"] == pytest.approx(1e3 * 0.6e-4 / 0.3 * 100)
 
 
-def test_linearity_needs_four_sweeps(tmp_path):
-    write_sweeps(tmp_path, {"x_yplus": lambda x: 30 * x})
+def test_linearity_needs_four_whole_sweeps():
+    values = {"op_vout": 0.3, "op_zero_vout": 0.0}
     with pytest.raises(measure.MeasureError):
-        measure.linearity({"op_vout": 0.3, "op_zero_vout": 0.0}, tmp_path)
+        measure.linearity(values, sweep_text({"x_at_0.01": CURVES["x_at_0.01"]}))
+    short = "\n".join(sweep_text(CURVES).splitlines()[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.linearity(values, short)
 
 
-def test_garbled_sweep_fails(tmp_path):
-    (tmp_path / "sweep_x_yplus.dat").write_text(" v-sweep vout\n 0.0 abc\n")
+def test_linearity_refuses_a_point_off_the_common_mode():
     with pytest.raises(measure.MeasureError):
-        measure.read_sweep(tmp_path / "sweep_x_yplus.dat")
+        measure.linearity({"op_vout": 0.3, "op_zero_vout": 0.0}, sweep_text(CURVES, cm=0.03))
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_sweeps("sweep x_at_0.01 0.0 abc 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_sweeps("sweep x_at_0.01 0.0 0.1 0\n")
 
 
 def test_main_fails_without_a_log(tmp_path):
@@ -182,3 +189,32 @@ def test_recorded_run_log():
     log = CASES / "noise_run.log"
     values = measure.read_values(log.read_text())
     assert measure.noise(values)["noise_pct"] > 0
+
+
+def test_sine_mean_against_half_the_full_scale():
+    values = {"rf_ohms": 12e6,
+              "isum_full": 50e-9, "vsum_full": 0.0, "isum_sine": 25.5e-9, "vsum_sine": 0.0, "ripple_pp": 0.3}
+    figures = measure.sine(values)
+    assert figures["sine_mean_error_pct"] == pytest.approx(2.0)
+    assert figures["sine_ripple_pct"] == pytest.approx(50.0)
+    values["isum_sine"] = -25e-9
+    assert measure.sine(values)["sine_mean_error_pct"] == pytest.approx(-200.0)
+
+
+@pytest.mark.parametrize("order", [(0.004, -0.012, 0.001, 0.002), (-0.012, 0.004, 0.002, 0.001)])
+def test_startup_keeps_the_worst_deviation_with_its_sign(order):
+    values = dict(zip(("started_out", "started_sum", "stopped_out", "stopped_sum"), order))
+    values |= {"step_base": 0.0, "step_peak": 0.030, "step_final": 0.010, "step_trough": 0.006}
+    figures = measure.startup(values)
+    assert figures["cm_error_mv"] == pytest.approx(-12.0)
+    assert figures["cmfb_overshoot_pct"] == pytest.approx(20.0)
+    assert figures["cm_step_peak_mv"] == pytest.approx(30.0)
+
+
+def test_startup_without_overshoot():
+    values = {"started_out": 0.001, "started_sum": 0.0, "stopped_out": 0.0, "stopped_sum": 0.0,
+              "step_base": 0.0, "step_peak": 0.030, "step_final": 0.010, "step_trough": 0.012}
+    assert measure.startup(values)["cmfb_overshoot_pct"] == 0.0
+    values["step_peak"] = 0.005
+    with pytest.raises(measure.MeasureError):
+        measure.startup(values)

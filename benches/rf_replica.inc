@@ -1,0 +1,4 @@
+* A copy of R_f at 0.3 V, so that a bench knows R_f at its corner without
+* waiting for the output to settle.
+vrfcopy rfcopy 0 dc 0.3
+xrfcopy rfcopy 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=1720

@@ -1,0 +1,64 @@
+stability: differential loop and input common-mode loop in phase 0, with the OTA's operating point
+.include channel.inc
+.include interface.inc
+vdd vdd 0 {vdd}
+.include frozen.inc
+vxd xd 0 dc 0
+vyd yd 0 dc 0
+
+* differential injection at the OTA gates, behind the averager's metal links
+vinjp xaverager.inp sum_p dc 0 ac 0
+vinjn xaverager.inn sum_n dc 0 ac 0
+* current injection beside the loadbias break, for the common-mode loop
+iinj 0 coreload dc 0 ac 0
+
+.control
+op
+let cmdev_out = (v(outp) + v(outn))/2 - v(vcm)
+let cmdev_sum = (v(sum_p) + v(sum_n))/2 - v(vcm)
+let cmdev_vcm = v(vcm) - v(vdd)/2
+let tail_vds = v(xaverager.tail)
+let pair_current_ua = 1e6*(@m.xaverager.xm1a.msky130_fd_pr__nfet_01v8[id] + @m.xaverager.xm1b.msky130_fd_pr__nfet_01v8[id])
+echo "cmdev_out = $&cmdev_out"
+echo "cmdev_sum = $&cmdev_sum"
+echo "cmdev_vcm = $&cmdev_vcm"
+echo "ota_tail_vds = $&tail_vds"
+echo "ota_pair_current_ua = $&pair_current_ua"
+
+* differential loop, opened at the gate links
+alter @r.xaverager.rinp[resistance] = 1e15
+alter @r.xaverager.rinn[resistance] = 1e15
+alter vinjp acmag=0.5
+alter vinjn acmag=0.5
+alter vinjn acphase=180
+ac dec 20 10 100meg
+let loop = -(v(sum_p) - v(sum_n))/(v(xaverager.inp) - v(xaverager.inn))
+let loopdb = db(loop)
+let loopphase = 180/pi*cph(loop)
+meas ac diff_crossover_hz when loopdb=0 fall=1
+meas ac diff_phase find loopphase when loopdb=0 fall=1
+meas ac diff_dc_gain_db find loopdb at=10
+let phase_margin_deg = 180 + diff_phase
+echo "phase_margin_deg = $&phase_margin_deg"
+
+* common-mode loop, opened at loadbias by voltage and then current injection
+alter @r.xaverager.rinp[resistance] = 0.01
+alter @r.xaverager.rinn[resistance] = 0.01
+alter vinjp acmag=0
+alter vinjn acmag=0
+alter vloadbias acmag=1
+ac dec 20 10 100meg
+let tv = -v(loadbias)/v(coreload)
+alter vloadbias acmag=0
+alter iinj acmag=1
+ac dec 20 10 100meg
+let ti = -i(vloadbias)/(1 + i(vloadbias))
+let cmloop = (ac2.tv*ti - 1)/(ac2.tv + ti + 2)
+let cmloopdb = db(cmloop)
+let cmloopphase = 180/pi*cph(cmloop)
+meas ac cm_crossover_hz when cmloopdb=0 fall=1
+meas ac cm_phase find cmloopphase when cmloopdb=0 fall=1
+let cm_margin_deg = 180 + cm_phase
+echo "cm_margin_deg = $&cm_margin_deg"
+.endc
+.end

@@ -1,0 +1,145 @@
+.subckt averager sum_p sum_n outp outn cmctl loadbias vcm iref vbcm vdc vdd vss
+
+* reference mirror
+xp0u1 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ iref diode, same density as the folding sources
+xp0u2 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xp0u1
+xpb1 vbn iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 uA, drain near the diode's own V_SD
+xpb2 vbnc iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 uA
+
+* sink bias through a cascoded replica
+xnr nr vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter of a sink
+xncr vbn vbnc nr vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter of a sink cascode
+xncd vbnc vbnc nz vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cascode replica at the same density
+xrn nz vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=54 $ 400 kohm, 0.2 V across each sink
+
+* source bias through a cascoded replica
+xnb3 n3 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.5 uA
+xnb3c vbp vbnc n3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeps the replica ratio at any vbp
+xpr px vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tenth of a folding source
+xpcr vbp vbpc px vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter of a pfet cascode
+xnb4 n4 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.5 uA
+xnb4c vbpc vbnc n4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeps the ratio at low vbpc (slow_cold)
+xpcd vbpc vbpc pw vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode replica at the same density
+xrp vdd pw vss sky130_fd_pr__res_xhigh_po w=0.35 l=54 $ 400 kohm, 0.2 V across each source
+
+* tail bias from a replica of the pair's source node
+xpb3 vtb iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 uA
+xrpr vtb vcm trn vss sky130_fd_pr__nfet_01v8 w=16.67 l=4 nf=1 ad=4.8343 as=4.8343 pd=33.92 ps=33.92 $ pair density at 0.5 uA, places trn at the tail's drain voltage
+xtr trn vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one tail unit
+
+* input pair and tail
+* metal links on the gates give a stability bench a place to open the loop
+rinp sum_p inp sky130_fd_pr__res_generic_m1 w=0.5 l=1 $ metal link
+rinn sum_n inn sky130_fd_pr__res_generic_m1 w=0.5 l=1 $ metal link
+xm1a fa inp tail vss sky130_fd_pr__nfet_01v8 w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ 400 um2 for A_VT, gm/ID near 24 at 3 uA
+xm1b fb inn tail vss sky130_fd_pr__nfet_01v8 w=100 l=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ 400 um2 for A_VT, gm/ID near 24 at 3 uA
+xmt1 tail vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 6 uA in units of the replica xtr
+xmt2 tail vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xmt1
+xmt3 tail vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xmt1
+xmt4 tail vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xmt1
+xmt5 tail vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xmt1
+xmt6 tail vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xmt1
+xmt7 tail vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xmt1
+xmt8 tail vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xmt1
+xmt9 tail vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xmt1
+xmt10 tail vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xmt1
+xmt11 tail vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xmt1
+xmt12 tail vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xmt1
+
+* folding sources and cascodes
+xpsa1 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ten units give 800 um2 for A_VT, gm/ID near 13 at 5 uA
+xpsa2 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsa1
+xpsa3 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsa1
+xpsa4 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsa1
+xpsa5 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsa1
+xpsa6 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsa1
+xpsa7 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsa1
+xpsa8 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsa1
+xpsa9 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsa1
+xpsa10 fa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsa1
+xpsb1 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ten units give 800 um2 for A_VT, gm/ID near 13 at 5 uA
+xpsb2 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsb1
+xpsb3 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsb1
+xpsb4 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsb1
+xpsb5 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsb1
+xpsb6 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsb1
+xpsb7 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsb1
+xpsb8 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsb1
+xpsb9 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsb1
+xpsb10 fb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpsb1
+xpca outp vbpc fa vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID near 17, low V_dsat for the 1.40 V swing
+xpcb outn vbpc fb vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID near 17, low V_dsat for the 1.40 V swing
+xnca outp vbnc ya vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID near 20, low V_dsat for the 0.31 V swing
+xncb outn vbnc yb vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID near 20, low V_dsat for the 0.31 V swing
+xnsa1 ya vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four units give 400 um2 for A_VT, gm/ID near 13 at 2 uA
+xnsa2 ya vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xnsa1
+xnsa3 ya vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xnsa1
+xnsa4 ya vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xnsa1
+xnsb1 yb vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ four units give 400 um2 for A_VT, gm/ID near 13 at 2 uA
+xnsb2 yb vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xnsb1
+xnsb3 yb vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xnsb1
+xnsb4 yb vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xnsb1
+
+* common-mode control pair
+xc1a fa cmctl cmsrc vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 80 um2 and long for low CLM, its mismatch is scaled by gm_c/gm_1 near 0.2
+xc1b fb cmctl cmsrc vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 80 um2 and long for low CLM, its mismatch is scaled by gm_c/gm_1 near 0.2
+xc2a cmret vbcm cmsrc vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xc1a
+xc2b cmret vbcm cmsrc vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xc1b
+xct1 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 uA in sink units, twice the gain against fold-current mismatch
+xct2 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xct1
+xct3 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xct1
+xct4 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xct1
+xct5 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xct1
+xct6 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xct1
+xct7 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xct1
+xct8 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xct1
+xpd1 cmq cmret vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ returns the reference side to the folds, doubling the control gain
+xpd2 cmq cmret vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xpd1
+xpdc cmret vbpc cmq vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds the return diode at the folds' V_SD
+xpma fa cmret vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 80 um2, 1 uA, mismatch scaled near 0.1
+xpmb fb cmret vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 80 um2, 1 uA, mismatch scaled near 0.1
+
+* the control pair balances with its gate at vcm, so vbcm and vdc both equal vcm
+rbcm vcm vbcm sky130_fd_pr__res_generic_m1 w=0.5 l=2 $ metal link
+rdc vcm vdc sky130_fd_pr__res_generic_m1 w=0.5 l=2 $ metal link
+
+* feedback
+xrfp1 outp sum_p vss sky130_fd_pr__res_xhigh_po w=0.35 l=1720 $ R_f, 12.7 Mohm at tt for 0.6 V full scale, one body so that no node hangs between resistors
+xrfn1 outn sum_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=1720 $ R_f, matches xrfp1
+xcfp1 outp sum_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ quarter of C_f, 6.3 pF keeps tau near 80 us
+xcfp2 outp sum_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ quarter of C_f
+xcfp3 outp sum_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ quarter of C_f
+xcfp4 outp sum_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ quarter of C_f
+xcfn1 outn sum_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ quarter of C_f, 6.3 pF keeps tau near 80 us
+xcfn2 outn sum_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ quarter of C_f
+xcfn3 outn sum_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ quarter of C_f
+xcfn4 outn sum_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ quarter of C_f
+
+* input common-mode loop
+xs1a sensea sum_p senses vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate load on the summing node
+xs1b sensea sum_n senses vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate load on the summing node
+xs2a senseb vcm senses vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xs1a
+xs2b senseb vcm senses vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xs1b
+xst senses vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.5 uA, one sink unit
+xda sensea sensea vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA
+xdb senseb senseb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 uA
+xma ahuja sensea vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half mirror, sets the loop transconductance near 1.4 uS
+xmb mirror senseb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half mirror
+xnd mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.125 uA
+xno loadbias mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls loadbias down to 0.1 V
+xmf ahuja vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one source unit, 0.5 uA for the cascode's gm
+xnf loadbias vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one sink unit, takes back the 0.5 uA
+xpq loadbias vbpc ahuja vdd sky130_fd_pr__pfet_01v8 w=6.25 l=1 nf=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ folding-cascode density, holds ahuja at the folds' level
+
+* compensation current through the cascode, so the core loads' 13 pF of gate sees no feedforward
+xccp ahuja sum_p sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF
+xccn ahuja sum_n sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF
+
+* estimated wiring
+cwsp sum_p vss 5f
+cwsn sum_n vss 5f
+cwop outp vss 5f
+cwon outn vss 5f
+cwlb loadbias vss 5f
+cwct cmctl vss 3f
+.ends

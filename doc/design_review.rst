@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked from the specification and the plan alone. The findings R1 to R8 came from a first round of hand analysis, and S1 to S3 from a second reading of the plan and the specification. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the bench and row that cover it. No limit of the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pfet OTA input pair at vcm starves at slow_cold, since pfet_01v8 reaches a threshold of about -1.18 V there and leaves no tail headroom at VDD/2.
+     - serious
+     - nfet_01v8 input pair folded onto pfet sources, the input common-mode sense on nfet gates, and every pfet bias set for a threshold of 1.18 V.
+     - stability bench at every corner, which prints the OTA tail V_DS and pair current; function at slow_cold.
+   * - R2
+     - Standard CMOS switches around mid-rail conduct almost nothing at slow_cold, which leaves a dead zone near 10% of full scale and slow Y settling.
+     - serious
+     - lvt switches, vxcm low for the nfet and vycm high for the pfet, the output matrix on the nfet; on-resistance held to 5 kohm on the input matrices (10 kohm with the source) and 100 kohm on the output matrix.
+     - switches bench, rows switch_x, switch_y and switch_out at every corner, with the input levels swept over their ranges.
+   * - R3
+     - DC benches with the clock stopped leave the output common mode open, so frozen-phase outputs drift to a rail and noise, phase margin and linearity run at a wrong bias.
+     - serious
+     - A DC common-mode path in cmfb from outp and outn to cmctl and from cmctl to vdc. Every DC bench checks both common modes against vcm before it prints a figure.
+     - the cmdev checks of linearity, noise, testmode and stability; test_mode at every corner; startup with the clock stopped.
+   * - R4
+     - The OTA offset alone exceeds the offset budget, and the output matrix multiplies it through the switched core capacitance.
+     - serious
+     - OTA sized from the kit's mismatch coefficients; cascodes on the Y drains keep the core node small; every percentage taken against the full scale at its own corner.
+     - offset bench (30 samples at every corner), which prints the OTA's static term beside offset_pct; test_mode.
+   * - R5
+     - The Y quad's 1/f noise with first-cut devices is several times the noise limit.
+     - serious
+     - Y quad of 1,000 um2 a device, loads of 800 um2 a side, input matrices sized for the larger Y gates.
+     - noise at every corner.
+   * - R6
+     - A start-up check alone passes a common-mode loop with little margin.
+     - moderate
+     - The input common-mode loop broken at loadbias in .ac, and a common-mode step in the startup bench.
+     - cm_stability and cmfb_stability at every corner.
+   * - R7
+     - ngspice drops the temperature coefficient of res_xhigh_po, so the benches see a smaller full scale at -40 C than silicon and a larger one at 85 C.
+     - moderate
+     - Open. See S1.
+     - signoff/pending.
+   * - R8
+     - Waiting several R_f C_f for the output in every mismatch sample puts CI beyond its time.
+     - minor
+     - Full scale and equalized figures come from the summing-node currents over four equalization periods; transients start from the phase-0 operating point.
+     - wall time printed by .ci/run.
+   * - S1
+     - At slow_cold with +10 mV on both inputs, silicon's R_f is about 17% above the simulated one, so the output needs more than the 0.31 to 1.40 V that the output stage can swing, and clips inside the input range while the nonlinearity row passes.
+     - serious
+     - Open. The fix is a tail current that rises with temperature or a wider output stage, with the kit's coefficient applied to R_f in the check.
+     - signoff/pending (silicon_headroom_cold).
+   * - S2
+     - The extracted core is checked at DC only, so a coupling asymmetry from the so wiring to one core node is rectified by the exchange and can take the offset past 1% unseen.
+     - serious
+     - The offset transient runs on the extracted core at every corner, and its shift from the schematic result is added to the 3-sigma figure.
+     - the core's extracted rows, pending until the core is drawn.
+   * - S3
+     - R_f C_f of 80 us leaves most of the double-frequency term of a low-frequency input on the output, and no bench applies an AC input.
+     - moderate
+     - The datasheet states the band and the ripple that the next stage must average, and a sine bench checks the mean of the squared signal.
+     - sine bench (row sine_mean), and the datasheet.
