@@ -17,6 +17,7 @@ vxd xd 0 pwl(0 10m {t0+100u} 10m {t0+100.001u} -10m)
 vyd yd 0 pwl(0 10m {t0+50u} 10m {t0+50.001u} -10m {t0+100u} -10m {t0+100.001u} 10m {t0+150u} 10m {t0+150.001u} -10m)
 
 .control
+save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) i(vdd) i(vrfcopy)
 tran 20n 202.9u
 let vout = v(outp) - v(outn)
 let vsum = v(sum_p) - v(sum_n)

@@ -159,11 +159,52 @@ def full_scale_frozen(values):
     return full_scale
 
 
-def noise(values):
-    rms = require(values, "noise_v")[0]
-    if rms <= 0:
-        raise MeasureError(f"integrated noise {rms:.4g} V is not positive, so .noise found no source")
-    return {"noise_pct": rms / full_scale_frozen(values) * 100, "noise_uv": rms * 1e6}
+BOLTZMANN = 1.380649e-23
+NOISE_BAND_HZ = 99.0
+
+
+def read_raw_totals(path):
+    """{name: value} of an ngspice ASCII raw file with one point, such as the integrated noise of a .noise run."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    head, separator, body = text.partition("Values:\n")
+    names = re.findall(r"^\s*\d+\s+v\((\S+)\)\s+\S+\s*$", head, re.M)
+    count = re.search(r"No\. Variables:\s*(\d+)", head)
+    try:
+        numbers = [float(word) for word in body.split()[1:]]
+    except ValueError:
+        raise MeasureError(f"{path}: a value that is not a number") from None
+    if not separator or not count or len(names) != int(count[1]) or len(numbers) != len(names):
+        raise MeasureError(f"{path}: not an ASCII raw file of one point")
+    return dict(zip(names, numbers))
+
+
+def resistor_noise(resistance, celsius):
+    """Thermal noise of the two R_f at the differential output. The kit's poly resistors make no noise in ngspice's
+    .noise, so it is added here; resistors on the low-impedance outputs and bias nodes are left out."""
+    return math.sqrt(2 * 4 * BOLTZMANN * (celsius + 273.15) * resistance * NOISE_BAND_HZ)
+
+
+def noise(values, folder, celsius):
+    simulated = require(values, "noise_v")[0]
+    if simulated <= 0:
+        raise MeasureError(f"integrated noise {simulated:.4g} V is not positive, so .noise found no source")
+    totals = read_raw_totals(Path(folder) / "noise_totals.raw")
+    generators = {name: value for name, value in totals.items()
+                  if name.startswith("onoise_total.") and not name.rsplit(".", 1)[-1].startswith("msky130_")}
+    if not generators or abs(sum(value**2 for value in generators.values()) / simulated**2 - 1) > 0.01:
+        raise MeasureError("the generators' shares do not add up to the integrated noise")
+    flicker = sum(value**2 for name, value in generators.items() if ".xcore." in name and name.endswith(".1overf"))
+    if flicker <= 0:
+        raise MeasureError("no 1/f noise was found in the core, so the generators' names are not the design's")
+    resistors = resistor_noise(feedback_resistance(values), celsius)
+    full_scale = full_scale_frozen(values)
+    total = math.sqrt(simulated**2 + resistors**2)
+    equalized = math.sqrt(simulated**2 - flicker + resistors**2)
+    return {"noise_pct": total / full_scale * 100, "noise_uv": total * 1e6, "resistor_noise_uv": resistors * 1e6,
+            "noise_equalized_pct": equalized / full_scale * 100}
 
 
 def worst(values):
@@ -179,6 +220,13 @@ def startup(values):
     return {"cm_error_mv": worst(deviations) * 1000,
             "cmfb_overshoot_pct": max(0.0, final - trough) / (peak - final) * 100,
             "cm_step_peak_mv": (peak - base) * 1000}
+
+
+def corner_temperature():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_TEMP does not give the corner's temperature") from None
 
 
 def main(arguments):
@@ -200,7 +248,7 @@ def main(arguments):
         "offset": lambda: offset(values),
         "testmode": lambda: testmode(values),
         "linearity": lambda: linearity(values, text),
-        "noise": lambda: noise(values),
+        "noise": lambda: noise(values, folder, corner_temperature()),
         "sine": lambda: sine(values),
         "startup": lambda: startup(values),
     }

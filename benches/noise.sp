@@ -2,6 +2,7 @@ noise: output noise from 1 to 100 Hz at zero input, phase 0 frozen
 .include ../cells/core.spice
 .include ../cells/detector.spice
 .include interface.inc
+.include rf_replica.inc
 vdd vdd 0 {vdd}
 .include frozen.inc
 vxd xd 0 dc 0 ac 1
@@ -25,6 +26,8 @@ alter vxd dc=0
 alter vyd dc=0
 op
 let op_zero_vout = v(outp) - v(outn)
+let rf_ohms = -0.3/i(vrfcopy)
+echo "rf_ohms = $&rf_ohms"
 let cmdev_out = (v(outp) + v(outn))/2 - v(xdut.vcm)
 let cmdev_sum = (v(xdut.sum_p) + v(xdut.sum_n))/2 - v(xdut.vcm)
 let cmdev_vcm = v(xdut.vcm) - v(vdd)/2
@@ -33,8 +36,10 @@ echo "cmdev_out = $&cmdev_out"
 echo "cmdev_sum = $&cmdev_sum"
 echo "cmdev_vcm = $&cmdev_vcm"
 
-* frozen-phase noise at zero input
-noise v(outp,outn) vxd dec 20 1 100
+* frozen-phase noise at zero input, with each generator's share kept for the equalized estimate
+noise v(outp,outn) vxd dec 20 1 100 1000
+set filetype=ascii
+write noise_totals.raw
 let noise_v = onoise_total
 echo "noise_v = $&noise_v"
 .endc

@@ -17,6 +17,7 @@ vxd xd 0 pwl(0 0 {t0+50u} 0 {t0+50.001u} 10m)
 vyd yd 0 pwl(0 0 {t0+50u} 0 {t0+50.001u} 10m)
 
 .control
+save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) i(vrfcopy)
 tran 20n 102.9u
 let vout = v(outp) - v(outn)
 let vsum = v(sum_p) - v(sum_n)

@@ -19,6 +19,7 @@ vydc ym 0 pwl(0 10m {t0+50u} 10m {t0+50.001u} 0)
 vyd yd ym sin(0 10m 2.5k {t0+50u})
 
 .control
+save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) i(vrfcopy)
 tran 20n 273u
 let vout = v(outp) - v(outn)
 let vsum = v(sum_p) - v(sum_n)

@@ -21,6 +21,7 @@ istepp 0 outp pwl(0 0 1030.9375u 0 1030.9385u 200n 1060.9375u 200n 1060.9385u 0)
 istepn 0 outn pwl(0 0 1030.9375u 0 1030.9385u 200n 1060.9375u 200n 1060.9385u 0)
 
 .control
+save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm)
 tran 20n 2092.1u
 let cmout = (v(outp) + v(outn))/2 - v(vcm)
 let cmsum = (v(sum_p) + v(sum_n))/2 - v(vcm)

@@ -16,6 +16,7 @@ vxd xd 0 dc 0
 vyd yd 0 dc 0
 
 .control
+save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) i(vrfcopy)
 tran 20n 52.9u
 let vsum = v(sum_p) - v(sum_n)
 meas tran rf_current find i(vrfcopy) at=0

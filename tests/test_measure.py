@@ -93,12 +93,47 @@ def test_testmode_mean_of_four_phases():
     assert measure.testmode(values)["testmode_error_pct"] == pytest.approx((0.002 - 0.001) / 0.6 * 100)
 
 
-def test_noise_in_percent_of_full_scale():
-    values = {"op_vout": 0.6, "op_zero_vout": 0.0, "noise_v": 0.6e-3}
-    assert measure.noise(values)["noise_pct"] == pytest.approx(0.1)
-    values["noise_v"] = 0.0
+def write_raw(folder, values):
+    names = "".join(f"\t{k}\tv({name})\tvoltage\n" for k, name in enumerate(values))
+    numbers = "".join(f"{' 0' if k == 0 else ''}\t{value:.15e}\n" for k, value in enumerate(values.values()))
+    (folder / "noise_totals.raw").write_text(
+        f"Title: test\nPlotname: Integrated Noise\nFlags: real\nNo. Variables: {len(values)}\nNo. Points: 1\n"
+        f"Variables:\n{names}Values:\n{numbers}")
+
+
+GENERATORS = {
+    "onoise_total": 0.5e-3,
+    "onoise_total.m.xdut.xcore.xcell.xypa0.msky130_fd_pr__nfet_01v8": 0.4e-3,
+    "onoise_total.m.xdut.xcore.xcell.xypa0.msky130_fd_pr__nfet_01v8.1overf": 0.4e-3,
+    "onoise_total.m.xdut.xaverager.xm1a.msky130_fd_pr__nfet_01v8.1overf": 0.3e-3,
+}
+
+
+def test_noise_in_percent_of_full_scale(tmp_path):
+    write_raw(tmp_path, GENERATORS)
+    values = {"op_vout": 0.6, "op_zero_vout": 0.0, "noise_v": 0.5e-3, "rf_ohms": 12.7e6}
+    figures = measure.noise(values, tmp_path, 27.0)
+    resistors = (2 * 4 * 1.380649e-23 * 300.15 * 12.7e6 * 99) ** 0.5
+    assert figures["resistor_noise_uv"] == pytest.approx(resistors * 1e6)
+    assert figures["noise_pct"] == pytest.approx((0.25e-6 + resistors**2) ** 0.5 / 0.6 * 100)
+    assert figures["noise_equalized_pct"] == pytest.approx((0.09e-6 + resistors**2) ** 0.5 / 0.6 * 100)
+
+
+def test_noise_refuses_shares_that_do_not_add_up(tmp_path):
+    write_raw(tmp_path, GENERATORS | {"onoise_total.m.xdut.xcore.xcell.xypa0.msky130_fd_pr__nfet_01v8.1overf": 0.8e-3})
     with pytest.raises(measure.MeasureError):
-        measure.noise(values)
+        measure.noise({"op_vout": 0.6, "op_zero_vout": 0.0, "noise_v": 0.5e-3, "rf_ohms": 12.7e6}, tmp_path, 27.0)
+
+
+def test_noise_needs_a_source_and_its_raw_file(tmp_path):
+    values = {"op_vout": 0.6, "op_zero_vout": 0.0, "noise_v": 0.0, "rf_ohms": 12.7e6}
+    write_raw(tmp_path, GENERATORS)
+    with pytest.raises(measure.MeasureError):
+        measure.noise(values, tmp_path, 27.0)
+    values["noise_v"] = 0.5e-3
+    (tmp_path / "noise_totals.raw").write_text("Title: cut short\n")
+    with pytest.raises(measure.MeasureError):
+        measure.noise(values, tmp_path, 27.0)
 
 
 @pytest.mark.parametrize("limit, passes", [(0.019, True), (-0.019, True), (0.021, False), (-0.021, False)])
@@ -161,22 +196,36 @@ def test_main_fails_without_a_log(tmp_path):
         measure.main(["noise", str(tmp_path)])
 
 
-def test_main_fails_without_a_common_mode_check(tmp_path):
-    write_log(tmp_path, "op_vout = 0.6\nop_zero_vout = 0.0\nnoise_v = 1e-4\n")
+def test_main_fails_without_a_common_mode_check(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    write_raw(tmp_path, GENERATORS)
+    write_log(tmp_path, "op_vout = 0.6\nop_zero_vout = 0.0\nnoise_v = 5e-4\nrf_ohms = 12.7e6\n")
     with pytest.raises(measure.MeasureError):
         measure.main(["noise", str(tmp_path)])
 
 
-def test_main_fails_on_a_missing_value(tmp_path):
-    write_log(tmp_path, "op_vout = 0.6\ncmdev_out = 0.001\nnoise_v = 1e-4\n")
+def test_main_fails_on_a_missing_value(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    write_raw(tmp_path, GENERATORS)
+    write_log(tmp_path, "op_vout = 0.6\ncmdev_out = 0.001\nnoise_v = 5e-4\nrf_ohms = 12.7e6\n")
     with pytest.raises(measure.MeasureError):
         measure.main(["noise", str(tmp_path)])
 
 
-def test_main_prints_figures(tmp_path, capsys):
-    write_log(tmp_path, "op_vout = 0.6\nop_zero_vout = 0.0\ncmdev_out = 0.001\nnoise_v = 6e-4\n")
+def test_main_prints_figures(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    write_raw(tmp_path, GENERATORS)
+    write_log(tmp_path, "op_vout = 0.6\nop_zero_vout = 0.0\ncmdev_out = 0.001\nnoise_v = 5e-4\nrf_ohms = 12.7e6\n")
     measure.main(["noise", str(tmp_path)])
-    assert "noise_pct = 0.1\n" in capsys.readouterr().out
+    assert "noise_pct = 0.0833" in capsys.readouterr().out
+
+
+def test_main_needs_the_corner_temperature_for_noise(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    write_raw(tmp_path, GENERATORS)
+    write_log(tmp_path, "op_vout = 0.6\nop_zero_vout = 0.0\ncmdev_out = 0.001\nnoise_v = 5e-4\nrf_ohms = 12.7e6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.main(["noise", str(tmp_path)])
 
 
 def test_main_refuses_an_unknown_bench(tmp_path):
@@ -186,9 +235,11 @@ def test_main_refuses_an_unknown_bench(tmp_path):
 
 
 def test_recorded_run_log():
-    log = CASES / "noise_run.log"
-    values = measure.read_values(log.read_text())
-    assert measure.noise(values)["noise_pct"] > 0
+    values = measure.read_values((CASES / "noise_run.log").read_text())
+    assert values["op_vout"] == pytest.approx(0.3863)
+    assert values["op_zero_vout"] == pytest.approx(8.34187e-11)
+    assert values["noise_v"] == pytest.approx(0.000577644)
+    measure.check_common_modes(values)
 
 
 def test_sine_mean_against_half_the_full_scale():

@@ -1,0 +1,43 @@
+# Design notes
+
+Each entry is a failure met while the channel was designed, with its cause and the fix that was made.
+
+## Circuits
+
+**Loads of 40 um length would not simulate.** pfet_01v8 and nfet_01v8 models stop at a length of 20.2 um, and ngspice reports "could not find a valid modelname". Each Gilbert load is four units of w = 10, l = 20 (800 um2 a side), which leaves the loads at gm/ID near 10 rather than deep in strong inversion.
+
+**Full scale was a third short with the planned R_f.** The planned 7.6 Mohm assumed 75 nA at +10/+10 mV. The Gilbert cell gives 51 nA frozen and 47 nA equalized at tt, because the slope factor of these devices is near 1.6 rather than 1.4 and the input matrices lose part of each phase to settling. R_f is 12.7 Mohm (one xhigh_po body, w = 0.35, l = 1720) and C_f 6.3 pF, so full scale is 0.59 V at tt and tau stays near 80 us.
+
+**Operating points landed on false solutions.** With R_f and the vcm divider drawn as chains of res_xhigh_po, the nodes between segments were held by resistors alone. Gmin stepping walked such a node to about 1e14 V, where the kit's voltage coefficient makes the resistor body negative, and the operating point looked converged (vcm at 3.2 V, outputs beyond the rails). Source stepping avoided it but sometimes overflowed the model's expression. Every resistor that sets a bias or the gain is now a single body, so no node hangs between resistors, and every bench checks the common modes and vcm before it prints a figure.
+
+**A dc sweep jumped to a clipped or false state part way.** The linearity bench solves each of its 44 points as an operating point of its own instead of continuing a .dc sweep.
+
+**Mirror ratios were off by 6 to 10%, with the output common mode at -142 mV.** Narrow-width effects differ between devices of different widths (a w = 5 replica against a w = 20 sink). Every mirror in the averager is built from identical unit devices.
+
+**The OTA tail current was 1.5 to 5% high.** The tail's V_DS (0.22 to 0.40 V) differed from its replica's 0.2 V. The tail replica's drain now sits at a replica of the pair's source.
+
+**The CMFB return mirror was 5% low.** Its diode sat at 1.2 V V_SD against 0.2 V at the folding nodes. The return diode is cascoded.
+
+**The input common-mode loop had no phase margin.** It has two low-frequency poles, 13 pF of load gates on loadbias and about 25 pF with R_f/2 at the summing common mode. Miller capacitors from loadbias to the summing nodes formed a positive local loop with the sense amplifier, so the loop is compensated through a pfet cascode (3.2 pF from each summing node into its source).
+
+**The output common mode under mismatch reached 25 mV.** Fold-current mismatch is corrected by the common-mode control pair at only half its gain, because the DC path halves it. The control pair's tail is 4 uA instead of 2 uA, which brought the worst of 10 samples at tt to 15 mV.
+
+**Weak MOS devices could not form the CMFB's DC path.** With the sinks controlled directly, vbcm sat 0.1 to 0.33 V from vcm depending on the corner, and a MOS with that voltage across it is either saturated or changes its conductance by orders of magnitude between corners. The common mode is controlled through a pair that balances with cmctl at vcm, so vbcm = vdc = vcm, and the DC path is xhigh_po at 25 Mohm, ten times the refresh capacitor's switched resistance. One hundred times (250 Mohm) would need about 125,000 squares a resistor.
+
+**The exchange cell's netlist failed to parse.** A length parameter named `ln` collides with ngspice's logarithm. The parameters are `lgn` and `lgp`.
+
+**The straight and crossed gate drives were skewed by up to 173 ps.** A plain two-inverter chain delays one drive by an inverter. An always-on pass gate now matches the input inverter's delay, so both drives see one stage, and the skew is 75 ps or less.
+
+**The Y matrix is weakest mid-range, not at its lowest level.** With equal nfet and pfet sizes, conduction is lowest between 1.0 and 1.15 V, where the nfet fades before the pfet takes over. The switches bench sweeps each input level over its whole range.
+
+## Benches and logic
+
+**The sequencer's outputs were 0 V at the operating point.** d_cosim holds its outputs low until Icarus first runs, after the operating point, and Icarus misses a reset that is low from time zero. The bench glue ORs sx, sy and so with reset and ANDs p1 and p2 with it, so a transient that starts in reset starts in phase 0. Reset is held over at least one rising clock edge.
+
+**A second analysis hung ngspice.** Icarus cannot be restarted inside one ngspice run. Every deck with the sequencer runs exactly one transient. The testmode bench runs two decks, one of frozen-phase operating points and one transient, under one command.
+
+**The equalized zero-input output was 0.6% of full scale off in every sample.** The transient started from the full-scale operating point, and the output was still relaxing through the measurement window, so the summing-node voltage carried V_out/A of the OTA's finite gain. Zero-input windows now start from a zero-input operating point, and R_f comes from a copy of the resistor in the bench rather than from a full-scale operating point.
+
+**Noise analysis stopped after an alter.** The noise analysis's own operating point did not converge with KLU, and the input source had no AC value. Noise decks use `.options sparse` and give the input source `ac 1`.
+
+**Vectors of one operating point were gone after the next.** Each analysis makes a new current plot. Decks print each value right after the analysis that makes it.
