@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the channel's benches, from the values and vectors that each deck leaves in its run folder.
-
-Usage: measure.py BENCH [FOLDER]    FOLDER defaults to $SIGNOFF_DIR
-"""
+"""Figures of the channel's benches, from the values and files that each deck leaves in its run folder."""
 
 import math
 import os
@@ -231,7 +228,7 @@ def corner_temperature():
 
 def main(arguments):
     if len(arguments) not in (1, 2):
-        raise MeasureError(__doc__.strip())
+        raise MeasureError("usage: measure.py BENCH [FOLDER], where FOLDER defaults to $SIGNOFF_DIR")
     bench = arguments[0]
     folder = Path(arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", ""))
     log = folder / "run.log"

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Runs several decks of one bench with the sign-off command's models and cells, then prints the bench's figures.
-
-Usage: run_decks.py BENCH DECK...    (from the project root, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set)
-"""
+"""Runs several decks of one bench with the sign-off command's models and cells, then prints the bench's figures."""
 
 import os
 import re
@@ -73,7 +70,7 @@ def simulate(deck, folder, header, netlist):
 
 def main(arguments):
     if len(arguments) < 2:
-        raise measure.MeasureError(__doc__.strip())
+        raise measure.MeasureError("usage: run_decks.py BENCH DECK..., with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set")
     try:
         folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     except KeyError as missing:

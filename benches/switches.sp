@@ -31,6 +31,14 @@ vocbp ocbp levo 1m
 vocbn ocbn levo 1m
 xoc levo levo ocbp ocbn 0 vdd 0 exchange wn=0.42 wp=0.42 lgn=0.35 lgp=0.35 wd=0.42
 
+* cmfb switches in phase 2: the refresh capacitor's plate 1 mV above the output, swept over the output range
+vcmvcm cmvcm 0 {vdd/2}
+vcmout cmout 0 0.9
+vcmp1 cmp1 0 0
+vcmp2 cmp2 0 {vdd}
+xcm cmout cmout cmvcm cmvcm cmvcm cmvcm cmp1 cmp2 vdd 0 cmfb
+vcmtest xcm.refop cmout 1m
+
 .control
 * output matrix at vdd/2
 op
@@ -88,6 +96,20 @@ if vecmin(drive) gt 0 & loop & flow
   echo "ron_y_kohm = $&rony"
 else
   echo "y matrix: no figure, drivers or test loop out of order"
+end
+
+* cmfb switches over the output range, which they carry in phase 2
+dc vcmout 0.2 1.5 0.05
+let high = 0.9*v(vdd)
+let low = 0.1*v(vdd)
+let drive = v(xcm.p2b) lt low
+let rc = vecmax(1e-6/(-i(vcmtest)))
+let flow = vecmax(i(vcmtest)) lt 0
+if vecmin(drive) gt 0 & flow
+  let roncmfb = rc
+  echo "ron_cmfb_kohm = $&roncmfb"
+else
+  echo "cmfb switches: no figure, drivers or test loop out of order"
 end
 .endc
 .end

@@ -3,13 +3,7 @@ testmode, equalized part: output at zero input from the summing-node currents
 .include interface.inc
 .include rf_replica.inc
 vdd vdd 0 {vdd}
-.include $ROOT/benches/sequencer.inc
-vclk clk 0 pulse(0 {vdd} 312n 1n 1n 311.5n 625n)
-vrst rst_n 0 pwl(0 0 2u 0 2.001u {vdd})
-vten test_en 0 0
-vtp1 test_phase1 0 0
-vtp0 test_phase0 0 0
-xseq clk rst_n test_en test_phase1 test_phase0 sx sy so p1 p2 sequencer_drive
+.include clocked.inc
 
 * zero input from the start; the first period settles
 vxd xd 0 dc 0

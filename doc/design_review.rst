@@ -21,7 +21,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - Standard CMOS switches around mid-rail conduct almost nothing at slow_cold, which leaves a dead zone near 10% of full scale and slow Y settling.
      - serious
      - lvt switches, vxcm low for the nfet and vycm high for the pfet, the output matrix on the nfet; on-resistance held to 5 kohm on the input matrices (10 kohm with the source) and 100 kohm on the output matrix.
-     - switches bench, rows switch_x, switch_y and switch_out at every corner, with the input levels swept over their ranges.
+     - switches bench, rows switch_x, switch_y, switch_out and switch_cmfb at every corner, with the input and output levels swept over their ranges.
    * - R3
      - DC benches with the clock stopped leave the output common mode open, so frozen-phase outputs drift to a rail and noise, phase margin and linearity run at a wrong bias.
      - serious
@@ -45,18 +45,18 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - R7
      - ngspice drops the temperature coefficient of res_xhigh_po, so the benches see a smaller full scale at -40 C than silicon and a larger one at 85 C.
      - moderate
-     - Open. See S1.
-     - signoff/pending.
+     - The output stage swings 0.21 to 1.48 V a side at slow_cold. The cold case is simulated with the kit's coefficient folded into the input amplitude (see S1). At 85 C silicon's full scale is about 14% below the simulated one, which the model is to record against the offset figure.
+     - headroom_cold at slow_cold; the model's temperature record, pending.
    * - R8
      - Waiting several R_f C_f for the output in every mismatch sample puts CI beyond its time.
      - minor
      - Full scale and equalized figures come from the summing-node currents over four equalization periods; transients start from the phase-0 operating point.
      - wall time printed by .ci/run.
    * - S1
-     - At slow_cold with +10 mV on both inputs, silicon's R_f is about 17% above the simulated one, so the output needs more than the 0.31 to 1.40 V that the output stage can swing, and clips inside the input range while the nonlinearity row passes.
+     - At slow_cold with +10 mV on both inputs, silicon's R_f is about 18% above the simulated one, so the output may need more than the stage can swing, and clip inside the input range while the nonlinearity row passes.
      - serious
-     - Open. The fix is a tail current that rises with temperature or a wider output stage, with the kit's coefficient applied to R_f in the check.
-     - signoff/pending (silicon_headroom_cold).
+     - The OTA's output stage uses low-V_dsat cascodes on both sides. A project row runs the linearity bench at slow_cold with each input at +/-10.87 mV, which gives the output swing (1.27 V differential, 0.21 to 1.48 V a side) that +/-10 mV gives on silicon, and holds its nonlinearity to 3%. No reduced input range is stated.
+     - headroom_cold (linearity bench, slow_cold).
    * - S2
      - The extracted core is checked at DC only, so a coupling asymmetry from the so wiring to one core node is rectified by the exchange and can take the offset past 1% unseen.
      - serious

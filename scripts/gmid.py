@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the kit's 1.8 V devices, simulated with ngspice at the three design corners.
-
-Usage: gmid.py OUTDIR            write OUTDIR/DEVICE_CORNER.csv for every device and corner
-       gmid.py OUTDIR DEVICE CORNER L GM_ID [VSB]
-                                  print W/um, V_GS and I_D/W at that gm/ID (for sizing)
-"""
+"""gm/ID tables of the kit's 1.8 V devices, simulated with ngspice at the three design corners."""
 
 import csv
 import os
@@ -137,4 +132,4 @@ if __name__ == "__main__":
                      float(sys.argv[6]) if len(sys.argv) == 7 else 0.0)
         print(" ".join(f"{key}={value:.4g}" for key, value in found.items()))
     else:
-        sys.exit(__doc__)
+        sys.exit("usage: gmid.py OUTDIR | gmid.py OUTDIR DEVICE CORNER L GM_ID [VSB]")

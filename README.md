@@ -14,9 +14,27 @@ liege-square is a band-power detector IP for a vibration-sensor chip on SKY130 w
 
 ## Results
 
-Figures are from transistor-level schematics with estimated wire loads, simulated in ngspice by `signoff run signoff/detector.toml` at the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C; fast_hot: ff, 1.89 V, 85 C). The core is not drawn yet, so no figure is extracted.
+Every figure below is from transistor-level schematics with junction areas and estimated wire loads, simulated in ngspice by `signoff run signoff/detector.toml` at the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), with 30 mismatch samples a corner for offset and 10 for test mode. The core is not drawn yet, so no figure is extracted. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice; the equalized estimate leaves out the 1/f noise of the core's devices, which equalization moves to the exchange frequency.
 
-RESULTS_TABLE
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| full scale (+10/+10 mV, equalized) | 0.54 to 0.66 V at tt | 0.591 V | 0.989 V | 0.362 V |
+| quadrant error | at most 3% | 1.43% | 1.79% | 1.20% |
+| nonlinearity, each input over +/-10 mV | at most 3% | 0.13% | 0.19% | 0.09% |
+| nonlinearity with silicon's R_f at -40 C (headroom_cold) | at most 3% | | 0.26% | |
+| offset plus feedthrough, 3 sigma of 30 samples | within 1% | 0.60% | 0.50% | 0.80% |
+| offset, stretch row (gates nothing) | within 0.3% | missed | missed | missed |
+| output noise 1 to 100 Hz, frozen phase 0 | at most 0.2% rms | 0.150% | 0.113% | 0.190% |
+| output noise, equalized estimate (datasheet) | | 0.032% | | 0.045% |
+| test mode, mean of four frozen phases less equalized, worst of 10 samples | within 0.6% | -0.15% | -0.17% | -0.17% |
+| OTA phase margin | at least 55 degrees | 101 | 101 | 101 |
+| input common-mode loop margin | at least 45 degrees | 52 | 54 | 54 |
+| CMFB overshoot after a common-mode step | at most 25% | 8% | 24% | 19% |
+| common-mode error after start-up and a stopped clock | within 20 mV | 5.1 mV | -7.2 mV | 12.6 mV |
+| supply current, equalization running | at most 40 uA | 27.4 uA | | |
+| switch on-resistance X / Y / output matrix / CMFB | 5 / 5 / 100 / 100 kohm | 0.85 / 0.61 / 11 / 8.7 | 1.29 / 1.05 / 22 / 17 | 0.71 / 0.48 / 8.1 / 6.4 |
+| sine mean against half the DC full scale | within 3% | -0.06% | -0.06% | -0.03% |
+| Python model, sequencer bench, reset test, OpenROAD flow | | not built yet | | |
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
