@@ -235,7 +235,7 @@ def test_main_refuses_an_unknown_bench(tmp_path):
 
 
 def test_recorded_run_log():
-    values = measure.read_values((CASES / "noise_run.log").read_text())
+    values = measure.read_values((CASES / "noise_run.txt").read_text())
     assert values["op_vout"] == pytest.approx(0.3863)
     assert values["op_zero_vout"] == pytest.approx(8.34187e-11)
     assert values["noise_v"] == pytest.approx(0.000577644)
