@@ -11,14 +11,15 @@ vxd xd 0 pwl(0 10m {t0+100u} 10m {t0+100.001u} -10m)
 vyd yd 0 pwl(0 10m {t0+50u} 10m {t0+50.001u} -10m {t0+100u} -10m {t0+100.001u} 10m {t0+150u} 10m {t0+150.001u} -10m)
 
 .control
-save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) i(vdd) i(vrfcopy)
+save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) i(vdd) v(rfcopy) i(vrfcopy)
 tran 20n 202.9u
 let vout = v(outp) - v(outn)
 let vsum = v(sum_p) - v(sum_n)
 
 * R_f at this corner
+meas tran rf_volts find v(rfcopy) at=0
 meas tran rf_current find i(vrfcopy) at=0
-let rf_ohms = -0.3/rf_current
+let rf_ohms = -rf_volts/rf_current
 echo "rf_ohms = $&rf_ohms"
 
 * equalized quadrants: summing-node current and voltage over four periods

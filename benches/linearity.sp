@@ -42,6 +42,7 @@ foreach other 1 -1
     let level = $step*$amp
     alter vxd dc=$&level
     op
+    * the operating point starts a new plot, which no longer holds level
     let level = $step*$amp
     let vout = v(outp) - v(outn)
     let cmout = (v(outp) + v(outn))/2 - v(xdut.vcm)
@@ -56,6 +57,7 @@ foreach other 1 -1
     let level = $step*$amp
     alter vyd dc=$&level
     op
+    * the operating point starts a new plot, which no longer holds level
     let level = $step*$amp
     let vout = v(outp) - v(outn)
     let cmout = (v(outp) + v(outn))/2 - v(xdut.vcm)

@@ -87,12 +87,18 @@ def feedback_resistance(values):
     return resistance
 
 
+def positive(full_scale):
+    """Full scale as measured, or an error where the channel gave none or the wrong sign."""
+    if full_scale <= 0:
+        raise MeasureError(f"full scale {full_scale:.4g} V is not positive, so the channel does not multiply")
+    return full_scale
+
+
 def quadrant_error_pct(outputs, full_scale):
     """Largest departure of the four quadrants' magnitudes from full scale, in % of full scale."""
     if set(outputs) != set(QUADRANTS):
         raise MeasureError(f"quadrants {sorted(outputs)} are not pp pn np nn")
-    if full_scale <= 0:
-        raise MeasureError(f"full scale {full_scale:.4g} V is not positive, so the channel does not multiply")
+    positive(full_scale)
     return max(abs(QUADRANTS[name] * value - full_scale) for name, value in outputs.items()) / full_scale * 100
 
 
@@ -108,9 +114,7 @@ def function(values):
 def offset(values):
     resistance = feedback_resistance(values)
     zero = output_referred(values, "zero", resistance)
-    full_scale = output_referred(values, "full", resistance) - zero
-    if full_scale <= 0:
-        raise MeasureError(f"full scale {full_scale:.4g} V is not positive")
+    full_scale = positive(output_referred(values, "full", resistance) - zero)
     static = require(values, "vsum_zero")[0]
     return {"offset_pct": zero / full_scale * 100, "ota_static_pct": static / full_scale * 100,
             "full_scale_v": full_scale}
@@ -127,9 +131,7 @@ def testmode(values):
 def sine(values):
     """Mean of the squared sine against half the dc full scale, which a true square gives."""
     resistance = feedback_resistance(values)
-    full_scale = output_referred(values, "full", resistance)
-    if full_scale <= 0:
-        raise MeasureError(f"full scale {full_scale:.4g} V is not positive")
+    full_scale = positive(output_referred(values, "full", resistance))
     mean = output_referred(values, "sine", resistance)
     ripple = require(values, "ripple_pp")[0]
     return {"sine_mean_error_pct": (2 * mean / full_scale - 1) * 100, "sine_ripple_pct": ripple / full_scale * 100}
@@ -150,10 +152,7 @@ def linearity(values, text):
 
 def full_scale_frozen(values):
     """Full scale from the phase-0 operating points at +10/+10 mV and at zero input."""
-    full_scale = require(values, "op_vout")[0] - require(values, "op_zero_vout")[0]
-    if full_scale <= 0:
-        raise MeasureError(f"full scale {full_scale:.4g} V is not positive")
-    return full_scale
+    return positive(require(values, "op_vout")[0] - require(values, "op_zero_vout")[0])
 
 
 BOLTZMANN = 1.380649e-23

@@ -26,7 +26,7 @@ alter vxd dc=0
 alter vyd dc=0
 op
 let op_zero_vout = v(outp) - v(outn)
-let rf_ohms = -0.3/i(vrfcopy)
+let rf_ohms = -v(rfcopy)/i(vrfcopy)
 echo "rf_ohms = $&rf_ohms"
 let cmdev_out = (v(outp) + v(outn))/2 - v(xdut.vcm)
 let cmdev_sum = (v(xdut.sum_p) + v(xdut.sum_n))/2 - v(xdut.vcm)

@@ -11,14 +11,15 @@ vxd xd 0 pwl(0 0 {t0+50u} 0 {t0+50.001u} 10m)
 vyd yd 0 pwl(0 0 {t0+50u} 0 {t0+50.001u} 10m)
 
 .control
-save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) i(vrfcopy)
+save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) v(rfcopy) i(vrfcopy)
 tran 20n 102.9u
 let vout = v(outp) - v(outn)
 let vsum = v(sum_p) - v(sum_n)
 
 * R_f at this corner
+meas tran rf_volts find v(rfcopy) at=0
 meas tran rf_current find i(vrfcopy) at=0
-let rf_ohms = -0.3/rf_current
+let rf_ohms = -rf_volts/rf_current
 echo "rf_ohms = $&rf_ohms"
 
 * equalized, four periods each

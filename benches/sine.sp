@@ -13,14 +13,15 @@ vydc ym 0 pwl(0 10m {t0+50u} 10m {t0+50.001u} 0)
 vyd yd ym sin(0 10m 2.5k {t0+50u})
 
 .control
-save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) i(vrfcopy)
+save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) v(rfcopy) i(vrfcopy)
 tran 20n 273u
 let vout = v(outp) - v(outn)
 let vsum = v(sum_p) - v(sum_n)
 
 * R_f at this corner
+meas tran rf_volts find v(rfcopy) at=0
 meas tran rf_current find i(vrfcopy) at=0
-let rf_ohms = -0.3/rf_current
+let rf_ohms = -rf_volts/rf_current
 echo "rf_ohms = $&rf_ohms"
 
 * dc full scale over four periods, then the sine over one period of its square (20 equalization periods)

@@ -10,11 +10,12 @@ vxd xd 0 dc 0
 vyd yd 0 dc 0
 
 .control
-save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) i(vrfcopy)
+save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) v(rfcopy) i(vrfcopy)
 tran 20n 52.9u
 let vsum = v(sum_p) - v(sum_n)
+meas tran rf_volts find v(rfcopy) at=0
 meas tran rf_current find i(vrfcopy) at=0
-let rf_ohms = -0.3/rf_current
+let rf_ohms = -rf_volts/rf_current
 echo "rf_ohms = $&rf_ohms"
 meas tran ip_zero avg i(vsump) from=12.8125u to=52.8125u
 meas tran in_zero avg i(vsumn) from=12.8125u to=52.8125u
