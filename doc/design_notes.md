@@ -41,3 +41,5 @@ Each entry is a failure met while the channel was designed, with its cause and t
 **Noise analysis stopped after an alter.** The noise analysis's own operating point did not converge with KLU, and the input source had no AC value. Noise decks use `.options sparse` and give the input source `ac 1`.
 
 **Vectors of one operating point were gone after the next.** Each analysis makes a new current plot. Decks print each value right after the analysis that makes it.
+
+**The noise generators' shares added up to several times the total.** The integrated noise plot holds each device's total as well as each of its generators, so summing every entry counts the noise twice. The noise bench sums the generators only and checks that their squares add up to the integrated total within 1% before it prints a figure.
