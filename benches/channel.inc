@@ -2,10 +2,10 @@
 * averager, where a bench reads the summing-node currents or opens the input
 * common-mode loop.
 .include ../cells/core.spice
-xbias ibias cascbias vxcm vycm vcm iref vdd 0 bias
+xbias ibias cascbias pcascbias vxcm vycm vcm iref vdd 0 bias
 xswapx xp xn xpi xni sx vdd 0 exchange wn=4 wp=4 lgn=0.35 lgp=0.35 wd=1
 xswapy yp yn ypi yni sy vdd 0 exchange wn=12 wp=12 lgn=0.35 lgp=0.35 wd=2
-xcore xpi xni ypi yni corep coren so ibias cascbias coreload vdd 0 core
+xcore xpi xni ypi yni corep coren so ibias cascbias pcascbias coreload vdd 0 core
 vsump sum_p corep 0
 vsumn sum_n coren 0
 vloadbias loadbias coreload 0

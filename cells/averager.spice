@@ -128,7 +128,8 @@ xmb mirror senseb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 p
 xnd mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.125 uA
 xno loadbias mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls loadbias down to 0.1 V
 xmf ahuja vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one source unit, 0.5 uA for the cascode's gm
-xnf loadbias vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one sink unit, takes back the 0.5 uA
+xnf nfc vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one sink unit, takes back the 0.5 uA
+xnfc loadbias vbnc nfc vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds the sink at its replica's 0.2 V, so that it matches xmf wherever loadbias sits
 xpq loadbias vbpc ahuja vdd sky130_fd_pr__pfet_01v8 w=6.25 l=1 nf=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ folding-cascode density, holds ahuja at the folds' level
 
 * compensation current through the cascode, so the core loads' 13 pF of gate sees no feedforward

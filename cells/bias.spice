@@ -1,4 +1,4 @@
-.subckt bias ibias cascbias vxcm vycm vcm iref vdd vss
+.subckt bias ibias cascbias pcascbias vxcm vycm vcm iref vdd vss
 
 * reference diode, also the gilbert tail's master
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ one tail unit at 1 uA
@@ -28,6 +28,11 @@ xrylow ylow vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=51 $ 376 kohm, 0.23 V ac
 xrepc cascbias cascbias clow vss sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one cascode unit at 1 uA
 xrclow clow vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=81 $ 600 kohm, 0.15 V across the y quad
 
+* load cascode gate: cascode replica under 0.4 V
+xsinkpc pcascbias ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 1 uA, matched to the reference
+xreppc pcascbias pcascbias ptop vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one load cascode unit at 1 uA, the cascodes' density
+xrptop vdd ptop vss sky130_fd_pr__res_xhigh_po w=0.35 l=54 $ 400 kohm, 0.4 V across the loads
+
 * The input matrices draw charge at every swap, so vxcm and vycm are held by capacitors as well as their diodes.
 xdecx vxcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 
@@ -41,6 +46,7 @@ xdecy vycm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 cwibias ibias vss 20f
 cwpref pref vss 10f
 cwcascbias cascbias vss 20f
+cwpcascbias pcascbias vss 20f
 cwvycm vycm vss 20f
 cwvxcm vxcm vss 20f
 cwvcm vcm vss 30f

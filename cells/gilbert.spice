@@ -1,4 +1,4 @@
-.subckt gilbert xp xn yp yn outp outn tailbias cascbias loadbias vdd vss
+.subckt gilbert xp xn yp yn outp outn tailbias cascbias pcascbias loadbias vdd vss
 
 * tail, four units mirrored from one bias unit at 1 uA
 xtail0 tail tailbias vss vss sky130_fd_pr__nfet_01v8 l=4 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ gm/ID 20 keeps vdsat near 0.1 V for the 0.15 V left at slow_cold
@@ -37,14 +37,20 @@ xcn0 outn cascbias yb vss sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.5
 xcn1 outn cascbias yb vss sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow to keep the output node near 10 fF
 
 * loads, four units a side
-xlp0 outp loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
-xlp1 outp loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
-xlp2 outp loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
-xlp3 outp loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
-xln0 outn loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
-xln1 outn loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
-xln2 outn loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
-xln3 outn loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+xlp0 lp loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+xlp1 lp loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+xlp2 lp loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+xlp3 lp loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+xln0 ln loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+xln1 ln loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+xln2 ln loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+xln3 ln loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
+
+* cascodes on the loads
+xkp0 outp pcascbias lp vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/gds near 60 lifts the output resistance far above R_f
+xkp1 outp pcascbias lp vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/gds near 60 lifts the output resistance far above R_f
+xkn0 outn pcascbias ln vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/gds near 60 lifts the output resistance far above R_f
+xkn1 outn pcascbias ln vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/gds near 60 lifts the output resistance far above R_f
 
 * estimated wiring
 cwtail tail vss 10f
