@@ -111,13 +111,29 @@ def function(values):
             "supply_current_ua": current * 1e6, "rf_mohm": resistance / 1e6}
 
 
-def offset(values):
-    resistance = feedback_resistance(values)
+def silicon_resistance_factor(sheet_kohm, celsius):
+    """R_f on silicon over R_f in ngspice, which drops the temperature coefficients of res_xhigh_po
+    (the kit's tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6, about 25 C, with rs in ohm a square)."""
+    if not 1 < sheet_kohm < 4:
+        raise MeasureError(f"sheet resistance {sheet_kohm:.4g} kohm is outside 1 to 4 kohm, so it is not xhigh_po's")
+    rise = celsius - 25
+    return 1 + (-1.47e-3 - 5e-7 * sheet_kohm * 1000) * rise + 2.7e-6 * rise**2
+
+
+def offset_pct(values, resistance):
     zero = output_referred(values, "zero", resistance)
     full_scale = positive(output_referred(values, "full", resistance) - zero)
+    return zero / full_scale * 100, full_scale
+
+
+def offset(values, celsius):
+    resistance = feedback_resistance(values)
+    simulated, full_scale = offset_pct(values, resistance)
+    factor = silicon_resistance_factor(require(values, "rf_sheet_kohm")[0], celsius)
+    silicon, silicon_full_scale = offset_pct(values, resistance * factor)
     static = require(values, "vsum_zero")[0]
-    return {"offset_pct": zero / full_scale * 100, "ota_static_pct": static / full_scale * 100,
-            "full_scale_v": full_scale}
+    return {"offset_pct": simulated, "ota_static_pct": static / full_scale * 100, "full_scale_v": full_scale,
+            "offset_silicon_pct": silicon, "full_scale_silicon_v": silicon_full_scale}
 
 
 def testmode(values):
@@ -241,7 +257,7 @@ def main(arguments):
         check_common_modes(values)
     figures = {
         "function": lambda: function(values),
-        "offset": lambda: offset(values),
+        "offset": lambda: offset(values, corner_temperature()),
         "testmode": lambda: testmode(values),
         "linearity": lambda: linearity(values, text),
         "noise": lambda: noise(values, folder, corner_temperature()),

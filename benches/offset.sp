@@ -11,7 +11,7 @@ vxd xd 0 pwl(0 0 {t0+50u} 0 {t0+50.001u} 10m)
 vyd yd 0 pwl(0 0 {t0+50u} 0 {t0+50.001u} 10m)
 
 .control
-save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) v(rfcopy) i(vrfcopy)
+save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) v(rfcopy) i(vrfcopy) v(rfsheet)
 tran 20n 102.9u
 let vout = v(outp) - v(outn)
 let vsum = v(sum_p) - v(sum_n)
@@ -21,6 +21,8 @@ meas tran rf_volts find v(rfcopy) at=0
 meas tran rf_current find i(vrfcopy) at=0
 let rf_ohms = -rf_volts/rf_current
 echo "rf_ohms = $&rf_ohms"
+meas tran rf_sheet_kohm find v(rfsheet) at=0
+echo "rf_sheet_kohm = $&rf_sheet_kohm"
 
 * equalized, four periods each
 meas tran ip_zero avg i(vsump) from=12.8125u to=52.8125u

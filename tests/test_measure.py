@@ -77,13 +77,38 @@ def test_function_figures():
 
 def test_offset_adds_the_summing_node_voltage():
     rf = 10e6
-    values = {"rf_ohms": 10e6,
+    values = {"rf_ohms": 10e6, "rf_sheet_kohm": 1.7,
               "isum_zero": 0.2e-9, "vsum_zero": 0.001, "isum_full": 50.2e-9, "vsum_full": 0.001}
-    figures = measure.offset(values)
+    figures = measure.offset(values, 25)
     assert figures["offset_pct"] == pytest.approx((0.2e-9 * rf + 0.001) / 0.5 * 100)
     assert figures["ota_static_pct"] == pytest.approx(0.2)
+    assert figures["offset_silicon_pct"] == pytest.approx(figures["offset_pct"])
     values["vsum_zero"] = values["vsum_full"] = -0.001
-    assert measure.offset(values)["offset_pct"] == pytest.approx((0.2e-9 * rf - 0.001) / 0.5 * 100)
+    assert measure.offset(values, 25)["offset_pct"] == pytest.approx((0.2e-9 * rf - 0.001) / 0.5 * 100)
+
+
+def test_silicon_resistance_at_the_ends_of_the_range():
+    assert measure.silicon_resistance_factor(1.7, 85) == pytest.approx(0.8705, abs=1e-4)
+    assert measure.silicon_resistance_factor(2.3, -40) == pytest.approx(1.1817, abs=1e-4)
+    assert measure.silicon_resistance_factor(2.0, 25) == 1
+
+
+def test_silicon_offset_grows_where_r_f_falls():
+    values = {"rf_ohms": 10e6, "rf_sheet_kohm": 1.7,
+              "isum_zero": 0.0, "vsum_zero": 0.001, "isum_full": 50e-9, "vsum_full": 0.001}
+    figures = measure.offset(values, 85)
+    assert figures["full_scale_silicon_v"] == pytest.approx(0.5 * 0.8705, rel=1e-4)
+    assert figures["offset_silicon_pct"] == pytest.approx(0.001 / (0.5 * 0.8705) * 100, rel=1e-4)
+    assert measure.offset(values, -40)["offset_silicon_pct"] < figures["offset_pct"]
+
+
+def test_silicon_offset_needs_the_sheet_resistance():
+    values = {"rf_ohms": 10e6, "isum_zero": 0.0, "vsum_zero": 0.001, "isum_full": 50e-9, "vsum_full": 0.001}
+    with pytest.raises(measure.MeasureError):
+        measure.offset(values, 85)
+    values["rf_sheet_kohm"] = 1700.0
+    with pytest.raises(measure.MeasureError):
+        measure.offset(values, 85)
 
 
 def test_testmode_mean_of_four_phases():
