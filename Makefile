@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/detector.toml
 
-.PHONY: all gmid rtl unit channel test signoff clean
+.PHONY: all gmid rtl layout layout-png unit channel test signoff clean
 
 all: gmid rtl
 
@@ -17,6 +17,18 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ rtl/sequencer.sv
 
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.tcl
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > magic.log
+	@grep -E '^(core|drc):' $(BUILD)/layout/magic.log
+	test -s $@
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py $(BUILD)/layout/core.gds doc/core_layout.png
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -24,8 +36,9 @@ unit:
 channel: rtl
 	signoff sim $(CONFIG) function --corner tt
 
-signoff: all
+signoff: all layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 test: unit signoff
 

@@ -1,5 +1,6 @@
 .subckt detector xp xn yp yn outp outn vxcm vycm ibias sx sy so p1 p2 vdd vss
 xbias ibias cascbias vxcm vycm vcm iref vdd vss bias
+* the input matrices stay schematic, with no wire estimate on their gate drives
 xswapx xp xn xpi xni sx vdd vss exchange wn=4 wp=4 lgn=0.35 lgp=0.35 wd=1 $ x matrix: 1.3 kohm at slow_cold, 6 ns with the source
 xswapy yp yn ypi yni sy vdd vss exchange wn=12 wp=12 lgn=0.35 lgp=0.35 wd=2 $ y matrix: 1.1 kohm at slow_cold, 40 ns into the y gates
 xcore xpi xni ypi yni sum_p sum_n so ibias cascbias loadbias vdd vss core

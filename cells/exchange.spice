@@ -23,8 +23,4 @@ xn3 ap cross bn vss sky130_fd_pr__nfet_01v8_lvt l={lgn} w={wn} nf=1 ad={wn*0.29}
 xp3 ap straight bn vdd sky130_fd_pr__pfet_01v8_lvt l={lgp} w={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ identical in every path
 xn4 an cross bp vss sky130_fd_pr__nfet_01v8_lvt l={lgn} w={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ identical in every path
 xp4 an straight bp vdd sky130_fd_pr__pfet_01v8_lvt l={lgp} w={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ identical in every path
-
-* wiring estimate
-cstraight straight vss 2f $ estimated wire load, gate drive to four switches
-ccross cross vss 2f $ estimated wire load, gate drive to four switches
 .ends

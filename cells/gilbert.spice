@@ -45,13 +45,4 @@ xln0 outn loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20
 xln1 outn loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
 xln2 outn loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
 xln3 outn loadbias vdd vdd sky130_fd_pr__pfet_01v8 l=20 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 800 um2 a side, gm/ID 10 at 2 uA
-
-* estimated wiring
-cwtail tail vss 10f
-cwxa xa vss 15f
-cwxb xb vss 15f
-cwya ya vss 10f
-cwyb yb vss 10f
-cwoutp outp vss 3f
-cwoutn outn vss 3f
 .ends gilbert
