@@ -237,6 +237,8 @@ set spines {
     {sum_p sum_n} {so so} {selb selb} {selpass selpass} {straight straight}
     {cross cross} {loadbias loadbias}
 }
+set pairs {{xa xb} {ya yb} {xp xn} {yp yn} {cellp celln} {sum_p sum_n}}
+set selects {so selb selpass straight cross}
 set ports {xp xn yp yn sum_p sum_n so tailbias cascbias loadbias vdd vss}
 
 # devices and their widths
@@ -269,31 +271,60 @@ proc rail_net {r} {
     return [expr {$below eq "n" || $above eq "n" ? "vss" : "vdd"}]
 }
 
+# track order in a channel: each pair mirrored about the common nets, and the select
+# nets fenced off by a vss track on each side so that they couple alike into both halves
+proc arrange {c part nets} {
+    global pairs selects
+    set first {}
+    set second {}
+    foreach pair $pairs {
+        lassign $pair a b
+        if {$a in $nets} {lappend first $a}
+        if {$b in $nets} {set second [linsert $second 0 $b]}
+    }
+    set common {}
+    set fence 0
+    foreach net $nets {
+        if {$net ni $first && $net ni $second} {lappend common $net}
+        if {$net in $selects} {set fence 1}
+    }
+    set fence [expr {$fence && [llength $first] > 0}]
+    set order {}
+    foreach net $first {lappend order [list $c,$part,$net $net]}
+    if {$fence} {lappend order [list $c,$part-fence1,vss vss]}
+    foreach net $common {lappend order [list $c,$part,$net $net]}
+    if {$fence} {lappend order [list $c,$part-fence2,vss vss]}
+    foreach net $second {lappend order [list $c,$part,$net $net]}
+    return $order
+}
+
 for {set c 0} {$c <= $count} {incr c} {
-    set lower($c) {}
-    set upper($c) {}
+    set lower {}
+    set upper {}
     set railnet($c) [rail_net $c]
     if {$c > 0} {
         foreach device [lindex $rows [expr {$c - 1}] 1] {
             foreach net [list [lindex $device 4] [lindex $device 6]] {
-                if {$net ne $railnet($c) && $net ni $lower($c)} {lappend lower($c) $net}
+                if {$net ne $railnet($c) && $net ni $lower} {lappend lower $net}
             }
         }
     }
     if {$c < $count} {
         foreach device [lindex $rows $c 1] {
             set net [lindex $device 5]
-            if {$net ne $railnet($c) && $net ni $upper($c)} {lappend upper($c) $net}
+            if {$net ne $railnet($c) && $net ni $upper} {lappend upper $net}
         }
     }
+    set tracks($c,lower) [arrange $c lower $lower]
+    set tracks($c,upper) [arrange $c upper $upper]
 }
 
 # vertical stack
 set y 0
 for {set c 0} {$c <= $count} {incr c} {
     set y [expr {$y + 1.0}]
-    foreach net $lower($c) {
-        set track($c,lower,$net) $y
+    foreach entry $tracks($c,lower) {
+        set track([lindex $entry 0]) $y
         set y [expr {$y + $track_pitch}]
     }
     set y [expr {$y + 0.4}]
@@ -303,9 +334,9 @@ for {set c 0} {$c <= $count} {incr c} {
         set wellbottom [expr {$y + 0.5}]
         set y [expr {$y + 1.5}]
     }
-    foreach net $upper($c) {
+    foreach entry $tracks($c,upper) {
         set y [expr {$y + $track_pitch}]
-        set track($c,upper,$net) $y
+        set track([lindex $entry 0]) $y
     }
     if {$c == $count} break
 

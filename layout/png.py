@@ -4,36 +4,33 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
-width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
+width = 900
 
-# drawing layers shown, as (layer, datatype, colour)
+# layer, datatype, colour, stipple
 layers = [
-    (64, 20, 0x80a0ff),
-    (65, 20, 0x30c030),
-    (65, 44, 0x208020),
-    (66, 20, 0xd02020),
-    (67, 20, 0x8040c0),
-    (68, 20, 0x2060ff),
-    (69, 20, 0xe0a000),
-    (70, 20, 0x00b0b0),
-    (71, 20, 0xff40ff),
+    (64, 20, 0x9db4ff, 2),
+    (65, 20, 0x20b020, 0),
+    (66, 20, 0xd02020, 0),
+    (67, 20, 0x9040c0, 3),
+    (68, 20, 0x3070ff, 3),
+    (69, 20, 0xe09000, 5),
+    (70, 20, 0x00a0a0, 5),
+    (71, 20, 0xff40ff, 5),
 ]
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-view.load_layout(gds, True)
+view.load_layout(gds, False)
 view.max_hier()
 view.clear_layers()
-for layer, datatype, colour in layers:
+for layer, datatype, colour, stipple in layers:
     node = lay.LayerPropertiesNode()
     node.source = f"{layer}/{datatype}@1"
     node.fill_color = colour
     node.frame_color = colour
-    node.dither_pattern = 5 if layer in (64, 69, 70) else 1
+    node.dither_pattern = stipple
     view.insert_layer(view.end_layers(), node)
 view.zoom_fit()
 box = view.box()
-height = int(width * box.height() / box.width())
-view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), True)
+view.save_image(png, width, int(width * box.height() / box.width()))
