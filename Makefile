@@ -22,7 +22,7 @@ layout: $(BUILD)/layout/core.gds
 $(BUILD)/layout/core.gds: layout/core.tcl
 	rm -rf $(BUILD)/layout
 	mkdir -p $(BUILD)/layout
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > magic.log
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > magic.log 2>&1
 	@grep -E '^(core|drc):' $(BUILD)/layout/magic.log
 	test -s $@
 

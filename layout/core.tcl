@@ -271,8 +271,9 @@ proc rail_net {r} {
     return [expr {$below eq "n" || $above eq "n" ? "vss" : "vdd"}]
 }
 
-# track order in a channel: each pair mirrored about the common nets, and the select
-# nets fenced off by a vss track on each side so that they couple alike into both halves
+# track order in a channel: each pair mirrored about the common nets, in alternate order
+# from one channel to the next, and the select nets fenced by vss tracks on every side,
+# because they would otherwise face a pair across a rail or a nearly empty matrix row
 proc arrange {c part nets} {
     global pairs selects
     set first {}
@@ -288,13 +289,18 @@ proc arrange {c part nets} {
         if {$net ni $first && $net ni $second} {lappend common $net}
         if {$net in $selects} {set fence 1}
     }
-    set fence [expr {$fence && [llength $first] > 0}]
+    set between [expr {$fence && [llength $first] > 0}]
     set order {}
     foreach net $first {lappend order [list $c,$part,$net $net]}
-    if {$fence} {lappend order [list $c,$part-fence1,vss vss]}
+    if {$between} {lappend order [list $c,$part-fence1,vss vss]}
     foreach net $common {lappend order [list $c,$part,$net $net]}
-    if {$fence} {lappend order [list $c,$part-fence2,vss vss]}
+    if {$between} {lappend order [list $c,$part-fence2,vss vss]}
     foreach net $second {lappend order [list $c,$part,$net $net]}
+    if {$c % 2} {set order [lreverse $order]}
+    if {$fence} {
+        set order [linsert $order 0 [list $c,$part-fence0,vss vss]]
+        lappend order [list $c,$part-fence3,vss vss]
+    }
     return $order
 }
 
