@@ -107,7 +107,6 @@ proc unit {model w l nf} {
     close $file
 
     set bottom [lindex [lindex $gate 0] 1]
-    set top [lindex [lindex $gate 0] 3]
     set stripes {}
     set bars {}
     foreach box $contacts {
@@ -118,7 +117,7 @@ proc unit {model w l nf} {
             lappend stripes [list [expr {($x0 + $x1) / 2}] $y0 $y1]
         }
     }
-    set geometry($name) [dict create bbox $bbox bottom $bottom top $top \
+    set geometry($name) [dict create bbox $bbox bottom $bottom \
         stripes [lsort -real -index 0 $stripes] bars $bars]
     return $name
 }
@@ -136,22 +135,16 @@ proc abba {count a b} {
     return $order
 }
 
-proc group {name} {
-    global units
-    lassign [dict get $units $name] model w l nf count
-    return [list $model $w $l $nf $count]
-}
-
 set rows {}
 
-lassign [group tail] model w l nf count
+lassign [dict get $units tail] model w l nf count
 set row {}
 for {set i 0} {$i < $count} {incr i} {
     lappend row [list $model $w $l $nf tail tailbias vss]
 }
 lappend rows [list n $row]
 
-lassign [group x] model w l nf count
+lassign [dict get $units x] model w l nf count
 set row {}
 foreach side [abba $count p n] {
     if {$side eq "p"} {
@@ -163,7 +156,7 @@ foreach side [abba $count p n] {
 lappend rows [list n $row]
 
 # y quad: every row and every column holds each device once, about one centroid
-lassign [group y] model w l nf count
+lassign [dict get $units y] model w l nf count
 set quad {
     a {ya yp xa}
     b {yb yn xa}
@@ -180,7 +173,7 @@ for {set r 0} {$r < $count} {incr r} {
     lappend rows [list n $row]
 }
 
-lassign [group cascode] model w l nf count
+lassign [dict get $units cascode] model w l nf count
 set row {}
 foreach side [abba $count p n] {
     if {$side eq "p"} {
@@ -214,7 +207,7 @@ set row [list \
 lappend rows [list p $row]
 
 # loads in rows of two units a side, with a dummy at each end
-lassign [group load] model w l nf count
+lassign [dict get $units load] model w l nf count
 set dummy [list $model $w $l $nf vdd vdd vdd]
 for {set r 0} {$r < $count / 2} {incr r} {
     set row [list $dummy]
@@ -416,6 +409,7 @@ set welltop [expr {$railat($count) + 1.0}]
 
 # spines
 set netchannels [dict create]
+set railchannels [dict create]
 foreach key [array names track] {
     lassign [split $key ,] c part net
     dict lappend netchannels $net $c,$part
@@ -502,7 +496,7 @@ foreach net $ports {
 
 select top cell
 lassign [box values] bx0 by0 bx1 by1
-puts "core: [expr {($bx1 - $bx0) * $grid}] x [expr {($by1 - $by0) * $grid}] um"
+puts [format "core: %.2f x %.2f um" [expr {($bx1 - $bx0) * $grid}] [expr {($by1 - $by0) * $grid}]]
 drc style drc(full)
 drc check
 drc catchup

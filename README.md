@@ -14,7 +14,7 @@ liege-square is a band-power detector IP for a vibration-sensor chip on SKY130 w
 
 ## Results
 
-Every figure below is from transistor-level schematics with junction areas and estimated wire loads, simulated in ngspice by `signoff run signoff/detector.toml` at the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), with 30 mismatch samples a corner for offset and 10 for test mode. The core is not drawn yet, so no figure is extracted. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice; the equalized estimate leaves out the 1/f noise of the core's devices, which equalization moves to the exchange frequency.
+Every figure below is from transistor-level schematics with junction areas and estimated wire loads, simulated in ngspice by `signoff run signoff/detector.toml` at the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), with 30 mismatch samples a corner for offset and 10 for test mode. The core's own wire estimates were dropped when it was drawn, and its extracted figure is given under Drawn core below. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice; the equalized estimate leaves out the 1/f noise of the core's devices, which equalization moves to the exchange frequency.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -46,12 +46,13 @@ Two commands set the project up and run it, from the repository root:
 |---|---|
 | `make channel` | builds the sequencer and runs the whole channel at the typical corner, printing full scale, quadrant error and supply current |
 | `make test` | builds everything from source, runs the project's own tests, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws the core into `build/layout/core.gds` (`make layout-png` also redraws `doc/core_layout.png`) |
 
 `.ci/run` installs what the tests need and calls `make test`.
 
 ## Tools
 
-The project needs ngspice 45 (with XSPICE d_cosim and KLU), Icarus Verilog, Python 3 with NumPy and pytest, GNU make, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs ngspice 45 (with XSPICE d_cosim and KLU), Icarus Verilog, Python 3 with NumPy and pytest, GNU make, the SKY130 PDK under `$PDK_ROOT`, Magic 8.3 for the layout, KLayout's Python module (`$PYTHON_EXE`) for its picture, and the `signoff` command, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ## Layout of the repository
 
@@ -60,10 +61,35 @@ The project needs ngspice 45 (with XSPICE d_cosim and KLU), Icarus Verilog, Pyth
 | `cells/` | one SPICE subcircuit a block: gilbert, exchange, core, averager, cmfb, bias and the detector top level |
 | `rtl/sequencer.sv` | the phase sequencer and test-mode decoder |
 | `benches/` | ngspice testbenches, their shared interface and the measurement script |
+| `layout/` | the core's layout script and the script that draws its picture |
 | `scripts/gmid.py` | gm/ID tables of the kit's devices (`make gmid`), from which the devices were sized |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | the design review table and the design notes |
 | `tests/` | tests of the measurement code, the planted faults and their cases |
+
+## Drawn core
+
+The core (the Gilbert cell with its loads and the output exchange matrix) is drawn by `layout/core.tcl` from the kit's device generators in Magic. Each unit device is a cell of its own, and the table of unit sizes and counts at the top of the script sets the rows. Devices sit in rows with their gates contacted below, and every net leaves its device on a metal2 stub to a metal3 track in the channel between rows. A tap rail runs through each channel. Nets that reach more than one channel join on metal2 spines at the sides, the p-side nets on the left and their n-side partners at the mirrored place on the right, and the select nets on both sides. In each channel the tracks of a pair lie mirrored about the common nets, in alternate order from one channel to the next, and the select nets are fenced by vss tracks on every side.
+
+| rows, bottom to top | arrangement |
+|---|---|
+| tail | four units |
+| X pair | A B B A, four fingers a unit |
+| Y quad | four rows of four, each row and each column holding every device once about one centroid |
+| cascodes | A B B A |
+| output matrix | an nfet row and a pfet row, mirrored about the centre line, with the select drivers in the middle |
+| loads | D A B B A D and D B A A B D, dummies tied to vdd |
+
+![core layout](doc/core_layout.png)
+
+`signoff run signoff/core.toml` gives these figures, on Magic's extraction with capacitance only:
+
+| figure | value |
+|---|---|
+| size | 165.6 by 206.9 um (34,271 um2) |
+| DRC in the kit's KLayout deck and in Magic's full rules | no errors |
+| LVS | matched |
+| nonlinearity at tt, slow_cold and fast_hot (at most 3%) | 0.129%, 0.194%, 0.091% |
 
 ## Interface
 

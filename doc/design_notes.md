@@ -30,6 +30,14 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The Y matrix is weakest mid-range, not at its lowest level.** With equal nfet and pfet sizes, conduction is lowest between 1.0 and 1.15 V, where the nfet fades before the pfet takes over. The switches bench sweeps each input level over its whole range.
 
+## Layout
+
+**The generators drew every device at the origin.** `sky130::sky130_fd_pr__nfet_01v8_draw` resets the box before it draws, so a device cannot be placed by the box. Each unit device is drawn into a cell of its own and placed as an instance, and the layout script reads its stripes and gate contacts back from the saved cell.
+
+**The select nets coupled into one core output only.** With the channel tracks in order of first use, selpass faced cellp across the nearly empty rows of the output matrix and across a tap rail, and their coupling was 3.4 fF against 0.5 fF into celln (`signoff extract signoff/core.toml core`). Every group of select tracks is now fenced by a vss track on each side, and the tracks of each pair alternate their order from one channel to the next. No select net couples more than 0.8 fF into either core output, and the two outputs differ by 0.24 fF at most.
+
+**The extracted row failed while the neighbouring blocks were listed as cells.** A row fails on the schematic when its bench holds a listed cell with no layout. signoff/core.toml lists the core alone, gives gilbert and exchange as further schematic files for LVS, and brings the bias, averager, CMFB and input matrices in through `[spice] include`.
+
 ## Benches and logic
 
 **The sequencer's outputs were 0 V at the operating point.** d_cosim holds its outputs low until Icarus first runs, after the operating point, and Icarus misses a reset that is low from time zero. The bench glue ORs sx, sy and so with reset and ANDs p1 and p2 with it, so a transient that starts in reset starts in phase 0. Reset is held over at least one rising clock edge.
