@@ -184,24 +184,30 @@ foreach side [abba $count p n] {
 }
 lappend rows [list n $row]
 
-# output matrix, mirrored about the centre line with the select drivers in the middle
+# output matrix, mirrored about the centre line, with the select drivers in rows of their own
+# between the nfet and pfet switches. A driver beside a switch couples its net into one
+# core output more than the other, and the exchange rectifies that into offset.
 set row [list \
     [list nfet_01v8_lvt $wn $lgn 1 cellp straight sum_p] \
     [list nfet_01v8_lvt $wn $lgn 1 cellp cross sum_n] \
-    [list nfet_01v8 $wd 0.15 1 straight selb vss] \
-    [list nfet_01v8 0.42 0.15 1 selb so vss] \
-    [list nfet_01v8 0.42 0.15 1 selpass vdd so] \
-    [list nfet_01v8 $wd 0.15 1 cross selpass vss] \
     [list nfet_01v8_lvt $wn $lgn 1 celln cross sum_p] \
     [list nfet_01v8_lvt $wn $lgn 1 celln straight sum_n]]
 lappend rows [list n $row]
 set row [list \
-    [list pfet_01v8_lvt $wp $lgp 1 cellp cross sum_p] \
-    [list pfet_01v8_lvt $wp $lgp 1 cellp straight sum_n] \
+    [list nfet_01v8 $wd 0.15 1 straight selb vss] \
+    [list nfet_01v8 0.42 0.15 1 selb so vss] \
+    [list nfet_01v8 0.42 0.15 1 selpass vdd so] \
+    [list nfet_01v8 $wd 0.15 1 cross selpass vss]]
+lappend rows [list n $row]
+set row [list \
     [list pfet_01v8 [expr {2 * $wd}] 0.15 1 straight selb vdd] \
     [list pfet_01v8 0.84 0.15 1 selb so vdd] \
     [list pfet_01v8 0.84 0.15 1 selpass vss so] \
-    [list pfet_01v8 [expr {2 * $wd}] 0.15 1 cross selpass vdd] \
+    [list pfet_01v8 [expr {2 * $wd}] 0.15 1 cross selpass vdd]]
+lappend rows [list p $row]
+set row [list \
+    [list pfet_01v8_lvt $wp $lgp 1 cellp cross sum_p] \
+    [list pfet_01v8_lvt $wp $lgp 1 cellp straight sum_n] \
     [list pfet_01v8_lvt $wp $lgp 1 celln straight sum_p] \
     [list pfet_01v8_lvt $wp $lgp 1 celln cross sum_n]]
 lappend rows [list p $row]

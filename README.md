@@ -77,7 +77,7 @@ The core (the Gilbert cell with its loads and the output exchange matrix) is dra
 | X pair | A B B A, four fingers a unit |
 | Y quad | four rows of four, each row and each column holding every device once about one centroid |
 | cascodes | A B B A |
-| output matrix | an nfet row and a pfet row, mirrored about the centre line, with the select drivers in the middle |
+| output matrix | nfet switches, nfet drivers, pfet drivers and pfet switches, each row mirrored about the centre line |
 | loads | D A B B A D and D B A A B D, dummies tied to vdd |
 
 ![core layout](doc/core_layout.png)

@@ -34,7 +34,7 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The generators drew every device at the origin.** `sky130::sky130_fd_pr__nfet_01v8_draw` resets the box before it draws, so a device cannot be placed by the box. Each unit device is drawn into a cell of its own and placed as an instance, and the layout script reads its stripes and gate contacts back from the saved cell.
 
-**The select nets coupled into one core output only.** With the channel tracks in order of first use, selpass faced cellp across the nearly empty rows of the output matrix and across a tap rail, and their coupling was 3.4 fF against 0.5 fF into celln (`signoff extract signoff/core.toml core`). Every group of select tracks is now fenced by a vss track on each side, and the tracks of each pair alternate their order from one channel to the next. No select net couples more than 0.8 fF into either core output, and the two outputs differ by 0.24 fF at most.
+**The extracted core had an offset of -0.86% of full scale, against none on the schematic.** The offset bench, run at tt without mismatch on the extracted core in place of the schematic one (`signoff sim` on a copy of signoff/core.toml that holds the offset bench), traced it to the select nets' coupling into cellp and celln. Charge that a select edge puts on a core output goes to the summing node that the output leaves, so any difference between the two outputs' coupling to one select net is rectified. Two causes were found. With the channel tracks in order of first use, selpass faced cellp across the nearly empty rows of the output matrix and across a tap rail (3.4 fF against 0.5 fF into celln). With the drivers in the switch rows, the straight driver sat beside a cellp switch and the crossed driver beside a celln switch. Every group of select tracks is now fenced by a vss track on each side, the tracks of each pair alternate their order from one channel to the next, and the drivers have rows of their own between the nfet and pfet switches. The couplings of so, straight and selpass into the two outputs now agree to 0.01 fF, those of cross and selb to 0.13 fF, and the offset of the extracted core is 0.01% at tt, 0.02% at slow_cold and 0.01% at fast_hot.
 
 **The extracted row failed while the neighbouring blocks were listed as cells.** A row fails on the schematic when its bench holds a listed cell with no layout. signoff/core.toml lists the core alone, gives gilbert and exchange as further schematic files for LVS, and brings the bias, averager, CMFB and input matrices in through `[spice] include`.
 
