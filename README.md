@@ -86,7 +86,7 @@ The core (the Gilbert cell with its loads and the output exchange matrix) is dra
 
 | figure | value |
 |---|---|
-| size | 165.6 by 206.9 um (34,271 um2) |
+| size | 165.6 by 215.1 um (35,632 um2) |
 | DRC in the kit's KLayout deck and in Magic's full rules | no errors |
 | LVS | matched |
 | nonlinearity at tt, slow_cold and fast_hot (at most 3%) | 0.129%, 0.194%, 0.091% |
