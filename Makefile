@@ -19,7 +19,7 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 
 layout: $(BUILD)/layout/core.gds
 
-# Magic would load a cell view left from an earlier run and draw over it, so the folder starts empty.
+# magic would load a cell view left from an earlier run and draw over it, so the folder starts empty
 $(BUILD)/layout/core.gds: layout/core.tcl
 	rm -rf $(BUILD)/layout
 	mkdir -p $(BUILD)/layout
