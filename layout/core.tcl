@@ -4,6 +4,7 @@ set units {
     x       {nfet_01v8 50 2  4 2}
     y       {nfet_01v8 25 10 2 4}
     cascode {nfet_01v8 4  1  1 2}
+    pcascode {pfet_01v8_lvt 4 1 1 2}
     load    {pfet_01v8 10 20 1 4}
 }
 
@@ -212,6 +213,17 @@ set row [list \
     [list pfet_01v8_lvt $wp $lgp 1 celln cross sum_n]]
 lappend rows [list p $row]
 
+lassign [dict get $units pcascode] model w l nf count
+set row {}
+foreach side [abba $count p n] {
+    if {$side eq "p"} {
+        lappend row [list $model $w $l $nf cellp pcascbias lp]
+    } else {
+        lappend row [list $model $w $l $nf celln pcascbias ln]
+    }
+}
+lappend rows [list p $row]
+
 # loads in rows of two units a side, with a dummy at each end
 lassign [dict get $units load] model w l nf count
 set dummy [list $model $w $l $nf vdd vdd vdd]
@@ -221,9 +233,9 @@ for {set r 0} {$r < $count / 2} {incr r} {
     set second [expr {$r % 2 == 0 ? "n" : "p"}]
     foreach side [abba [expr {$count / 2}] $first $second] {
         if {$side eq "p"} {
-            lappend row [list $model $w $l $nf cellp loadbias vdd]
+            lappend row [list $model $w $l $nf lp loadbias vdd]
         } else {
-            lappend row [list $model $w $l $nf celln loadbias vdd]
+            lappend row [list $model $w $l $nf ln loadbias vdd]
         }
     }
     lappend row $dummy
@@ -233,12 +245,12 @@ for {set r 0} {$r < $count / 2} {incr r} {
 # spine columns, inner to outer, left and right
 set spines {
     {vss vss} {vdd vdd} {tail tail} {xa xb} {ya yb} {yp yn} {cellp celln}
-    {sum_p sum_n} {so so} {selb selb} {selpass selpass} {straight straight}
+    {lp ln} {sum_p sum_n} {so so} {selb selb} {selpass selpass} {straight straight}
     {cross cross} {loadbias loadbias}
 }
-set pairs {{xa xb} {ya yb} {xp xn} {yp yn} {cellp celln} {sum_p sum_n}}
+set pairs {{xa xb} {ya yb} {xp xn} {yp yn} {cellp celln} {lp ln} {sum_p sum_n}}
 set selects {so selb selpass straight cross}
-set ports {xp xn yp yn sum_p sum_n so tailbias cascbias loadbias vdd vss}
+set ports {xp xn yp yn sum_p sum_n so tailbias cascbias pcascbias loadbias vdd vss}
 
 # devices and their widths
 set count [llength $rows]
@@ -272,8 +284,10 @@ proc rail_net {r} {
 
 # track order in a channel: each pair mirrored about the common nets, in alternate order
 # from one channel to the next, and the select nets fenced by vss tracks on every side,
-# because they would otherwise face a pair across a rail or a nearly empty matrix row
-proc arrange {c part nets} {
+# because they would otherwise face a pair across a rail or a nearly empty matrix row.
+# Drain pairs get a vss track next to the rail when a bias or select net lies across it,
+# since one member of the pair would face that net alone.
+proc arrange {c part nets {facing {}}} {
     global pairs selects
     set first {}
     set second {}
@@ -299,6 +313,14 @@ proc arrange {c part nets} {
     if {$fence} {
         set order [linsert $order 0 [list $c,$part-fence0,vss vss]]
         lappend order [list $c,$part-fence3,vss vss]
+    } elseif {[llength $first] > 0} {
+        set paired [concat {*}$pairs]
+        foreach net $facing {
+            if {$net ni $paired} {
+                lappend order [list $c,$part-fence4,vss vss]
+                break
+            }
+        }
     }
     return $order
 }
@@ -320,7 +342,7 @@ for {set c 0} {$c <= $count} {incr c} {
             if {$net ne $railnet($c) && $net ni $upper} {lappend upper $net}
         }
     }
-    set tracks($c,lower) [arrange $c lower $lower]
+    set tracks($c,lower) [arrange $c lower $lower $upper]
     set tracks($c,upper) [arrange $c upper $upper]
 }
 
@@ -466,9 +488,19 @@ dict for {net xs} $spinex {
     }
 }
 
-# tracks
+# tracks, with each fence as long as the longest track of its channel
 foreach key [array names track] {
+    set c [lindex [split $key ,] 0]
+    foreach x $reach($key) {
+        if {![info exists span($c)]} {set span($c) [list $x $x]}
+        lassign $span($c) x0 x1
+        set span($c) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+    }
+}
+foreach key [array names track] {
+    lassign [split $key ,] c part
     set xs [lsort -real $reach($key)]
+    if {[string match *fence* $part]} {set xs $span($c)}
     set ty $track($key)
     rect m3 [expr {[lindex $xs 0] - 0.19}] [expr {$ty - 0.2}] [expr {[lindex $xs end] + 0.19}] [expr {$ty + 0.2}]
 }
