@@ -14,11 +14,20 @@ FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep to
                      r"is not a valid .* line|unable to open|too (few|many) parameters|could not find a valid modelname",
                      re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)", re.IGNORECASE)
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")')
 
 
-def expand(path, seen=()):
-    """A deck's lines with every project include read in and $ROOT written out."""
+def subcircuits(path):
+    try:
+        return {name.lower() for name in SUBCIRCUIT.findall(Path(path).read_text())}
+    except OSError:
+        return set()
+
+
+def expand(path, seen=(), supplied=frozenset()):
+    """A deck's lines with every project include read in and $ROOT written out. An include whose subcircuits are all
+    in supplied is left out, as signoff leaves out a deck's own copy of a listed cell, such as the drawn core."""
     if path in seen:
         raise measure.MeasureError(f"{path} includes itself")
     lines = []
@@ -29,7 +38,10 @@ def expand(path, seen=()):
             target = target if target.is_absolute() else (path.parent / target).resolve()
             if not target.is_file():
                 raise measure.MeasureError(f"{path}: no file {target}")
-            lines += expand(target, (*seen, path))
+            defined = subcircuits(target)
+            if defined and defined <= supplied:
+                continue
+            lines += expand(target, (*seen, path), supplied)
         else:
             lines.append(line)
     return lines
@@ -37,7 +49,7 @@ def expand(path, seen=()):
 
 def compose(deck, folder, header, netlist):
     """The deck with the run's models and cells in front, its includes read in, and its co-simulation file linked."""
-    title, *body = expand(deck)
+    title, *body = expand(deck, supplied=frozenset(subcircuits(netlist)))
 
     def linked(match):
         target = Path(match[2])

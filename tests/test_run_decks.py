@@ -21,6 +21,18 @@ def test_compose_reads_in_includes_and_links_the_cosimulation(tmp_path):
     assert "$ROOT" not in text
 
 
+def test_compose_leaves_out_a_cell_that_the_netlist_supplies(tmp_path):
+    (tmp_path / "core.spice").write_text(".subckt core a b\nr1 a b 1k\n.ends core\n")
+    (tmp_path / "other.spice").write_text(".subckt other a b\nr2 a b 2k\n.ends other\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("deck\n.include core.spice\n.include other.spice\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.SUBCKT core a b\nX1 a b sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    text = run_decks.compose(deck, tmp_path, "h", netlist)
+    assert "r1 a b 1k" not in text
+    assert "r2 a b 2k" in text
+
+
 def test_compose_refuses_a_missing_include(tmp_path):
     deck = tmp_path / "bad.sp"
     deck.write_text("bad deck\n.include nowhere.inc\n.end\n")
