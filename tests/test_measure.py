@@ -144,6 +144,18 @@ def test_noise_in_percent_of_full_scale(tmp_path):
     assert figures["noise_equalized_pct"] == pytest.approx((0.09e-6 + resistors**2) ** 0.5 / 0.6 * 100)
 
 
+def test_noise_finds_the_extracted_core(tmp_path):
+    extracted = {"onoise_total": 0.5e-3,
+                 "onoise_total.m.xdut.xcore.x17.msky130_fd_pr__nfet_01v8": 0.4e-3,
+                 "onoise_total.m.xdut.xcore.x17.msky130_fd_pr__nfet_01v8.1overf": 0.4e-3,
+                 "onoise_total.m.xdut.xaverager.xm1a.msky130_fd_pr__nfet_01v8.1overf": 0.3e-3}
+    write_raw(tmp_path, extracted)
+    values = {"op_vout": 0.6, "op_zero_vout": 0.0, "noise_v": 0.5e-3, "rf_ohms": 12.7e6}
+    figures = measure.noise(values, tmp_path, 27.0)
+    resistors = measure.resistor_noise(12.7e6, 27.0)
+    assert figures["noise_equalized_pct"] == pytest.approx((0.09e-6 + resistors**2) ** 0.5 / 0.6 * 100)
+
+
 def test_noise_refuses_shares_that_do_not_add_up(tmp_path):
     write_raw(tmp_path, GENERATORS | {"onoise_total.m.xdut.xcore.xcell.xypa0.msky130_fd_pr__nfet_01v8.1overf": 0.8e-3})
     with pytest.raises(measure.MeasureError):
