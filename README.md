@@ -69,7 +69,7 @@ The project needs ngspice 45 (with XSPICE d_cosim and KLU), Icarus Verilog, Pyth
 
 ## Drawn core
 
-The core (the Gilbert cell with its loads and the output exchange matrix) is drawn by `layout/core.tcl` from the kit's device generators in Magic. Each unit device is a cell of its own, and the table of unit sizes and counts at the top of the script sets the rows. Devices sit in rows with their gates contacted below, and every net leaves its device on a metal2 stub to a metal3 track in the channel between rows. A tap rail runs through each channel. Nets that reach more than one channel join on metal2 spines at the sides, the p-side nets on the left and their n-side partners at the mirrored place on the right, and the select nets on both sides. In each channel the tracks of a pair lie mirrored about the common nets, in alternate order from one channel to the next, and the select nets are fenced by vss tracks on every side.
+The core (the Gilbert cell with its loads and the output exchange matrix) is drawn by `layout/core.tcl` from the kit's device generators in Magic. Each unit device is a cell of its own, and the table of unit sizes and counts at the top of the script sets the rows. Devices sit in rows with their gates contacted below, and every net leaves its device on a metal2 stub to a metal3 track in the channel between rows. A tap rail runs through each channel. Nets that reach more than one channel join on metal2 spines at the sides, the p-side nets on the left and their n-side partners at the mirrored place on the right, and the select nets on both sides. In each channel the tracks of a pair lie mirrored about the common nets, in alternate order from one channel to the next, and the select nets are fenced by vss tracks on every side. A pair of drain tracks also gets a vss track next to the rail when a bias or select net lies across it. Every fence runs the whole length of its channel, out past the spines.
 
 | rows, bottom to top | arrangement |
 |---|---|
@@ -78,6 +78,7 @@ The core (the Gilbert cell with its loads and the output exchange matrix) is dra
 | Y quad | four rows of four, each row and each column holding every device once about one centroid |
 | cascodes | A B B A |
 | output matrix | nfet switches, nfet drivers, pfet drivers and pfet switches, each row mirrored about the centre line |
+| load cascodes | A B B A, lvt pfets between the pfet switches and the loads |
 | loads | D A B B A D and D B A A B D, dummies tied to vdd |
 
 ![core layout](doc/core_layout.png)
@@ -86,7 +87,7 @@ The core (the Gilbert cell with its loads and the output exchange matrix) is dra
 
 | figure | value |
 |---|---|
-| size | 165.6 by 215.1 um (35,632 um2) |
+| size | 167.6 by 231.7 um (38,847 um2) |
 | DRC in the kit's KLayout deck and in Magic's full rules | no errors |
 | LVS | matched |
 | nonlinearity at tt, slow_cold and fast_hot (at most 3%) | 0.129%, 0.194%, 0.091% |

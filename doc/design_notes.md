@@ -36,7 +36,11 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The extracted core had an offset of -0.86% of full scale, against none on the schematic.** The offset bench, run at tt without mismatch on the extracted core in place of the schematic one (`signoff sim` on a copy of signoff/core.toml that holds the offset bench), traced it to the select nets' coupling into cellp and celln. Charge that a select edge puts on a core output goes to the summing node that the output leaves, so any difference between the two outputs' coupling to one select net is rectified. Two causes were found. With the channel tracks in order of first use, selpass faced cellp across the nearly empty rows of the output matrix and across a tap rail (3.4 fF against 0.5 fF into celln). With the drivers in the switch rows, the straight driver sat beside a cellp switch and the crossed driver beside a celln switch. Every group of select tracks is now fenced by a vss track on each side, the tracks of each pair alternate their order from one channel to the next, and the drivers have rows of their own between the nfet and pfet switches. The couplings of so, straight and selpass into the two outputs now agree to 0.01 fF, those of cross and selb to 0.13 fF, and the offset of the extracted core is 0.01% at tt, 0.02% at slow_cold and 0.01% at fast_hot.
 
-**The extracted row failed while the neighbouring blocks were listed as cells.** A row fails on the schematic when its bench holds a listed cell with no layout. signoff/core.toml lists the core alone, gives gilbert and exchange as further schematic files for LVS, and brings the bias, averager, CMFB and input matrices in through `[spice] include`.
+**The load cascodes brought the extracted core's offset back to 0.09% of full scale.** The four cascodes were placed in a row of their own between the pfet switches and the loads, so the bias nets across the rail from the drain pairs were no longer the same in neighbouring channels (celln faced loadbias over 2.2 fF against none from cellp), and the alternation no longer cancelled. Fencing each pair of drain tracks from such a net with a vss track halved the offset. The rest came from the select tracks, which run out to their spines past the ends of the fences, where celln faced selb and cross unshielded. With every fence as long as its channel, the couplings of each select net into cellp and celln agree to 0.005 fF, and the offset bench without mismatch on the extracted core (`signoff sim` with `--samples 0` on a copy of signoff/core.toml that holds the offset bench) gives -0.010% at tt, -0.004% at slow_cold and -0.018% at fast_hot.
+
+**The extracted row failed while the neighbouring blocks were listed as cells.** A row fails on the schematic when its bench holds a listed cell with no layout. signoff/core.toml lists the core alone, gives gilbert and exchange as further schematic files for LVS, and brings the bias, averager, CMFB and input matrices in through `[spice] include`. signoff/detector.toml lists the core with its layout beside the averager, CMFB and bias, so every detector bench simulates the extracted core, and the exchange of the input matrices comes in through `[spice] include`.
+
+**The test-mode decks held two cores.** The testmode bench composes its decks itself, and channel.inc brought in the schematic core after the extracted one that signoff supplies. The deck runner now leaves out an include whose subcircuits the netlist already holds, as signoff does for a plain deck.
 
 ## Benches and logic
 
