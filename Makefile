@@ -34,7 +34,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # the channel at the typical corner, printing its figures
-channel: rtl
+channel: rtl layout
 	signoff sim $(CONFIG) function --corner tt
 
 signoff: all layout
