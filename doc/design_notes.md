@@ -38,7 +38,7 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The load cascodes brought the extracted core's offset back to 0.09% of full scale.** The four cascodes were placed in a row of their own between the pfet switches and the loads, so the bias nets across the rail from the drain pairs were no longer the same in neighbouring channels (celln faced loadbias over 2.2 fF against none from cellp), and the alternation no longer cancelled. Fencing each pair of drain tracks from such a net with a vss track halved the offset. The rest came from the select tracks, which run out to their spines past the ends of the fences, where celln faced selb and cross unshielded. With every fence as long as its channel, the couplings of each select net into cellp and celln agree to 0.005 fF, and the offset bench without mismatch on the extracted core (`signoff sim` with `--samples 0` on a copy of signoff/core.toml that holds the offset bench) gives -0.010% at tt, -0.004% at slow_cold and -0.018% at fast_hot.
 
-**The extracted row failed while the neighbouring blocks were listed as cells.** A row fails on the schematic when its bench holds a listed cell with no layout. signoff/core.toml lists the core alone, gives gilbert and exchange as further schematic files for LVS, and brings the bias, averager, CMFB and input matrices in through `[spice] include`. signoff/detector.toml lists the core with its layout beside the averager, CMFB and bias, so every detector bench simulates the extracted core, and the exchange of the input matrices comes in through `[spice] include`.
+**The extracted row failed while the neighbouring blocks were listed as cells.** A row fails on the schematic when its bench holds a listed cell with no layout. signoff/core.toml lists the core alone, gives gilbert and exchange as further schematic files for LVS, and brings the bias, averager, CMFB and input matrices in through `[spice] include`. signoff/detector.toml lists the core with its layout beside the averager, CMFB and bias, so every detector bench simulates the extracted core, and the exchange of the input matrices comes in through `[spice] include`. A change to the core's schematic alone no longer reaches the benches, so the short Y quad fault shortens the units in the layout script as well as in the netlist.
 
 **The test-mode decks held two cores.** The testmode bench composes its decks itself, and channel.inc brought in the schematic core after the extracted one that signoff supplies. The deck runner now leaves out an include whose subcircuits the netlist already holds, as signoff does for a plain deck.
 
