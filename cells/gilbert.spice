@@ -52,12 +52,4 @@ xkp1 outp pcascbias lp vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 p
 xkn0 outn pcascbias ln vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/gds near 60 lifts the output resistance far above R_f
 xkn1 outn pcascbias ln vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/gds near 60 lifts the output resistance far above R_f
 
-* estimated wiring
-cwtail tail vss 10f
-cwxa xa vss 15f
-cwxb xb vss 15f
-cwya ya vss 10f
-cwyb yb vss 10f
-cwoutp outp vss 3f
-cwoutn outn vss 3f
 .ends gilbert
