@@ -50,6 +50,49 @@ echo "vsum_pn = $&vsum_pn"
 echo "vsum_np = $&vsum_np"
 echo "vsum_nn = $&vsum_nn"
 
+* OTA gain in the frozen phase, from the operating point at +10/+10 mV
+meas tran frozen_vout find vout at=0
+meas tran frozen_vsum find vsum at=0
+let ota_frozen_gain = -frozen_vout/frozen_vsum
+echo "ota_frozen_gain = $&ota_frozen_gain"
+
+* OTA gain with equalization running, fitted to the averages of periods 1 to 19
+let k = 1
+while k < 20
+  let period_start = 2.8125e-6 + 10e-6*k
+  let period_end = period_start + 10e-6
+  meas tran period_vout avg vout from=$&period_start to=$&period_end
+  meas tran period_vsum avg vsum from=$&period_start to=$&period_end
+  meas tran period_first find vout at=$&period_start
+  meas tran period_last find vout at=$&period_end
+  echo "period $&k $&period_vout $&period_vsum $&period_first $&period_last"
+  let k = k + 1
+end
+
+* kicks of the four p2 edges in the last full-scale period
+let kick_out = 0
+let kick_sum = 0
+let edge = 44.375e-6
+while edge < 52e-6
+  let edge_before = edge - 20e-9
+  let edge_after = edge + 900e-9
+  meas tran out_before find vout at=$&edge_before
+  meas tran out_low min vout from=$&edge to=$&edge_after
+  meas tran out_high max vout from=$&edge to=$&edge_after
+  meas tran sum_before find vsum at=$&edge_before
+  meas tran sum_low min vsum from=$&edge to=$&edge_after
+  meas tran sum_high max vsum from=$&edge to=$&edge_after
+  let out_step = out_before - out_low
+  let out_step = out_step + (out_high - out_before - out_step)*((out_high - out_before) gt out_step)
+  let kick_out = kick_out + (out_step - kick_out)*(out_step gt kick_out)
+  let sum_step = sum_before - sum_low
+  let sum_step = sum_step + (sum_high - sum_before - sum_step)*((sum_high - sum_before) gt sum_step)
+  let kick_sum = kick_sum + (sum_step - kick_sum)*(sum_step gt kick_sum)
+  let edge = edge + 2.5e-6
+end
+echo "p2_kick_out_v = $&kick_out"
+echo "p2_kick_sum_v = $&kick_sum"
+
 * supply current and common modes over the first quadrant's window
 meas tran idd avg i(vdd) from=12.8125u to=52.8125u
 let supply_current_a = -idd

@@ -13,6 +13,7 @@ CM_LIMIT_V = 0.020
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 QUADRANTS = {"pp": +1, "pn": -1, "np": -1, "nn": +1}
+PERIOD_S = 10e-6
 
 
 class MeasureError(Exception):
@@ -54,6 +55,40 @@ def read_sweeps(text):
             raise MeasureError(f"garbled sweep line: {line.strip()}")
         sweeps.setdefault(words[1], []).append(row)
     return {name: np.array(rows) for name, rows in sweeps.items()}
+
+
+def read_periods(text):
+    """Lines 'period K VOUT VSUM FIRST LAST' of a log: each period's mean output and summing-node voltages, and the
+    output at its two ends."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "period":
+            continue
+        try:
+            row = [float(word) for word in words[2:]]
+        except ValueError:
+            raise MeasureError(f"garbled period line: {line.strip()}") from None
+        if len(words) != 6 or not all(map(math.isfinite, row)):
+            raise MeasureError(f"garbled period line: {line.strip()}")
+        rows.append(row)
+    return np.array(rows).reshape(-1, 4)
+
+
+def effective_gain(periods, period_s=PERIOD_S):
+    """-VOUT/VSUM of the OTA from period averages, fitted with the output's slope and an offset, since the summing
+    node also carries the current that charges the output while it settles."""
+    periods = np.asarray(periods, float)
+    if periods.ndim != 2 or periods.shape[1] != 4 or len(periods) < 6:
+        raise MeasureError("the effective gain needs six or more periods")
+    vout, vsum, first, last = periods.T
+    terms = np.column_stack([vout, (last - first) / period_s, np.ones(len(vout))])
+    if np.linalg.matrix_rank(terms) < 3:
+        raise MeasureError("the periods do not move the output enough to fit the gain")
+    slope = np.linalg.lstsq(terms, vsum, rcond=None)[0][0]
+    if slope >= 0:
+        raise MeasureError("the summing node follows the output with the wrong sign, so the loop is not closed")
+    return -1 / slope
 
 
 def best_line_error(x, y):
@@ -102,13 +137,21 @@ def quadrant_error_pct(outputs, full_scale):
     return max(abs(QUADRANTS[name] * value - full_scale) for name, value in outputs.items()) / full_scale * 100
 
 
-def function(values):
+def function(values, text):
     resistance = feedback_resistance(values)
     outputs = {name: output_referred(values, name, resistance) for name in QUADRANTS}
     full_scale = outputs["pp"]
     current = require(values, "supply_current_a")[0]
+    frozen = require(values, "ota_frozen_gain")[0]
+    if frozen <= 0:
+        raise MeasureError(f"the frozen OTA gain came out as {frozen:.4g}, so the operating point is not the design's")
+    gain = effective_gain(read_periods(text))
+    kick_out, kick_sum = require(values, "p2_kick_out_v", "p2_kick_sum_v")
     return {"full_scale_v": full_scale, "quadrant_error_pct": quadrant_error_pct(outputs, full_scale),
-            "supply_current_ua": current * 1e6, "rf_mohm": resistance / 1e6}
+            "supply_current_ua": current * 1e6, "rf_mohm": resistance / 1e6,
+            "ota_effective_gain": gain, "ota_gain_ratio": gain / frozen,
+            "p2_kick_out_mv": kick_out * 1000, "p2_kick_sum_mv": kick_sum * 1000,
+            "p2_kick_out_pct": kick_out / positive(full_scale) * 100}
 
 
 def offset(values):
@@ -240,7 +283,7 @@ def main(arguments):
             raise MeasureError("the run printed no common-mode check (cmdev_*)")
         check_common_modes(values)
     figures = {
-        "function": lambda: function(values),
+        "function": lambda: function(values, text),
         "offset": lambda: offset(values),
         "testmode": lambda: testmode(values),
         "linearity": lambda: linearity(values, text),

@@ -9,6 +9,8 @@ vyd yd 0 dc 0
 * differential injection at the OTA gates, behind the averager's metal links
 vinjp xaverager.inp sum_p dc 0 ac 0
 vinjn xaverager.inn sum_n dc 0 ac 0
+iinjp 0 xaverager.inp dc 0 ac 0
+iinjn 0 xaverager.inn dc 0 ac 0
 * current injection beside the loadbias break, for the common-mode loop
 iinj 0 coreload dc 0 ac 0
 
@@ -25,21 +27,39 @@ echo "cmdev_vcm = $&cmdev_vcm"
 echo "ota_tail_vds = $&tail_vds"
 echo "ota_pair_current_ua = $&pair_current_ua"
 
-* differential loop, opened at the gate links
+* differential loop, opened at the gate links by voltage and then current injection
+* the pair's gate capacitance is not small against the summing node's, so voltage
+* injection alone reads the margin high
 alter @r.xaverager.rinp[resistance] = 1e15
 alter @r.xaverager.rinn[resistance] = 1e15
 alter vinjp acmag=0.5
 alter vinjn acmag=0.5
 alter vinjn acphase=180
 ac dec 20 10 100meg
-let loop = -(v(sum_p) - v(sum_n))/(v(xaverager.inp) - v(xaverager.inn))
+let dtv = -(v(sum_p) - v(sum_n))/(v(xaverager.inp) - v(xaverager.inn))
+let dtvdb = db(dtv)
+let dtvphase = 180/pi*cph(dtv)
+meas ac diff_v_phase find dtvphase when dtvdb=0 fall=1
+alter vinjp acmag=0
+alter vinjn acmag=0
+alter iinjp acmag=0.5
+alter iinjn acmag=0.5
+alter iinjn acphase=180
+ac dec 20 10 100meg
+let idelivered = -(i(vinjp) - i(vinjn))
+let dti = -idelivered/(1 + idelivered)
+let loop = (ac1.dtv*dti - 1)/(ac1.dtv + dti + 2)
 let loopdb = db(loop)
 let loopphase = 180/pi*cph(loop)
 meas ac diff_crossover_hz when loopdb=0 fall=1
 meas ac diff_phase find loopphase when loopdb=0 fall=1
 meas ac diff_dc_gain_db find loopdb at=10
 let phase_margin_deg = 180 + diff_phase
+let voltage_only_margin_deg = 180 + ac1.diff_v_phase
 echo "phase_margin_deg = $&phase_margin_deg"
+echo "voltage_only_margin_deg = $&voltage_only_margin_deg"
+alter iinjp acmag=0
+alter iinjn acmag=0
 
 * common-mode loop, opened at loadbias by voltage and then current injection
 alter @r.xaverager.rinp[resistance] = 0.01
@@ -53,7 +73,7 @@ alter vloadbias acmag=0
 alter iinj acmag=1
 ac dec 20 10 100meg
 let ti = -i(vloadbias)/(1 + i(vloadbias))
-let cmloop = (ac2.tv*ti - 1)/(ac2.tv + ti + 2)
+let cmloop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
 let cmloopdb = db(cmloop)
 let cmloopphase = 180/pi*cph(cmloop)
 meas ac cm_crossover_hz when cmloopdb=0 fall=1

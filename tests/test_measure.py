@@ -63,16 +63,70 @@ def test_feedback_resistance_refuses_nonsense():
         measure.feedback_resistance({})
 
 
-def test_function_figures():
-    rf = 11.7e6
-    values = {"rf_ohms": rf, "supply_current_a": 27.5e-6}
+def period_text(gain, tau=60e-6, offset=2e-4, count=19):
+    """Periods of an output relaxing towards +/-0.6 V, with the summing node at -(vout + tau dvout/dt)/gain."""
+    lines = []
+    for k in range(1, count + 1):
+        target = 0.6 if (k // 5) % 3 == 0 else -0.6
+        first, last = 0.6 * np.cos(k), target + (0.6 * np.cos(k) - target) * np.exp(-0.125)
+        vout = (first + last) / 2
+        vsum = -(vout + tau * (last - first) / 10e-6) / gain + offset
+        lines.append(f"period {k} {vout:.9g} {vsum:.9g} {first:.9g} {last:.9g}\n")
+    return "".join(lines)
+
+
+def function_values(rf):
+    values = {"rf_ohms": rf, "supply_current_a": 27.5e-6, "ota_frozen_gain": 540.0,
+              "p2_kick_out_v": 0.055, "p2_kick_sum_v": 0.032}
     for name, current in {"pp": 51e-9, "pn": -50e-9, "np": -51.5e-9, "nn": 50.5e-9}.items():
         values[f"isum_{name}"] = current
         values[f"vsum_{name}"] = 0.0
-    figures = measure.function(values)
+    return values
+
+
+def test_function_figures():
+    rf = 11.7e6
+    figures = measure.function(function_values(rf), period_text(128.0))
     assert figures["full_scale_v"] == pytest.approx(51e-9 * rf)
     assert figures["quadrant_error_pct"] == pytest.approx(1 / 51 * 100)
     assert figures["supply_current_ua"] == pytest.approx(27.5)
+    assert figures["ota_effective_gain"] == pytest.approx(128.0, rel=1e-4)
+    assert figures["ota_gain_ratio"] == pytest.approx(128 / 540, rel=1e-4)
+    assert figures["p2_kick_out_mv"] == pytest.approx(55.0)
+    assert figures["p2_kick_sum_mv"] == pytest.approx(32.0)
+    assert figures["p2_kick_out_pct"] == pytest.approx(0.055 / (51e-9 * rf) * 100)
+
+
+def test_effective_gain_separates_the_settling_current():
+    rows = measure.read_periods(period_text(500.0, tau=110e-6))
+    assert measure.effective_gain(rows) == pytest.approx(500.0, rel=1e-4)
+    plain = -rows[:, 0] / (rows[:, 1] - 2e-4)
+    assert not np.allclose(plain, 500.0, rtol=0.05)
+
+
+def test_effective_gain_refuses_an_open_loop_and_too_few_periods():
+    rows = measure.read_periods(period_text(500.0))
+    rows[:, 1] *= -1
+    with pytest.raises(measure.MeasureError):
+        measure.effective_gain(rows)
+    with pytest.raises(measure.MeasureError):
+        measure.effective_gain(measure.read_periods(period_text(500.0, count=4)))
+
+
+def test_garbled_period_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_periods("period 3 0.5 -0.001 0.4\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_periods("period 3 0.5 nan 0.4 0.6\n")
+
+
+def test_function_needs_its_gain_and_kicks():
+    values = function_values(11.7e6)
+    del values["p2_kick_sum_v"]
+    with pytest.raises(measure.MeasureError):
+        measure.function(values, period_text(128.0))
+    with pytest.raises(measure.MeasureError):
+        measure.function(function_values(11.7e6), "")
 
 
 def test_offset_adds_the_summing_node_voltage():
