@@ -3,6 +3,6 @@
 vsx sx 0 dc {sxlevel*vdd}
 vsy sy 0 dc {sylevel*vdd}
 vso so 0 dc {solevel*vdd}
-* p1 held high keeps the refresh capacitors on their references, so no node floats
-vp1 p1 0 dc {vdd}
-vp2 p2 0 dc 0
+* p2 held high keeps the refresh capacitors across the sense capacitors, so no node floats
+vp1 p1 0 dc 0
+vp2 p2 0 dc {vdd}

@@ -70,23 +70,28 @@ while k < 20
 end
 
 * kicks of the four p2 edges in the last full-scale period
+* Each kick is taken against the line through the 300 ns before its edge, because
+* the output still relaxes by about 0.4 mV/us there and the kicks are small.
 let kick_out = 0
 let kick_sum = 0
 let edge = 44.375e-6
 while edge < 52e-6
-  let edge_before = edge - 20e-9
-  let edge_after = edge + 900e-9
-  meas tran out_before find vout at=$&edge_before
-  meas tran out_low min vout from=$&edge to=$&edge_after
-  meas tran out_high max vout from=$&edge to=$&edge_after
-  meas tran sum_before find vsum at=$&edge_before
-  meas tran sum_low min vsum from=$&edge to=$&edge_after
-  meas tran sum_high max vsum from=$&edge to=$&edge_after
-  let out_step = out_before - out_low
-  let out_step = out_step + (out_high - out_before - out_step)*((out_high - out_before) gt out_step)
+  let line_start = edge - 320e-9
+  let line_end = edge - 20e-9
+  let window_end = edge + 300e-9
+  meas tran out_start find vout at=$&line_start
+  meas tran out_end find vout at=$&line_end
+  meas tran sum_start find vsum at=$&line_start
+  meas tran sum_end find vsum at=$&line_end
+  let out_dev = vout - out_end - (out_end - out_start)*(time - line_end)/300e-9
+  let sum_dev = vsum - sum_end - (sum_end - sum_start)*(time - line_end)/300e-9
+  meas tran out_low min out_dev from=$&edge to=$&window_end
+  meas tran out_high max out_dev from=$&edge to=$&window_end
+  meas tran sum_low min sum_dev from=$&edge to=$&window_end
+  meas tran sum_high max sum_dev from=$&edge to=$&window_end
+  let out_step = (0 - out_low) + (out_high + out_low)*(out_high gt (0 - out_low))
   let kick_out = kick_out + (out_step - kick_out)*(out_step gt kick_out)
-  let sum_step = sum_before - sum_low
-  let sum_step = sum_step + (sum_high - sum_before - sum_step)*((sum_high - sum_before) gt sum_step)
+  let sum_step = (0 - sum_low) + (sum_high + sum_low)*(sum_high gt (0 - sum_low))
   let kick_sum = kick_sum + (sum_step - kick_sum)*(sum_step gt kick_sum)
   let edge = edge + 2.5e-6
 end

@@ -151,7 +151,7 @@ def function(values, text):
             "supply_current_ua": current * 1e6, "rf_mohm": resistance / 1e6,
             "ota_effective_gain": gain, "ota_gain_ratio": gain / frozen,
             "p2_kick_out_mv": kick_out * 1000, "p2_kick_sum_mv": kick_sum * 1000,
-            "p2_kick_out_pct": kick_out / positive(full_scale) * 100}
+            "p2_kick_out_pct": kick_out / positive(full_scale) * 100, "p2_kick_sum_pct": kick_sum / full_scale * 100}
 
 
 def offset(values):

@@ -95,6 +95,7 @@ def test_function_figures():
     assert figures["p2_kick_out_mv"] == pytest.approx(55.0)
     assert figures["p2_kick_sum_mv"] == pytest.approx(32.0)
     assert figures["p2_kick_out_pct"] == pytest.approx(0.055 / (51e-9 * rf) * 100)
+    assert figures["p2_kick_sum_pct"] == pytest.approx(0.032 / (51e-9 * rf) * 100)
 
 
 def test_effective_gain_separates_the_settling_current():
