@@ -28,8 +28,8 @@ echo "ota_tail_vds = $&tail_vds"
 echo "ota_pair_current_ua = $&pair_current_ua"
 
 * differential loop, opened at the gate links by voltage and then current injection
-* the pair's gate capacitance is not small against the summing node's, so voltage
-* injection alone reads the margin high
+* The pair's gates are not a high impedance beside the summing node, so voltage
+* injection alone reads the margin about 15 degrees high.
 alter @r.xaverager.rinp[resistance] = 1e15
 alter @r.xaverager.rinn[resistance] = 1e15
 alter vinjp acmag=0.5
