@@ -50,6 +50,54 @@ echo "vsum_pn = $&vsum_pn"
 echo "vsum_np = $&vsum_np"
 echo "vsum_nn = $&vsum_nn"
 
+* OTA gain in the frozen phase, from the operating point at +10/+10 mV
+meas tran frozen_vout find vout at=0
+meas tran frozen_vsum find vsum at=0
+let ota_frozen_gain = -frozen_vout/frozen_vsum
+echo "ota_frozen_gain = $&ota_frozen_gain"
+
+* OTA gain with equalization running, fitted to the averages of periods 1 to 19
+let k = 1
+while k < 20
+  let period_start = 2.8125e-6 + 10e-6*k
+  let period_end = period_start + 10e-6
+  meas tran period_vout avg vout from=$&period_start to=$&period_end
+  meas tran period_vsum avg vsum from=$&period_start to=$&period_end
+  meas tran period_first find vout at=$&period_start
+  meas tran period_last find vout at=$&period_end
+  echo "period $&k $&period_vout $&period_vsum $&period_first $&period_last"
+  let k = k + 1
+end
+
+* kicks of the four p2 edges in the last full-scale period
+* Each kick is taken against the line through the 300 ns before its edge, because
+* the output still relaxes by about 0.4 mV/us there and the kicks are small.
+let kick_out = 0
+let kick_sum = 0
+let edge = 44.375e-6
+while edge < 52e-6
+  let line_start = edge - 320e-9
+  let line_end = edge - 20e-9
+  let window_end = edge + 300e-9
+  meas tran out_start find vout at=$&line_start
+  meas tran out_end find vout at=$&line_end
+  meas tran sum_start find vsum at=$&line_start
+  meas tran sum_end find vsum at=$&line_end
+  let out_dev = vout - out_end - (out_end - out_start)*(time - line_end)/300e-9
+  let sum_dev = vsum - sum_end - (sum_end - sum_start)*(time - line_end)/300e-9
+  meas tran out_low min out_dev from=$&edge to=$&window_end
+  meas tran out_high max out_dev from=$&edge to=$&window_end
+  meas tran sum_low min sum_dev from=$&edge to=$&window_end
+  meas tran sum_high max sum_dev from=$&edge to=$&window_end
+  let out_step = (0 - out_low) + (out_high + out_low)*(out_high gt (0 - out_low))
+  let kick_out = kick_out + (out_step - kick_out)*(out_step gt kick_out)
+  let sum_step = (0 - sum_low) + (sum_high + sum_low)*(sum_high gt (0 - sum_low))
+  let kick_sum = kick_sum + (sum_step - kick_sum)*(sum_step gt kick_sum)
+  let edge = edge + 2.5e-6
+end
+echo "p2_kick_out_v = $&kick_out"
+echo "p2_kick_sum_v = $&kick_sum"
+
 * supply current and common modes over the first quadrant's window
 meas tran idd avg i(vdd) from=12.8125u to=52.8125u
 let supply_current_a = -idd
