@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked from the specification and the plan alone. The findings R1 to R8 came from a first round of hand analysis, and S1 to S3 from a second reading of the plan and the specification. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the bench and row that cover it. No limit of the specification was eased for any of them.
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked from the specification and the plan alone. The findings R1 to R8 came from a first round of hand analysis, and S1 to S3 from a second reading of the plan and the specification. T1 to T7 came from a review of the simulated channel, which read the netlists and simulated a few cases at the three corners. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the bench and row that cover it. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -60,10 +60,45 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - S2
      - The extracted core is checked at DC only, so a coupling asymmetry from the so wiring to one core node is rectified by the exchange and can take the offset past 1% unseen.
      - serious
-     - The offset transient runs on the extracted core at every corner, and its shift from the schematic result is added to the 3-sigma figure.
-     - the core's extracted rows, pending until the core is drawn.
+     - The core is drawn with every select net fenced by vss tracks and routed symmetric to both core outputs, and every detector bench simulates the extracted core, so the offset row's 30 samples at every corner carry the layout's coupling. Without mismatch the extracted core gives -0.010, -0.004 and -0.018% of full scale at tt, slow_cold and fast_hot.
+     - offset (30 samples at every corner, extracted core); the layout's coupling check in the design notes.
    * - S3
      - R_f C_f of 80 us leaves most of the double-frequency term of a low-frequency input on the output, and no bench applies an AC input.
      - moderate
      - The datasheet states the band and the ripple that the next stage must average, and a sine bench checks the mean of the squared signal.
      - sine bench (row sine_mean), and the datasheet.
+   * - T1
+     - The stability bench opens the differential loop by voltage injection alone at the OTA gates, which reads 101 degrees of phase margin where both injections give 85 to 86.
+     - moderate
+     - A voltage and a current injection at the gate links, combined by Middlebrook's formula.
+     - stability, row phase_margin, at every corner.
+   * - T2
+     - The 1 pF refresh capacitors load each output with 2.5 Mohm, below the OTA's own output resistance, so the equalized OTA gain drops from 540 to 129 and each p2 edge kicks the output by 9.6% of full scale.
+     - serious
+     - Refresh capacitors of 10 fF, over ten times the OTA's output resistance, shorted in phase 1, with a 1 pF divider capacitor on cmctl.
+     - function, rows ota_effective_gain, p2_kick_out and p2_kick_sum, at every corner.
+   * - T3
+     - The offset at fast_hot is 0.80% at 3 sigma, too close to 1% for the coupling that a drawn core adds.
+     - serious
+     - The core's output resistance (15 to 19 Mohm, near R_f) multiplied the OTA's offset, so the loads are cascoded (450 to 640 Mohm). The start-up transient that the refresh loading kept on the summing nodes is cut with T2. The input common-mode loop's sink and reference mirror are cascoded, so the summing nodes stay well inside the benches' 20 mV check under mismatch.
+     - offset, 30 samples at every corner on the extracted core.
+   * - T4
+     - ngspice drops the temperature coefficient of res_xhigh_po, which puts R_f about 13% lower at 85 C on silicon, so full scale falls and the OTA's static term grows in percent of full scale.
+     - moderate
+     - The offset bench prints a silicon estimate from the same run, with R_f scaled by the kit's coefficients at the corner's sheet resistance.
+     - offset, row offset_silicon_hot (1% at 3 sigma over the 30 samples at fast_hot).
+   * - T5
+     - The CMFB overshoot after a common-mode step is 24% at slow_cold against 25%.
+     - moderate
+     - The cmctl divider is matched by 1 pF to vss, and the cmctl-side p2 switches are single nfets with matched dummies.
+     - startup, rows cmfb_stability and cmfb_overshoot_margin (20%), at every corner.
+   * - T6
+     - A simulator's diagnostic file (bsim4v5.out) is committed.
+     - minor
+     - The file is removed and ignored, and the gm/ID script runs ngspice in its build folder.
+     - none needed.
+   * - T7
+     - The frozen-phase noise at fast_hot is 0.190% against 0.2%, 80% of it the Y quad's 1/f noise, and neither layout nor mismatch moves it.
+     - minor
+     - The Y quad keeps 1,000 um2 a device, since twice the area would double the Y gates that the Y matrix settles in every phase. The decision and its figures are in the design notes.
+     - noise at every corner and at the crossings.

@@ -59,10 +59,11 @@ def deck(device, corner, outfile):
 
 
 def simulate(device, corner, folder):
-    raw = Path(folder) / f"{device}_{corner}.dat"
-    path = Path(folder) / f"{device}_{corner}.sp"
+    raw = Path(folder).resolve() / f"{device}_{corner}.dat"
+    path = Path(folder).resolve() / f"{device}_{corner}.sp"
     path.write_text(deck(device, corner, raw))
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
+    # ngspice leaves its model-check report (bsim4v5.out) in the folder it runs in
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     if done.returncode != 0 or not raw.exists():
         sys.exit(f"gmid: ngspice failed on {device} at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     data = np.loadtxt(raw, skiprows=1)

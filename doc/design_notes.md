@@ -22,13 +22,27 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The output common mode under mismatch reached 25 mV.** Fold-current mismatch is corrected by the common-mode control pair at only half its gain, because the DC path halves it. The control pair's tail is 4 uA instead of 2 uA, which brought the worst of 10 samples at tt to 15 mV.
 
-**Weak MOS devices could not form the CMFB's DC path.** With the sinks controlled directly, vbcm sat 0.1 to 0.33 V from vcm depending on the corner, and a MOS with that voltage across it is either saturated or changes its conductance by orders of magnitude between corners. The common mode is controlled through a pair that balances with cmctl at vcm, so vbcm = vdc = vcm, and the DC path is xhigh_po at 25 Mohm, ten times the refresh capacitor's switched resistance. One hundred times (250 Mohm) would need about 125,000 squares a resistor.
+**Weak MOS devices could not form the CMFB's DC path.** With the sinks controlled directly, vbcm sat 0.1 to 0.33 V from vcm depending on the corner, and a MOS with that voltage across it is either saturated or changes its conductance by orders of magnitude between corners. The common mode is controlled through a pair that balances with cmctl at vcm, so vbcm = vdc = vcm, and the DC path is xhigh_po at 25 Mohm. Since the refresh capacitors were cut to 10 fF (see below), the DC path is about a tenth of their switched resistance and sets the loop's low-frequency gain.
 
 **The exchange cell's netlist failed to parse.** A length parameter named `ln` collides with ngspice's logarithm. The parameters are `lgn` and `lgp`.
 
 **The straight and crossed gate drives were skewed by up to 173 ps.** A plain two-inverter chain delays one drive by an inverter. An always-on pass gate now matches the input inverter's delay, so both drives see one stage, and the skew is 75 ps or less.
 
 **The Y matrix is weakest mid-range, not at its lowest level.** With equal nfet and pfet sizes, conduction is lowest between 1.0 and 1.15 V, where the nfet fades before the pfet takes over. The switches bench sweeps each input level over its whole range.
+
+**The core's output resistance was close to R_f.** The offset bench gave 0.80% of full scale at 3 sigma at fast_hot, and its summing-node current term followed the OTA's static term in every sample. Moving the core side of the summing-node sources by 10 mV at the frozen operating point (stability deck's operating point, each corner) showed 15 to 19 Mohm a side, set by the uncascoded pfet loads, where the offset budget assumed ten times R_f. The OTA's offset therefore reached the output 1.6 to 1.9 times over. The loads now have lvt pfet cascodes (two units of w = 4, l = 1 a side) whose gate comes from a replica under 400 kohm in the bias block, and the output resistance is 450 to 640 Mohm.
+
+**Threshold shifts showed where the equalized offset comes from.** A 2 mV shift on one device group at a time, without mismatch, in the offset bench at fast_hot: the X pair and both input matrices give no offset at all, because an X offset multiplies a zero Y input, and the cascodes and output switches give under 0.01% of full scale. The loads and the Y devices act as a constant current at the core's outputs, which the output matrix alone chops, and a 2 mV shift of four load units gives 0.61% in the bench's window but 0.013% after 300 us. The transient starts from the phase-0 operating point, which holds this raw offset on the output, and the part of it that is still decaying in the window reaches the summing nodes through the OTA's finite gain. The CMFB repair below raised that gain fourfold. In two mismatch samples at fast_hot on the extracted core, before that repair, the window's figure and the one after 300 us differed by 0.13 and 0.16% of full scale.
+
+**The summing-node common mode sat 5 to 13 mV above vcm.** The input common-mode loop's 0.5 uA sink worked with its drain at loadbias (0.4 to 0.8 V) against its replica's 0.2 V and ran 3 to 6% high, and the reference side of the sense mirror (xmb) worked at 1.3 V V_SD against 0.16 to 0.21 V for xma under the folding cascode's source. The loop corrected both through the sense pair. The sink now has a cascode at its replica's density, and xmb a cascode at xpq's density, which brings the error at fast_hot from 12.6 to 2.9 mV (stability deck's operating point). With mismatch the worst of 30 samples had reached 20.5 mV, beyond the 20 mV that every bench checks.
+
+**The OTA phase margin read 15 degrees high.** The differential loop was opened by voltage injection alone at the OTA gates, which is exact only where the gate impedance far exceeds the summing node's, and the pair's 400 um2 gates do not. The stability testbench now injects a voltage and then a current at the same break and combines them (Middlebrook), as it does for the input common-mode loop. The margin is 85 to 86 degrees at the three corners, against 101 by voltage injection alone (`signoff sim signoff/detector.toml stability --corner C`).
+
+**The refresh capacitors loaded the differential output.** Refresh capacitors of 1 pF switched at 400 kHz put about 2.5 Mohm from each output to its common mode, below the OTA's output resistance of about 8 Mohm. The equalized OTA gain was therefore 129 against 540 frozen, and each p2 edge moved the output by 57 mV at tt. The refresh capacitors are now 10 fF, which keeps 97% of the frozen gain and leaves a kick of 0.8 mV (function testbench, tt). They are shorted in phase 1 rather than connected to vcm and vbcm, because those switches stepped vcm by 0.5 mV at every p1 edge.
+
+**The common-mode step crept and read as overshoot.** With 10 fF refresh capacitors, the DC path sets the loop's low-frequency gain, and it passes half the output common mode to cmctl while the sense capacitors passed about 0.7 at high frequency. A step then crept for tens of microseconds, and switch charge on cmctl (0.25 mV at each p2 edge at slow_cold) set the trough. A 1 pF capacitor from cmctl to vss matches the divider, and the cmctl-side switches are single nfets with matched dummies. The overshoot is 13.0, 10.8 and 9.5% at tt, slow_cold and fast_hot (startup testbench, before the load cascodes). The input common-mode loop margin fell by 3 degrees, to 48.9 at tt.
+
+**The Y quad stays at 1,000 um2 a device.** The frozen-phase noise at fast_hot is 0.188% of full scale against 0.2%, 79% of it the Y quad's 1/f noise and 20% the loads' (noise bench at fast_hot, shares of its generators). Layout and mismatch do not move this figure, and on silicon R_f's lower value at 85 C scales the noise and full scale alike. Twice the area would bring the figure near 0.15%, but it would double the 7 pF of Y gates that the Y matrix must settle in every phase, and with it the equalized gain lost to settling, and it would add 4,000 um2 to the core. The area is kept, with the figure 6% inside the limit at fast_hot and at its crossings. The equalized estimate is 0.044%.
 
 ## Layout
 
@@ -43,6 +57,8 @@ Each entry is a failure met while the channel was designed, with its cause and t
 **The test-mode decks held two cores.** The testmode bench composes its decks itself, and channel.inc brought in the schematic core after the extracted one that signoff supplies. The deck runner now leaves out an include whose subcircuits the netlist already holds, as signoff does for a plain deck.
 
 ## Benches and logic
+
+**A simulator's diagnostic file was committed.** ngspice writes bsim4v5.out into its working folder when a model parameter draws a warning, and the gm/ID script ran it in the repository's root. The script now runs ngspice in its build folder, and the file is removed and ignored by git.
 
 **The sequencer's outputs were 0 V at the operating point.** d_cosim holds its outputs low until Icarus first runs, after the operating point, and Icarus misses a reset that is low from time zero. The bench glue ORs sx, sy and so with reset and ANDs p1 and p2 with it, so a transient that starts in reset starts in phase 0. Reset is held over at least one rising clock edge.
 
