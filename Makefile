@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/detector.toml
 
-.PHONY: all gmid rtl unit channel test signoff clean
+.PHONY: all gmid rtl unit channel test signoff clean crossings crossing-runs
 
 all: gmid rtl
 
@@ -28,6 +28,46 @@ signoff: all
 	signoff run $(CONFIG)
 
 test: unit signoff
+
+# crossings of the supply and temperature ranges, outside CI
+CROSSINGS := $(BUILD)/crossings
+CROSSING_CONFIG := benches/crossings.toml
+CROSSING_BENCHES := startup function noise stability linearity switches
+CROSSING_NAMES := ss_cold_1v71 ss_cold_1v89 ff_hot_1v71 ss_cold_passives_low ff_hot_passives_high tt_cold tt_hot
+
+crossing_ss_cold_1v71 := --corner slow_cold --at vdd=1.71 --at temp=-40
+crossing_ss_cold_1v89 := --corner slow_cold --at vdd=1.89 --at temp=-40
+crossing_ff_hot_1v71 := --corner fast_hot --at vdd=1.71 --at temp=85
+crossing_ss_cold_passives_low := --corner slow_cold_passives_low
+crossing_ff_hot_passives_high := --corner fast_hot_passives_high
+crossing_tt_cold := --corner tt --at temp=-40
+crossing_tt_hot := --corner tt --at temp=85
+
+# the passive crossings are corners of a configuration of their own
+config_ss_cold_passives_low := $(CROSSING_CONFIG)
+config_ff_hot_passives_high := $(CROSSING_CONFIG)
+
+# startup first, since it is the longest
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach name,$(CROSSING_NAMES),$(CROSSINGS)/$(name)-$(bench).txt))
+
+crossings:
+	rm -rf $(CROSSINGS)
+	$(MAKE) -j2 crossing-runs
+	$(PYTHON) scripts/crossings.py $(CROSSINGS)
+
+crossing-runs: $(CROSSING_RUNS)
+
+crossing_name = $(firstword $(subst -, ,$*))
+crossing_command = signoff sim $(or $(config_$(crossing_name)),$(CONFIG)) $(lastword $(subst -, ,$*)) \
+  $(crossing_$(crossing_name)) --samples 0 -j 1 --out $(CROSSINGS)/$*
+
+# A run that misses a row still leaves its figures, so the summary judges completeness, not the exit status.
+$(CROSSINGS)/%.txt: $(BUILD)/rtl/sequencer.vvp
+	@mkdir -p $(CROSSINGS)
+	@echo '$$ $(crossing_command)' > $@.part
+	/usr/bin/time -f 'cpu_seconds = %U + %S' -o $(CROSSINGS)/$*.time $(crossing_command) >> $@.part 2>&1; \
+	  echo "exit = $$?" >> $@.part
+	mv $@.part $@
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+"""Summary of the crossings runs that 'make crossings' leaves in build/crossings.
+
+Prints a table of the figures and exits non-zero when a run left a row unmeasured. With --doc FILE, the
+results part of that document (between its two marker lines) is written afresh from the same runs.
+"""
+
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff/detector.toml"
+BENCHES = ["function", "linearity", "switches", "stability", "noise", "startup"]
+CROSSINGS = {
+    "ss_cold_1v71": "ss, 1.71 V, -40 C, passives high (the slow_cold corner)",
+    "ss_cold_1v89": "ss, 1.89 V, -40 C, passives high",
+    "ff_hot_1v71": "ff, 1.71 V, 85 C, passives low",
+    "ss_cold_passives_low": "ss, 1.71 V, -40 C, passives low",
+    "ff_hot_passives_high": "ff, 1.89 V, 85 C, passives high",
+    "tt_cold": "tt, 1.8 V, -40 C, passives typical",
+    "tt_hot": "tt, 1.8 V, 85 C, passives typical",
+}
+BEGIN = "<!-- results: written by scripts/crossings.py -->"
+END = "<!-- end of results -->"
+
+ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+DETAIL = re.compile(r"^(\S+)\s*(.*?) \(([^)]*)\) at ")
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+# figures that no row judges, printed beside the rows
+EXTRA = {"function": [("rf_mohm", "R_f, the bench's copy", "Mohm")],
+         "noise": [("noise_equalized_pct", "output noise, equalized estimate", "% of full scale rms")]}
+
+# short names for the terminal table
+SHORT = {"function_tt": "full scale V", "function": "quadrant %", "supply_current": "supply uA",
+         "nonlinearity": "nonlinearity %", "headroom_cold": "headroom nl. %", "noise": "noise %",
+         "phase_margin": "OTA margin deg", "cm_stability": "icm margin deg", "cmfb_stability": "CMFB overshoot %",
+         "startup": "cm error mV", "switch_x": "ron x kohm", "switch_y": "ron y kohm", "switch_out": "ron out kohm",
+         "switch_cmfb": "ron cmfb kohm"}
+
+
+def load_rows(path, seen=()):
+    """Every [[spec]] row of a configuration and the files that it includes."""
+    config = tomllib.loads(path.read_text())
+    included = config.get("include", [])
+    rows = []
+    for name in [included] if isinstance(included, str) else included:
+        other = ROOT / name
+        if other not in seen:
+            rows += load_rows(other, (*seen, path))
+    return rows + config.get("spec", [])
+
+
+def bench_rows(rows):
+    """The rows of each bench that a run without samples judges, in the configuration's order."""
+    found = {bench: [] for bench in BENCHES}
+    for row in rows:
+        bench = row.get("figure", "").split(".")[0]
+        if bench in found and not row.get("samples"):
+            found[bench].append(row)
+    return found
+
+
+def read_run(folder, crossing, bench):
+    """What one run printed: its command, exit status, cpu seconds, row lines and logged figures."""
+    run = {"command": "", "exit": None, "cpu_s": 0.0, "rows": {}, "values": {}}
+    text_file = folder / f"{crossing}-{bench}.txt"
+    if not text_file.is_file():
+        return None
+    for line in text_file.read_text(errors="replace").splitlines():
+        if line.startswith("$ "):
+            run["command"] = line[2:].strip()
+        elif line.startswith("exit = "):
+            run["exit"] = int(line.split("=")[1])
+        elif match := ROW_LINE.match(line):
+            run["rows"][match[1]] = (match[2], match[3])
+    time_file = folder / f"{crossing}-{bench}.time"
+    if time_file.is_file() and (match := re.search(r"cpu_seconds = ([\d.]+) \+ ([\d.]+)", time_file.read_text())):
+        run["cpu_s"] = float(match[1]) + float(match[2])
+    # the plain point only, not the headroom point at another amplitude
+    for log in sorted((folder / f"{crossing}-{bench}/spec/{bench}").glob("*/*.log")):
+        if "_amp_" not in log.parent.name:
+            for line in log.read_text(errors="replace").splitlines():
+                if match := VALUE_LINE.match(line):
+                    run["values"][match[1].lower()] = float(match[2])
+    return run
+
+
+def judged(row):
+    """Rows that the specification holds at every corner are judged at a crossing; the others are reported."""
+    return "corners" not in row
+
+
+def collect(folder, rows):
+    """One entry a crossing: its runs, its table lines and what was missing."""
+    results = {}
+    for crossing in CROSSINGS:
+        lines, missing, cpu = [], [], 0.0
+        commands = []
+        for bench, bench_row_list in rows.items():
+            run = read_run(folder, crossing, bench)
+            if run is None:
+                missing.append(f"{bench}: no run")
+                continue
+            cpu += run["cpu_s"]
+            commands.append(run["command"])
+            for row in bench_row_list:
+                status, detail = run["rows"].get(row["name"], ("not run", ""))
+                match = DETAIL.match(detail)
+                if not status.startswith(("met", "missed")) or not match:
+                    missing.append(f"{row['name']}: {detail or status}")
+                    lines.append((row, None, "", "no figure"))
+                    continue
+                value = float(match[1])
+                verdict = status.split(" on ")[0] if judged(row) else "reported"
+                lines.append((row, value, match[3], verdict))
+            for name, about, unit in EXTRA.get(bench, []):
+                value = run["values"].get(name)
+                lines.append(({"name": name, "about": about, "unit": unit, "corners": []}, value, "", "reported"))
+        results[crossing] = {"lines": lines, "missing": missing, "cpu_s": cpu, "commands": commands}
+    return results
+
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def terminal_table(results):
+    names = list(CROSSINGS)
+    header = ["figure"] + names
+    table = []
+    first = next(iter(results.values()))["lines"]
+    for row in [line[0] for line in first if line[0]["name"] in SHORT]:
+        cells = [SHORT[row["name"]]]
+        for crossing in names:
+            found = {line[0]["name"]: line for line in results[crossing]["lines"]}
+            _, value, _, verdict = found.get(row["name"], (row, None, "", "no figure"))
+            cells.append(number(value) + {"missed": " X", "no figure": "--"}.get(verdict, ""))
+        table.append(cells)
+    table.append(["core-minutes"] + [f"{results[crossing]['cpu_s'] / 60:.1f}" for crossing in names])
+    widths = [max(len(str(line[column])) for line in [header] + table) for column in range(len(header))]
+    for line in [header] + table:
+        print("  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)))
+    print("X: a row held at every corner is missed there. --: no figure.")
+
+
+def limit_words(row, limit):
+    if judged(row):
+        return limit
+    if not row.get("corners"):
+        return ""
+    return f"{limit} at {', '.join(row['corners'])} only"
+
+
+def markdown(results):
+    out = []
+    total = sum(result["cpu_s"] for result in results.values())
+    out.append(f"The whole set took {total / 60:.0f} core-minutes.")
+    for crossing, description in CROSSINGS.items():
+        result = results[crossing]
+        out += ["", f"### {crossing}", "", f"{description}, {result['cpu_s'] / 60:.1f} core-minutes.", "",
+                "| row | limit | value | unit | verdict |", "|---|---|---|---|---|"]
+        for row, value, limit, verdict in result["lines"]:
+            about = row.get("about", row["name"]).split(":")[0].split(";")[0]
+            out.append(f"| {row['name']} ({about}) | {limit_words(row, limit)} | {number(value)} | {row.get('unit', '')} | {verdict} |")
+        if result["missing"]:
+            out += ["", "Not measured: " + "; ".join(result["missing"]) + "."]
+        out += ["", "```"] + result["commands"] + ["```"]
+    return "\n".join(out)
+
+
+def write_doc(path, text):
+    document = path.read_text()
+    if BEGIN not in document or END not in document:
+        sys.exit(f"crossings: {path} has no results markers")
+    head, rest = document.split(BEGIN, 1)
+    tail = rest.split(END, 1)[1]
+    path.write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--doc", type=Path, help="write the results part of this document")
+    args = parser.parse_args()
+
+    results = collect(args.folder, bench_rows(load_rows(CONFIG)))
+    terminal_table(results)
+    if args.doc:
+        write_doc(args.doc, markdown(results))
+    missing = [f"{crossing} {item}" for crossing, result in results.items() for item in result["missing"]]
+    for item in missing:
+        print(f"not measured: {item}")
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
