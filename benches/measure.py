@@ -208,14 +208,18 @@ def worst(values):
     return max(values, key=abs)
 
 
-def startup(values):
-    deviations = require(values, "started_out", "started_sum", "stopped_out", "stopped_sum")
+def step_response(values):
+    """Overshoot of the output common mode below its final value after a common-mode current step."""
     base, peak, final, trough = require(values, "step_base", "step_peak", "step_final", "step_trough")
     if peak - final <= 0:
         raise MeasureError("the common-mode step gave no excursion above its final value")
-    return {"cm_error_mv": worst(deviations) * 1000,
-            "cmfb_overshoot_pct": max(0.0, final - trough) / (peak - final) * 100,
+    return {"cmfb_overshoot_pct": max(0.0, final - trough) / (peak - final) * 100,
             "cm_step_peak_mv": (peak - base) * 1000}
+
+
+def startup(values):
+    deviations = require(values, "started_out", "started_sum", "stopped_out", "stopped_sum")
+    return {"cm_error_mv": worst(deviations) * 1000} | step_response(values)
 
 
 def corner_temperature():
@@ -247,6 +251,7 @@ def main(arguments):
         "noise": lambda: noise(values, folder, corner_temperature()),
         "sine": lambda: sine(values),
         "startup": lambda: startup(values),
+        "cmstep": lambda: step_response(values),
     }
     if bench not in figures:
         raise MeasureError(f"no figures for bench {bench}")
