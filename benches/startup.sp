@@ -38,14 +38,33 @@ echo "stopped_sum = $&stopped_sum"
 
 * step response of the output common mode
 meas tran step_base avg cmout from=1020.9375u to=1030.9375u
-meas tran step_peak max cmout from=1030.9375u to=1060.9375u
-let step_level = step_peak - 0.02*(step_peak - step_base)
-meas tran step_peak_time when cmout=$&step_level fall=1 td=1030.9375u
+* The refresh leaves a ripple of about 1.3 mV peak to peak on the output common mode, so the step's
+* peak and trough are taken from averages over each 2.5 us refresh period. Raw extremes would count half
+* the ripple as overshoot.
+let step_peak = step_base
+let step_trough = step_base
+let period = 0
+while period < 12
+  let start = 1030.9375e-6 + period*2.5e-6
+  let stop = start + 2.5e-6
+  meas tran window avg cmout from=$&start to=$&stop
+  if window > step_peak
+    let step_peak = window
+    let step_trough = window
+  end
+  if window < step_trough
+    let step_trough = window
+  end
+  let period = period + 1
+end
 meas tran step_final avg cmout from=1050.9375u to=1060.9375u
-meas tran step_trough min cmout from=$&step_peak_time to=1060.9375u
+meas tran ripple_max max cmout from=1050.9375u to=1060.9375u
+meas tran ripple_min min cmout from=1050.9375u to=1060.9375u
+let cm_ripple_mv = 1000*(ripple_max - ripple_min)
 echo "step_base = $&step_base"
 echo "step_peak = $&step_peak"
 echo "step_final = $&step_final"
 echo "step_trough = $&step_trough"
+echo "cm_ripple_mv = $&cm_ripple_mv"
 .endc
 .end
