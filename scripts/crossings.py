@@ -23,6 +23,8 @@ CROSSINGS = {
     "tt_cold": "tt, 1.8 V, -40 C, passives typical",
     "tt_hot": "tt, 1.8 V, 85 C, passives typical",
 }
+# rows held at one corner that a crossing judges all the same: R_f's missing coefficient matters wherever it is cold
+ALSO_JUDGED = {"headroom_cold": [name for name in CROSSINGS if "cold" in name]}
 BEGIN = "<!-- results: written by scripts/crossings.py -->"
 END = "<!-- end of results -->"
 
@@ -32,7 +34,9 @@ VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[
 
 # figures that no row judges, printed beside the rows
 EXTRA = {"function": [("rf_mohm", "R_f, the bench's copy", "Mohm")],
-         "noise": [("noise_equalized_pct", "output noise, equalized estimate", "% of full scale rms")]}
+         "noise": [("noise_equalized_pct", "output noise, equalized estimate", "% of full scale rms")],
+         "startup": [("cm_step_peak_mv", "common-mode excursion of the step", "mV"),
+                     ("cm_ripple_mv", "common-mode refresh ripple, peak to peak", "mV")]}
 
 # short names for the terminal table
 SHORT = {"function_tt": "full scale V", "function": "quadrant %", "supply_current": "supply uA",
@@ -89,9 +93,9 @@ def read_run(folder, crossing, bench):
     return run
 
 
-def judged(row):
+def judged(row, crossing):
     """Rows that the specification holds at every corner are judged at a crossing; the others are reported."""
-    return "corners" not in row
+    return "corners" not in row or crossing in ALSO_JUDGED.get(row["name"], [])
 
 
 def collect(folder, rows):
@@ -115,7 +119,7 @@ def collect(folder, rows):
                     lines.append((row, None, "", "no figure"))
                     continue
                 value = float(match[1])
-                verdict = status.split(" on ")[0] if judged(row) else "reported"
+                verdict = status.split(" on ")[0] if judged(row, crossing) else "reported"
                 lines.append((row, value, match[3], verdict))
             for name, about, unit in EXTRA.get(bench, []):
                 value = run["values"].get(name)
@@ -128,12 +132,11 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
-def terminal_table(results):
+def terminal_table(results, rows):
     names = list(CROSSINGS)
     header = ["figure"] + names
     table = []
-    first = next(iter(results.values()))["lines"]
-    for row in [line[0] for line in first if line[0]["name"] in SHORT]:
+    for row in [row for bench in BENCHES for row in rows[bench] if row["name"] in SHORT]:
         cells = [SHORT[row["name"]]]
         for crossing in names:
             found = {line[0]["name"]: line for line in results[crossing]["lines"]}
@@ -147,8 +150,8 @@ def terminal_table(results):
     print("X: a row held at every corner is missed there. --: no figure.")
 
 
-def limit_words(row, limit):
-    if judged(row):
+def limit_words(row, limit, crossing):
+    if judged(row, crossing):
         return limit
     if not row.get("corners"):
         return ""
@@ -165,7 +168,7 @@ def markdown(results):
                 "| row | limit | value | unit | verdict |", "|---|---|---|---|---|"]
         for row, value, limit, verdict in result["lines"]:
             about = row.get("about", row["name"]).split(":")[0].split(";")[0]
-            out.append(f"| {row['name']} ({about}) | {limit_words(row, limit)} | {number(value)} | {row.get('unit', '')} | {verdict} |")
+            out.append(f"| {row['name']} ({about}) | {limit_words(row, limit, crossing)} | {number(value)} | {row.get('unit', '')} | {verdict} |")
         if result["missing"]:
             out += ["", "Not measured: " + "; ".join(result["missing"]) + "."]
         out += ["", "```"] + result["commands"] + ["```"]
@@ -187,8 +190,9 @@ def main():
     parser.add_argument("--doc", type=Path, help="write the results part of this document")
     args = parser.parse_args()
 
-    results = collect(args.folder, bench_rows(load_rows(CONFIG)))
-    terminal_table(results)
+    rows = bench_rows(load_rows(CONFIG))
+    results = collect(args.folder, rows)
+    terminal_table(results, rows)
     if args.doc:
         write_doc(args.doc, markdown(results))
     missing = [f"{crossing} {item}" for crossing, result in results.items() for item in result["missing"]]
