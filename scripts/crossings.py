@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Summary of the crossings runs that 'make crossings' leaves in build/crossings.
-
-Prints a table of the figures and exits non-zero when a run left a row unmeasured. With --doc FILE, the
-results part of that document (between its two marker lines) is written afresh from the same runs.
-"""
+"""Summary of the crossings runs in build/crossings, for the terminal and for doc/crossings.md."""
 
 import argparse
 import re
@@ -38,12 +34,23 @@ EXTRA = {"function": [("rf_mohm", "R_f, the bench's copy", "Mohm")],
          "startup": [("cm_step_peak_mv", "common-mode excursion of the step", "mV"),
                      ("cm_ripple_mv", "common-mode refresh ripple, peak to peak", "mV")]}
 
-# short names for the terminal table
-SHORT = {"function_tt": "full scale V", "function": "quadrant %", "supply_current": "supply uA",
-         "nonlinearity": "nonlinearity %", "headroom_cold": "headroom nl. %", "noise": "noise %",
-         "phase_margin": "OTA margin deg", "cm_stability": "icm margin deg", "cmfb_stability": "CMFB overshoot %",
-         "startup": "cm error mV", "switch_x": "ron x kohm", "switch_y": "ron y kohm", "switch_out": "ron out kohm",
-         "switch_cmfb": "ron cmfb kohm"}
+# names in the tables: short for the terminal, long for the document
+LABELS = {
+    "function_tt": ("full scale V", "full scale"),
+    "function": ("quadrant %", "quadrant error"),
+    "supply_current": ("supply uA", "supply current"),
+    "nonlinearity": ("nonlinearity %", "nonlinearity at 10 mV"),
+    "headroom_cold": ("headroom nl. %", "nonlinearity at 10.87 mV (headroom_cold)"),
+    "switch_x": ("ron x kohm", "on-resistance, x matrix"),
+    "switch_y": ("ron y kohm", "on-resistance, y matrix"),
+    "switch_out": ("ron out kohm", "on-resistance, output matrix"),
+    "switch_cmfb": ("ron cmfb kohm", "on-resistance, CMFB switches"),
+    "phase_margin": ("OTA margin deg", "OTA phase margin"),
+    "cm_stability": ("icm margin deg", "input common-mode loop margin"),
+    "noise": ("noise %", "output noise, frozen phase 0"),
+    "cmfb_stability": ("CMFB overshoot %", "CMFB overshoot after a common-mode step"),
+    "startup": ("cm error mV", "common-mode error after start-up and a stopped clock"),
+}
 
 
 def load_rows(path, seen=()):
@@ -132,21 +139,25 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
-def terminal_table(results, rows):
-    names = list(CROSSINGS)
-    header = ["figure"] + names
+def matrix(results, rows):
+    """Figures against crossings, with X where a row held at every corner is missed and -- where none was measured."""
     table = []
-    for row in [row for bench in BENCHES for row in rows[bench] if row["name"] in SHORT]:
-        cells = [SHORT[row["name"]]]
-        for crossing in names:
+    for row in [row for bench in BENCHES for row in rows[bench] if row["name"] in LABELS]:
+        cells = [row["name"]]
+        for crossing in CROSSINGS:
             found = {line[0]["name"]: line for line in results[crossing]["lines"]}
             _, value, _, verdict = found.get(row["name"], (row, None, "", "no figure"))
             cells.append(number(value) + {"missed": " X", "no figure": "--"}.get(verdict, ""))
         table.append(cells)
-    table.append(["core-minutes"] + [f"{results[crossing]['cpu_s'] / 60:.1f}" for crossing in names])
-    widths = [max(len(str(line[column])) for line in [header] + table) for column in range(len(header))]
-    for line in [header] + table:
-        print("  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)))
+    table.append(["core-minutes"] + [f"{results[crossing]['cpu_s'] / 60:.1f}" for crossing in CROSSINGS])
+    return table
+
+
+def terminal_table(results, rows):
+    lines = [["figure", *CROSSINGS]] + [[LABELS.get(line[0], (line[0],))[0], *line[1:]] for line in matrix(results, rows)]
+    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
+    for line in lines:
+        print("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip())
     print("X: a row held at every corner is missed there. --: no figure.")
 
 
@@ -158,17 +169,22 @@ def limit_words(row, limit, crossing):
     return f"{limit} at {', '.join(row['corners'])} only"
 
 
-def markdown(results):
-    out = []
+def markdown(results, rows):
     total = sum(result["cpu_s"] for result in results.values())
-    out.append(f"The whole set took {total / 60:.0f} core-minutes.")
+    out = [f"The whole set took {total / 60:.0f} core-minutes. In the overview, X marks a row held at every corner "
+           "that is missed at the crossing, and -- a row that was not measured.", "",
+           "| figure | " + " | ".join(CROSSINGS) + " |", "|---" * (len(CROSSINGS) + 1) + "|"]
+    units = {row["name"]: row.get("unit", "") for bench in BENCHES for row in rows[bench]}
+    for line in matrix(results, rows):
+        label = f"{LABELS[line[0]][1]}, {units[line[0]]}" if line[0] in LABELS else line[0]
+        out.append(f"| {label} | " + " | ".join(line[1:]) + " |")
     for crossing, description in CROSSINGS.items():
         result = results[crossing]
         out += ["", f"### {crossing}", "", f"{description}, {result['cpu_s'] / 60:.1f} core-minutes.", "",
                 "| row | limit | value | unit | verdict |", "|---|---|---|---|---|"]
         for row, value, limit, verdict in result["lines"]:
-            about = row.get("about", row["name"]).split(":")[0].split(";")[0]
-            out.append(f"| {row['name']} ({about}) | {limit_words(row, limit, crossing)} | {number(value)} | {row.get('unit', '')} | {verdict} |")
+            about = LABELS[row["name"]][1] if row["name"] in LABELS else row["about"]
+            out.append(f"| {about} | {limit_words(row, limit, crossing)} | {number(value)} | {row.get('unit', '')} | {verdict} |")
         if result["missing"]:
             out += ["", "Not measured: " + "; ".join(result["missing"]) + "."]
         out += ["", "```"] + result["commands"] + ["```"]
@@ -194,7 +210,8 @@ def main():
     results = collect(args.folder, rows)
     terminal_table(results, rows)
     if args.doc:
-        write_doc(args.doc, markdown(results))
+        write_doc(args.doc, markdown(results, rows))
+    # a missed row is the runs' verdict, and only an unmeasured one fails the target
     missing = [f"{crossing} {item}" for crossing, result in results.items() for item in result["missing"]]
     for item in missing:
         print(f"not measured: {item}")
