@@ -25,6 +25,12 @@ echo "cmdev_vcm = $&cmdev_vcm"
 echo "ota_tail_vds = $&tail_vds"
 echo "ota_pair_current_ua = $&pair_current_ua"
 
+* input levels, which the switches bench sweeps over 0.55 to 0.8 V (x) and 0.8 to 1.25 V (y)
+let vxcm_v = v(vxcm)
+let vycm_v = v(vycm)
+echo "vxcm_v = $&vxcm_v"
+echo "vycm_v = $&vycm_v"
+
 * differential loop, opened at the gate links
 alter @r.xaverager.rinp[resistance] = 1e15
 alter @r.xaverager.rinn[resistance] = 1e15

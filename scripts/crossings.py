@@ -30,6 +30,7 @@ VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[
 
 # figures that no row judges, printed beside the rows
 EXTRA = {"function": [("rf_mohm", "R_f, the bench's copy", "Mohm")],
+         "stability": [("vxcm_v", "x input level vxcm", "V"), ("vycm_v", "y input level vycm", "V")],
          "noise": [("noise_equalized_pct", "output noise, equalized estimate", "% of full scale rms")],
          "startup": [("cm_step_peak_mv", "common-mode excursion of the step", "mV"),
                      ("cm_ripple_mv", "common-mode refresh ripple, peak to peak", "mV")]}
