@@ -37,8 +37,10 @@ A row that the specification holds at every corner is judged at each crossing as
 
 ## Results
 
+Every row that the specification holds at every corner is met at every crossing. The set below was made on the circuit of commit b4c57ba in three parts. The function, linearity, switches and noise runs are from the first `make -j2 crossing-runs`. The startup runs were repeated after the bench was mended (see the findings), and the stability runs after the bench began to print the input levels. Both were repeated by their own targets, for example `make build/crossings/tt_hot-startup.txt`. Core-minutes are the processor time of each `signoff sim` and its simulations.
+
 <!-- results: written by scripts/crossings.py -->
-The whole set took 15 core-minutes. In the overview, X marks a row held at every corner that is missed at the crossing, and -- a row that was not measured.
+The whole set took 81 core-minutes. In the overview, X marks a row held at every corner that is missed at the crossing, and -- a row that was not measured.
 
 | figure | ss_cold_1v71 | ss_cold_1v89 | ff_hot_1v71 | ss_cold_passives_low | ff_hot_passives_high | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|
@@ -54,13 +56,13 @@ The whole set took 15 core-minutes. In the overview, X marks a row held at every
 | OTA phase margin, degrees | 100.6 | 100.6 | 101 | 101.6 | 99.85 | 101.3 | 100.3 |
 | input common-mode loop margin, degrees | 53.88 | 52.81 | 53.92 | 53.47 | 51.92 | 52.49 | 52.85 |
 | output noise, frozen phase 0, % of full scale rms | 0.1135 | 0.1135 | 0.19 | 0.1136 | 0.1883 | 0.1135 | 0.1891 |
-| CMFB overshoot after a common-mode step, % of the step | -- | -- | -- | -- | -- | -- | -- |
-| common-mode error after start-up and a stopped clock, mV | -- | -- | -- | -- | -- | -- | -- |
-| core-minutes | 2.2 | 2.4 | 1.8 | 2.2 | 2.0 | 2.2 | 2.1 |
+| CMFB overshoot after a common-mode step, % of the step | 0.06723 | 0.08304 | 0.04054 | 0.04045 | 0.09627 | 0.06598 | 0.06774 |
+| common-mode error after start-up and a stopped clock, mV | -7.236 | -6.923 | 11.71 | -7.021 | 6.06 | -6.957 | 7.499 |
+| core-minutes | 12.5 | 11.9 | 13.0 | 11.4 | 11.7 | 9.8 | 11.2 |
 
 ### ss_cold_1v71
 
-ss, 1.71 V, -40 C, passives high (the slow_cold corner), 2.2 core-minutes.
+ss, 1.71 V, -40 C, passives high (the slow_cold corner), 12.5 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
@@ -76,10 +78,14 @@ ss, 1.71 V, -40 C, passives high (the slow_cold corner), 2.2 core-minutes.
 | on-resistance, CMFB switches | at most 100 | 17.1 | kohm | met |
 | OTA phase margin | at least 55 | 100.6 | degrees | met |
 | input common-mode loop margin | at least 45 | 53.88 | degrees | met |
+| x input level vxcm |  | 0.7657 | V | reported |
+| y input level vycm |  | 1.082 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.1135 | % of full scale rms | met |
 | output noise, equalized estimate |  | 0.02052 | % of full scale rms | reported |
-
-Not measured: startup: no run.
+| CMFB overshoot after a common-mode step | at most 25 | 0.06723 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -7.236 | mV | met |
+| common-mode excursion of the step |  | 12.22 | mV | reported |
+| common-mode refresh ripple, peak to peak |  | 1.039 | mV | reported |
 
 ```
 signoff sim signoff/detector.toml function --corner slow_cold --at vdd=1.71 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v71-function
@@ -87,11 +93,12 @@ signoff sim signoff/detector.toml linearity --corner slow_cold --at vdd=1.71 --a
 signoff sim signoff/detector.toml switches --corner slow_cold --at vdd=1.71 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v71-switches
 signoff sim signoff/detector.toml stability --corner slow_cold --at vdd=1.71 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v71-stability
 signoff sim signoff/detector.toml noise --corner slow_cold --at vdd=1.71 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v71-noise
+signoff sim signoff/detector.toml startup --corner slow_cold --at vdd=1.71 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v71-startup
 ```
 
 ### ss_cold_1v89
 
-ss, 1.89 V, -40 C, passives high, 2.4 core-minutes.
+ss, 1.89 V, -40 C, passives high, 11.9 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
@@ -107,10 +114,14 @@ ss, 1.89 V, -40 C, passives high, 2.4 core-minutes.
 | on-resistance, CMFB switches | at most 100 | 10.58 | kohm | met |
 | OTA phase margin | at least 55 | 100.6 | degrees | met |
 | input common-mode loop margin | at least 45 | 52.81 | degrees | met |
+| x input level vxcm |  | 0.7701 | V | reported |
+| y input level vycm |  | 1.092 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.1135 | % of full scale rms | met |
 | output noise, equalized estimate |  | 0.02051 | % of full scale rms | reported |
-
-Not measured: startup: no run.
+| CMFB overshoot after a common-mode step | at most 25 | 0.08304 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.923 | mV | met |
+| common-mode excursion of the step |  | 11.67 | mV | reported |
+| common-mode refresh ripple, peak to peak |  | 1.192 | mV | reported |
 
 ```
 signoff sim signoff/detector.toml function --corner slow_cold --at vdd=1.89 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v89-function
@@ -118,11 +129,12 @@ signoff sim signoff/detector.toml linearity --corner slow_cold --at vdd=1.89 --a
 signoff sim signoff/detector.toml switches --corner slow_cold --at vdd=1.89 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v89-switches
 signoff sim signoff/detector.toml stability --corner slow_cold --at vdd=1.89 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v89-stability
 signoff sim signoff/detector.toml noise --corner slow_cold --at vdd=1.89 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v89-noise
+signoff sim signoff/detector.toml startup --corner slow_cold --at vdd=1.89 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v89-startup
 ```
 
 ### ff_hot_1v71
 
-ff, 1.71 V, 85 C, passives low, 1.8 core-minutes.
+ff, 1.71 V, 85 C, passives low, 13.0 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
@@ -138,10 +150,14 @@ ff, 1.71 V, 85 C, passives low, 1.8 core-minutes.
 | on-resistance, CMFB switches | at most 100 | 7.808 | kohm | met |
 | OTA phase margin | at least 55 | 101 | degrees | met |
 | input common-mode loop margin | at least 45 | 53.92 | degrees | met |
+| x input level vxcm |  | 0.5656 | V | reported |
+| y input level vycm |  | 0.8297 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.19 | % of full scale rms | met |
 | output noise, equalized estimate |  | 0.0446 | % of full scale rms | reported |
-
-Not measured: startup: no run.
+| CMFB overshoot after a common-mode step | at most 25 | 0.04054 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | 11.71 | mV | met |
+| common-mode excursion of the step |  | 14.76 | mV | reported |
+| common-mode refresh ripple, peak to peak |  | 1.377 | mV | reported |
 
 ```
 signoff sim signoff/detector.toml function --corner fast_hot --at vdd=1.71 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_1v71-function
@@ -149,11 +165,12 @@ signoff sim signoff/detector.toml linearity --corner fast_hot --at vdd=1.71 --at
 signoff sim signoff/detector.toml switches --corner fast_hot --at vdd=1.71 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_1v71-switches
 signoff sim signoff/detector.toml stability --corner fast_hot --at vdd=1.71 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_1v71-stability
 signoff sim signoff/detector.toml noise --corner fast_hot --at vdd=1.71 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_1v71-noise
+signoff sim signoff/detector.toml startup --corner fast_hot --at vdd=1.71 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_1v71-startup
 ```
 
 ### ss_cold_passives_low
 
-ss, 1.71 V, -40 C, passives low, 2.2 core-minutes.
+ss, 1.71 V, -40 C, passives low, 11.4 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
@@ -169,10 +186,14 @@ ss, 1.71 V, -40 C, passives low, 2.2 core-minutes.
 | on-resistance, CMFB switches | at most 100 | 17.1 | kohm | met |
 | OTA phase margin | at least 55 | 101.6 | degrees | met |
 | input common-mode loop margin | at least 45 | 53.47 | degrees | met |
+| x input level vxcm |  | 0.7127 | V | reported |
+| y input level vycm |  | 0.9495 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.1136 | % of full scale rms | met |
 | output noise, equalized estimate |  | 0.02066 | % of full scale rms | reported |
-
-Not measured: startup: no run.
+| CMFB overshoot after a common-mode step | at most 25 | 0.04045 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -7.021 | mV | met |
+| common-mode excursion of the step |  | 12.55 | mV | reported |
+| common-mode refresh ripple, peak to peak |  | 1.36 | mV | reported |
 
 ```
 signoff sim benches/crossings.toml function --corner slow_cold_passives_low --samples 0 -j 1 --out build/crossings/ss_cold_passives_low-function
@@ -180,11 +201,12 @@ signoff sim benches/crossings.toml linearity --corner slow_cold_passives_low --s
 signoff sim benches/crossings.toml switches --corner slow_cold_passives_low --samples 0 -j 1 --out build/crossings/ss_cold_passives_low-switches
 signoff sim benches/crossings.toml stability --corner slow_cold_passives_low --samples 0 -j 1 --out build/crossings/ss_cold_passives_low-stability
 signoff sim benches/crossings.toml noise --corner slow_cold_passives_low --samples 0 -j 1 --out build/crossings/ss_cold_passives_low-noise
+signoff sim benches/crossings.toml startup --corner slow_cold_passives_low --samples 0 -j 1 --out build/crossings/ss_cold_passives_low-startup
 ```
 
 ### ff_hot_passives_high
 
-ff, 1.89 V, 85 C, passives high, 2.0 core-minutes.
+ff, 1.89 V, 85 C, passives high, 11.7 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
@@ -200,10 +222,14 @@ ff, 1.89 V, 85 C, passives high, 2.0 core-minutes.
 | on-resistance, CMFB switches | at most 100 | 6.383 | kohm | met |
 | OTA phase margin | at least 55 | 99.85 | degrees | met |
 | input common-mode loop margin | at least 45 | 51.92 | degrees | met |
+| x input level vxcm |  | 0.624 | V | reported |
+| y input level vycm |  | 0.9748 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.1883 | % of full scale rms | met |
 | output noise, equalized estimate |  | 0.04404 | % of full scale rms | reported |
-
-Not measured: startup: no run.
+| CMFB overshoot after a common-mode step | at most 25 | 0.09627 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | 6.06 | mV | met |
+| common-mode excursion of the step |  | 14.44 | mV | reported |
+| common-mode refresh ripple, peak to peak |  | 1.37 | mV | reported |
 
 ```
 signoff sim benches/crossings.toml function --corner fast_hot_passives_high --samples 0 -j 1 --out build/crossings/ff_hot_passives_high-function
@@ -211,11 +237,12 @@ signoff sim benches/crossings.toml linearity --corner fast_hot_passives_high --s
 signoff sim benches/crossings.toml switches --corner fast_hot_passives_high --samples 0 -j 1 --out build/crossings/ff_hot_passives_high-switches
 signoff sim benches/crossings.toml stability --corner fast_hot_passives_high --samples 0 -j 1 --out build/crossings/ff_hot_passives_high-stability
 signoff sim benches/crossings.toml noise --corner fast_hot_passives_high --samples 0 -j 1 --out build/crossings/ff_hot_passives_high-noise
+signoff sim benches/crossings.toml startup --corner fast_hot_passives_high --samples 0 -j 1 --out build/crossings/ff_hot_passives_high-startup
 ```
 
 ### tt_cold
 
-tt, 1.8 V, -40 C, passives typical, 2.2 core-minutes.
+tt, 1.8 V, -40 C, passives typical, 9.8 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
@@ -231,10 +258,14 @@ tt, 1.8 V, -40 C, passives typical, 2.2 core-minutes.
 | on-resistance, CMFB switches | at most 100 | 8.898 | kohm | met |
 | OTA phase margin | at least 55 | 101.3 | degrees | met |
 | input common-mode loop margin | at least 45 | 52.49 | degrees | met |
+| x input level vxcm |  | 0.7269 | V | reported |
+| y input level vycm |  | 1.007 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.1135 | % of full scale rms | met |
 | output noise, equalized estimate |  | 0.02055 | % of full scale rms | reported |
-
-Not measured: startup: no run.
+| CMFB overshoot after a common-mode step | at most 25 | 0.06598 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.957 | mV | met |
+| common-mode excursion of the step |  | 11.97 | mV | reported |
+| common-mode refresh ripple, peak to peak |  | 1.094 | mV | reported |
 
 ```
 signoff sim signoff/detector.toml function --corner tt --at temp=-40 --samples 0 -j 1 --out build/crossings/tt_cold-function
@@ -242,11 +273,12 @@ signoff sim signoff/detector.toml linearity --corner tt --at temp=-40 --samples 
 signoff sim signoff/detector.toml switches --corner tt --at temp=-40 --samples 0 -j 1 --out build/crossings/tt_cold-switches
 signoff sim signoff/detector.toml stability --corner tt --at temp=-40 --samples 0 -j 1 --out build/crossings/tt_cold-stability
 signoff sim signoff/detector.toml noise --corner tt --at temp=-40 --samples 0 -j 1 --out build/crossings/tt_cold-noise
+signoff sim signoff/detector.toml startup --corner tt --at temp=-40 --samples 0 -j 1 --out build/crossings/tt_cold-startup
 ```
 
 ### tt_hot
 
-tt, 1.8 V, 85 C, passives typical, 2.1 core-minutes.
+tt, 1.8 V, 85 C, passives typical, 11.2 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
@@ -262,10 +294,14 @@ tt, 1.8 V, 85 C, passives typical, 2.1 core-minutes.
 | on-resistance, CMFB switches | at most 100 | 8.616 | kohm | met |
 | OTA phase margin | at least 55 | 100.3 | degrees | met |
 | input common-mode loop margin | at least 45 | 52.85 | degrees | met |
+| x input level vxcm |  | 0.6092 | V | reported |
+| y input level vycm |  | 0.9156 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.1891 | % of full scale rms | met |
 | output noise, equalized estimate |  | 0.04432 | % of full scale rms | reported |
-
-Not measured: startup: no run.
+| CMFB overshoot after a common-mode step | at most 25 | 0.06774 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | 7.499 | mV | met |
+| common-mode excursion of the step |  | 14.74 | mV | reported |
+| common-mode refresh ripple, peak to peak |  | 1.086 | mV | reported |
 
 ```
 signoff sim signoff/detector.toml function --corner tt --at temp=85 --samples 0 -j 1 --out build/crossings/tt_hot-function
@@ -273,6 +309,7 @@ signoff sim signoff/detector.toml linearity --corner tt --at temp=85 --samples 0
 signoff sim signoff/detector.toml switches --corner tt --at temp=85 --samples 0 -j 1 --out build/crossings/tt_hot-switches
 signoff sim signoff/detector.toml stability --corner tt --at temp=85 --samples 0 -j 1 --out build/crossings/tt_hot-stability
 signoff sim signoff/detector.toml noise --corner tt --at temp=85 --samples 0 -j 1 --out build/crossings/tt_hot-noise
+signoff sim signoff/detector.toml startup --corner tt --at temp=85 --samples 0 -j 1 --out build/crossings/tt_hot-startup
 ```
 <!-- end of results -->
 
@@ -311,8 +348,12 @@ High resistors with low capacitors gave 25.93%, and low resistors with high capa
 
 The same deck with `wrdata cmout.txt cmout` after the transient shows why. Averaged over each 2.5 us refresh period, the common mode falls monotonically after the step, from 8.96 mV in the second period to 7.06 mV. Every period carries the same refresh ripple (6.34 to 7.70 mV after the step, -4.41 to -3.17 mV before it). The trough that the bench found was the bottom of the ripple in the last period, 0.71 mV below the final mean, against an excursion of 2.66 mV above it. The loop does not overshoot. Low MIM capacitance on the outputs (C_f and the sense capacitors) raises the ripple, and with it the figure.
 
-The bench was mended in `benches/startup.sp` and `benches/cmstep.sp` (commit 6b87756). The step's peak and trough are taken from averages over each 2.5 us refresh period, and the ripple is printed as `cm_ripple_mv`. Ringing of the loop still shows in the averages, since a sampled loop cannot ring at its own sampling rate and an alternation from one period to the next shows as alternate period averages. With the mended deck, the same two cmstep commands (output folders `build/diagnosis/cmstep2-*`) gave 0.040% with 1.36 mV of ripple at slow_cold_passives_low and 0.066% with 1.04 mV at slow_cold. The startup results above are from the mended deck. The figures of the three sign-off corners move as well and must be taken again from `signoff run`.
+The bench was mended in `benches/startup.sp` and `benches/cmstep.sp` (commit 6b87756). The step's peak and trough are taken from averages over each 2.5 us refresh period, and the ripple is printed as `cm_ripple_mv`. Ringing of the loop still shows in the averages, since a sampled loop cannot ring at its own sampling rate and an alternation from one period to the next shows as alternate period averages. With the mended deck, the same two cmstep commands (output folders `build/diagnosis/cmstep2-*`) gave 0.040% with 1.36 mV of ripple at slow_cold_passives_low and 0.066% with 1.04 mV at slow_cold. The startup results above are from the mended deck. The figures of the sign-off corners move as well. The cmstep bench gives 0.066% with 1.01 mV of ripple at tt and 0.17% with 1.65 mV at fast_hot (`signoff sim benches/crossings.toml cmstep --corner fast_hot --samples 0 -j 1 --out build/diagnosis/cmstep2-fast_hot`, and likewise for tt), and the startup bench's figures at the three corners are to be taken again from `signoff run`.
 
 ### Noise at 85 C
 
-The frozen-phase noise follows temperature rather than process, supply or passives. Every hot crossing gives 0.188 to 0.190% against 0.2%, as fast_hot does, and every cold crossing 0.114%. Nearly all of it is the core's 1/f noise (the equalized estimate is near 0.045% at 85 C), measured against a full scale that shrinks as the devices warm. No crossing is worse than fast_hot, so the fast_hot row covers it.
+The frozen-phase noise follows temperature rather than process, supply or passives. Every hot crossing gives 0.188 to 0.190% against 0.2%, as fast_hot does, and every cold crossing 0.114%. Nearly all of it is the core's 1/f noise (the equalized estimate is near 0.045% at 85 C), measured against a full scale that shrinks as the devices warm. No crossing is worse than fast_hot (0.18998% from `signoff sim signoff/detector.toml noise --corner fast_hot --samples 0 -j 1 --out build/diagnosis/noise-fast_hot`, against 0.18999% at ff_hot_1v71), so the fast_hot row covers it.
+
+### Input levels
+
+The switches bench sets its own input levels and sweeps vxcm over 0.55 to 0.8 V and vycm over 0.8 to 1.25 V, so the stability bench now prints both levels from the bias block's operating point. Over the crossings vxcm lies between 0.566 V (ff_hot_1v71) and 0.770 V (ss_cold_1v89), and vycm between 0.830 V and 1.092 V at the same two crossings. Both stay inside the swept ranges, with 16 mV (x) and 30 mV (y) to spare at the bottom at ff_hot_1v71. The x level drops by 53 mV from ss_cold_1v71 to ss_cold_passives_low, because the replica's source resistor is a poly resistor.
