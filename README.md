@@ -46,6 +46,7 @@ Two commands set the project up and run it, from the repository root:
 |---|---|
 | `make channel` | builds the sequencer and runs the whole channel at the typical corner, printing full scale, quadrant error and supply current |
 | `make test` | builds everything from source, runs the project's own tests, then `signoff run` on each configuration in `signoff/` |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply and temperature ranges, outside CI (doc/crossings.md) |
 
 `.ci/run` installs what the tests need and calls `make test`.
 

@@ -346,7 +346,7 @@ cd mixed/res_high__cap_low && ngspice -b run.sp > run.log
 
 High resistors with low capacitors gave 25.93%, and low resistors with high capacitors 23.99%, so the capacitors account for most of the rise.
 
-The same deck with `wrdata cmout.txt cmout` after the transient shows why. Averaged over each 2.5 us refresh period, the common mode falls monotonically after the step, from 8.96 mV in the second period to 7.06 mV. Every period carries the same refresh ripple (6.34 to 7.70 mV after the step, -4.41 to -3.17 mV before it). The trough that the bench found was the bottom of the ripple in the last period, 0.71 mV below the final mean, against an excursion of 2.66 mV above it. The loop does not overshoot. Low MIM capacitance on the outputs (C_f and the sense capacitors) raises the ripple, and with it the figure.
+The same deck with `wrdata cmout.txt cmout` after the transient shows why. Averaged over each 2.5 us refresh period, the common mode falls monotonically after the step, from 8.96 mV in the second period to 7.06 mV. Every period carries the same refresh ripple (6.34 to 7.70 mV after the step, -4.41 to -3.17 mV before it). The trough that the bench found was the bottom of the ripple in the last period, 0.71 mV below the final mean, against an excursion of 2.66 mV above it. The loop does not overshoot. Low capacitors raise the ripple (1.36 mV at slow_cold_passives_low against 1.04 mV at slow_cold), and with it the figure.
 
 The bench was mended in `benches/startup.sp` and `benches/cmstep.sp` (commit 6b87756). The step's peak and trough are taken from averages over each 2.5 us refresh period, and the ripple is printed as `cm_ripple_mv`. Ringing of the loop still shows in the averages, since a sampled loop cannot ring at its own sampling rate and an alternation from one period to the next shows as alternate period averages. With the mended deck, the same two cmstep commands (output folders `build/diagnosis/cmstep2-*`) gave 0.040% with 1.36 mV of ripple at slow_cold_passives_low and 0.066% with 1.04 mV at slow_cold. The startup results above are from the mended deck. The figures of the sign-off corners move as well. The cmstep bench gives 0.066% with 1.01 mV of ripple at tt and 0.17% with 1.65 mV at fast_hot (`signoff sim benches/crossings.toml cmstep --corner fast_hot --samples 0 -j 1 --out build/diagnosis/cmstep2-fast_hot`, and likewise for tt), and the startup bench's figures at the three corners are to be taken again from `signoff run`.
 
