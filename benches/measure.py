@@ -40,39 +40,33 @@ def require(values, *names):
     return [values[name] for name in names]
 
 
-def read_sweeps(text):
-    """Lines 'sweep NAME INPUT OUTPUT CMOUT CMSUM' of a log, as {NAME: rows}."""
-    sweeps = {}
+def tagged_rows(text, tag):
+    """(NAME, [four numbers]) for every line 'TAG NAME N1 N2 N3 N4' of a log."""
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] != "sweep":
+        if not words or words[0] != tag:
             continue
         try:
             row = [float(word) for word in words[2:]]
         except ValueError:
-            raise MeasureError(f"garbled sweep line: {line.strip()}") from None
+            raise MeasureError(f"garbled {tag} line: {line.strip()}") from None
         if len(words) != 6 or not all(map(math.isfinite, row)):
-            raise MeasureError(f"garbled sweep line: {line.strip()}")
-        sweeps.setdefault(words[1], []).append(row)
+            raise MeasureError(f"garbled {tag} line: {line.strip()}")
+        yield words[1], row
+
+
+def read_sweeps(text):
+    """Lines 'sweep NAME INPUT OUTPUT CMOUT CMSUM' of a log, as {NAME: rows}."""
+    sweeps = {}
+    for name, row in tagged_rows(text, "sweep"):
+        sweeps.setdefault(name, []).append(row)
     return {name: np.array(rows) for name, rows in sweeps.items()}
 
 
 def read_periods(text):
     """Lines 'period K VOUT VSUM FIRST LAST' of a log: each period's mean output and summing-node voltages, and the
     output at its two ends."""
-    rows = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != "period":
-            continue
-        try:
-            row = [float(word) for word in words[2:]]
-        except ValueError:
-            raise MeasureError(f"garbled period line: {line.strip()}") from None
-        if len(words) != 6 or not all(map(math.isfinite, row)):
-            raise MeasureError(f"garbled period line: {line.strip()}")
-        rows.append(row)
-    return np.array(rows).reshape(-1, 4)
+    return np.array([row for _, row in tagged_rows(text, "period")]).reshape(-1, 4)
 
 
 def effective_gain(periods, period_s=PERIOD_S):

@@ -136,6 +136,17 @@ proc abba {count a b} {
     return $order
 }
 
+# a row of two matched devices, p and n given as drain, gate and source
+proc pair_row {group p n} {
+    global units
+    lassign [dict get $units $group] model w l nf count
+    set row {}
+    foreach side [abba $count p n] {
+        lappend row [concat [list $model $w $l $nf] [expr {$side eq "p" ? $p : $n}]]
+    }
+    return $row
+}
+
 set rows {}
 
 lassign [dict get $units tail] model w l nf count
@@ -145,16 +156,7 @@ for {set i 0} {$i < $count} {incr i} {
 }
 lappend rows [list n $row]
 
-lassign [dict get $units x] model w l nf count
-set row {}
-foreach side [abba $count p n] {
-    if {$side eq "p"} {
-        lappend row [list $model $w $l $nf xa xp tail]
-    } else {
-        lappend row [list $model $w $l $nf xb xn tail]
-    }
-}
-lappend rows [list n $row]
+lappend rows [list n [pair_row x {xa xp tail} {xb xn tail}]]
 
 # y quad: every row and every column holds each device once, about one centroid
 lassign [dict get $units y] model w l nf count
@@ -174,16 +176,7 @@ for {set r 0} {$r < $count} {incr r} {
     lappend rows [list n $row]
 }
 
-lassign [dict get $units cascode] model w l nf count
-set row {}
-foreach side [abba $count p n] {
-    if {$side eq "p"} {
-        lappend row [list $model $w $l $nf cellp cascbias ya]
-    } else {
-        lappend row [list $model $w $l $nf celln cascbias yb]
-    }
-}
-lappend rows [list n $row]
+lappend rows [list n [pair_row cascode {cellp cascbias ya} {celln cascbias yb}]]
 
 # output matrix, mirrored about the centre line, with the select drivers in rows of their own
 # between the nfet and pfet switches. A driver beside a switch couples its net into one
@@ -213,16 +206,7 @@ set row [list \
     [list pfet_01v8_lvt $wp $lgp 1 celln cross sum_n]]
 lappend rows [list p $row]
 
-lassign [dict get $units pcascode] model w l nf count
-set row {}
-foreach side [abba $count p n] {
-    if {$side eq "p"} {
-        lappend row [list $model $w $l $nf cellp pcascbias lp]
-    } else {
-        lappend row [list $model $w $l $nf celln pcascbias ln]
-    }
-}
-lappend rows [list p $row]
+lappend rows [list p [pair_row pcascode {cellp pcascbias lp} {celln pcascbias ln}]]
 
 # loads in rows of two units a side, with a dummy at each end
 lassign [dict get $units load] model w l nf count
