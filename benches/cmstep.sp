@@ -37,6 +37,9 @@ let step_level = step_peak - 0.02*(step_peak - step_base)
 meas tran step_peak_time when cmout=$&step_level fall=1 td=202.8125u
 meas tran step_final avg cmout from=222.8125u to=232.8125u
 meas tran step_trough min cmout from=$&step_peak_time to=232.8125u
+meas tran step_low min cmout from=202.8125u to=232.8125u
+meas tran step_low_time min_at cmout from=202.8125u to=232.8125u
+meas tran step_crest max cmout from=$&step_low_time to=232.8125u
 meas tran ripple_max max cmout from=222.8125u to=232.8125u
 meas tran ripple_min min cmout from=222.8125u to=232.8125u
 let cm_ripple_mv = 1000*(ripple_max - ripple_min)
@@ -44,6 +47,8 @@ echo "step_base = $&step_base"
 echo "step_peak = $&step_peak"
 echo "step_final = $&step_final"
 echo "step_trough = $&step_trough"
+echo "step_low = $&step_low"
+echo "step_crest = $&step_crest"
 echo "cm_ripple_mv = $&cm_ripple_mv"
 .endc
 .end

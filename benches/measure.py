@@ -262,12 +262,18 @@ def worst(values):
 
 
 def step_response(values):
-    """Overshoot of the output common mode below its final value after a common-mode current step."""
-    base, peak, final, trough = require(values, "step_base", "step_peak", "step_final", "step_trough")
-    if peak - final <= 0:
-        raise MeasureError("the common-mode step gave no excursion above its final value")
-    return {"cmfb_overshoot_pct": max(0.0, final - trough) / (peak - final) * 100,
-            "cm_step_peak_mv": (peak - base) * 1000}
+    """Overshoot of the output common mode after a common-mode current step: the largest swing past the final value,
+    in percent of the largest departure from it. A loop that holds the common mode at DC departs upward and swings back
+    below the final value (peak, then trough). One whose DC path leaves a finite gain departs from the base below the
+    final value and may swing above it (low, then crest)."""
+    base, final, peak, trough, low, crest = require(
+        values, "step_base", "step_final", "step_peak", "step_trough", "step_low", "step_crest")
+    above, below = peak - final, final - low
+    if max(above, below) <= 0:
+        raise MeasureError("the common-mode step moved the output common mode nowhere")
+    swing, departure = (final - trough, above) if above >= below else (crest - final, below)
+    return {"cmfb_overshoot_pct": max(0.0, swing) / departure * 100,
+            "cm_step_peak_mv": (peak - base) * 1000, "cm_step_final_mv": (final - base) * 1000}
 
 
 def startup(values):

@@ -43,9 +43,14 @@ let step_level = step_peak - 0.02*(step_peak - step_base)
 meas tran step_peak_time when cmout=$&step_level fall=1 td=1030.9375u
 meas tran step_final avg cmout from=1050.9375u to=1060.9375u
 meas tran step_trough min cmout from=$&step_peak_time to=1060.9375u
+meas tran step_low min cmout from=1030.9375u to=1060.9375u
+meas tran step_low_time min_at cmout from=1030.9375u to=1060.9375u
+meas tran step_crest max cmout from=$&step_low_time to=1060.9375u
 echo "step_base = $&step_base"
 echo "step_peak = $&step_peak"
 echo "step_final = $&step_final"
 echo "step_trough = $&step_trough"
+echo "step_low = $&step_low"
+echo "step_crest = $&step_crest"
 .endc
 .end

@@ -347,17 +347,33 @@ def test_sine_mean_against_half_the_full_scale():
 @pytest.mark.parametrize("order", [(0.004, -0.012, 0.001, 0.002), (-0.012, 0.004, 0.002, 0.001)])
 def test_startup_keeps_the_worst_deviation_with_its_sign(order):
     values = dict(zip(("started_out", "started_sum", "stopped_out", "stopped_sum"), order))
-    values |= {"step_base": 0.0, "step_peak": 0.030, "step_final": 0.010, "step_trough": 0.006}
+    values |= {"step_base": 0.0, "step_peak": 0.030, "step_final": 0.010, "step_trough": 0.006,
+               "step_low": 0.0, "step_crest": 0.030}
     figures = measure.startup(values)
     assert figures["cm_error_mv"] == pytest.approx(-12.0)
     assert figures["cmfb_overshoot_pct"] == pytest.approx(20.0)
     assert figures["cm_step_peak_mv"] == pytest.approx(30.0)
 
 
+def test_step_that_settles_at_a_new_level():
+    values = {"step_base": -0.008, "step_final": 0.010, "step_peak": 0.0112, "step_trough": 0.0096,
+              "step_low": -0.008, "step_crest": 0.0112}
+    figures = measure.step_response(values)
+    assert figures["cmfb_overshoot_pct"] == pytest.approx(1.2 / 18 * 100)
+    assert figures["cm_step_final_mv"] == pytest.approx(18.0)
+    values |= {"step_base": 0.008, "step_final": -0.010, "step_peak": 0.008, "step_crest": 0.008,
+               "step_low": -0.0112, "step_trough": -0.0112}
+    assert measure.step_response(values)["cmfb_overshoot_pct"] == pytest.approx(1.2 / 18 * 100)
+
+
 def test_startup_without_overshoot():
     values = {"started_out": 0.001, "started_sum": 0.0, "stopped_out": 0.0, "stopped_sum": 0.0,
-              "step_base": 0.0, "step_peak": 0.030, "step_final": 0.010, "step_trough": 0.012}
+              "step_base": 0.0, "step_peak": 0.030, "step_final": 0.010, "step_trough": 0.012,
+              "step_low": 0.0, "step_crest": 0.030}
     assert measure.startup(values)["cmfb_overshoot_pct"] == 0.0
-    values["step_peak"] = 0.005
+    values |= {"step_peak": 0.010, "step_low": 0.010}
+    with pytest.raises(measure.MeasureError):
+        measure.startup(values)
+    del values["step_crest"]
     with pytest.raises(measure.MeasureError):
         measure.startup(values)
