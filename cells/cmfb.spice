@@ -9,7 +9,6 @@ xi2p p2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.24
 * sense
 xcsp outp cmctl sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, twice the control gates and wiring on cmctl
 xcsn outn cmctl sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
-xcsg cmctl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, with the control gates it matches the sense capacitors, so cmctl follows the output common mode by one half at all frequencies, as the dc path sets
 
 * refresh
 xcrp refop refcp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 10 fF, about 230 Mohm at 400 kHz with its junctions, over ten times the OTA's output resistance
@@ -36,8 +35,7 @@ xd15 cmctl p2b cmctl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.121
 * dc path
 xrdp outp cmctl vss sky130_fd_pr__res_xhigh_po w=0.35 l=3390 $ 25 Mohm
 xrdn outn cmctl vss sky130_fd_pr__res_xhigh_po w=0.35 l=3390 $ 25 Mohm
-xrd1 cmctl vdc vss sky130_fd_pr__res_xhigh_po w=0.35 l=3390 $ with xrd2, twice the conductance of xrdp
-xrd2 cmctl vdc vss sky130_fd_pr__res_xhigh_po w=0.35 l=3390 $ with xrd1, twice the conductance of xrdp
+xrd1 cmctl vdc vss sky130_fd_pr__res_xhigh_po w=0.35 l=3390 $ the conductance of xrdp, so cmctl follows the output common mode by two thirds, as the sense capacitors do against the control gates
 
 * estimated wiring
 cwp1 p1b vss 2f
