@@ -75,7 +75,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - T2
      - The 1 pF refresh capacitors load each output with 2.5 Mohm, below the OTA's own output resistance, so the equalized OTA gain drops from 540 to 129 and each p2 edge kicks the output by 9.6% of full scale.
      - serious
-     - Refresh capacitors of 10 fF, over ten times the OTA's output resistance, shorted in phase 1, with a 1 pF divider capacitor on cmctl.
+     - Refresh capacitors of 10 fF, over ten times the OTA's output resistance, shorted in phase 1.
      - function, rows ota_effective_gain, p2_kick_out and p2_kick_sum, at every corner.
    * - T3
      - The offset at fast_hot is 0.80% at 3 sigma, too close to 1% for the coupling that a drawn core adds.
@@ -90,7 +90,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - T5
      - The CMFB overshoot after a common-mode step is 24% at slow_cold against 25%.
      - moderate
-     - The cmctl divider is matched by 1 pF to vss, and the cmctl-side p2 switches are single nfets with matched dummies.
+     - The cmctl-side p2 switches are single nfets with matched dummies, and the DC path's divider is two thirds, matching the sense capacitors against the control gates. With the DC path setting the loop's gain, the step now settles at a new level, and the overshoot is taken as the largest swing past the final value over the largest departure from it.
      - startup, rows cmfb_stability and cmfb_overshoot_margin (20%), at every corner.
    * - T6
      - A simulator's diagnostic file (bsim4v5.out) is committed.

@@ -40,52 +40,56 @@ A row that the specification holds at every corner is judged at each crossing as
 Every row that the specification holds at every corner is met at every crossing. The set below was made on the circuit of commit b4c57ba in three parts. The function, linearity, switches and noise runs are from the first `make -j2 crossing-runs`. The startup runs were repeated after the bench was mended (see the findings), and the stability runs after the bench began to print the input levels. Both were repeated by their own targets, for example `make build/crossings/tt_hot-startup.txt`. Core-minutes are the processor time of each `signoff sim` and its simulations.
 
 <!-- results: written by scripts/crossings.py -->
-The whole set took 81 core-minutes. In the overview, X marks a row held at every corner that is missed at the crossing, and -- a row that was not measured.
+The whole set took 82 core-minutes. In the overview, X marks a row held at every corner that is missed at the crossing, and -- a row that was not measured.
 
 | figure | ss_cold_1v71 | ss_cold_1v89 | ff_hot_1v71 | ss_cold_passives_low | ff_hot_passives_high | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|
-| full scale, V | 0.9894 | 0.9936 | 0.3609 | 0.7166 | 0.508 | 0.8598 | 0.4336 |
-| quadrant error, % of full scale | 1.791 | 1.722 | 1.257 | 0.8919 | 2.123 | 1.266 | 1.646 |
-| supply current, uA | 26.43 | 27.07 | 27.82 | 26.58 | 28.19 | 26.92 | 27.69 |
-| nonlinearity at 10 mV, % of full scale | 0.1947 | 0.1938 | 0.09113 | 0.1909 | 0.09418 | 0.1928 | 0.09299 |
-| nonlinearity at 10.87 mV (headroom_cold), % of full scale | 0.2582 | 0.2303 | 0.1077 | 0.2256 | 0.1113 | 0.2282 | 0.1099 |
+| full scale, V | 1.003 | 1.006 | 0.3646 | 0.7233 | 0.5147 | 0.8683 | 0.4387 |
+| quadrant error, % of full scale | 0.06208 | 0.05751 | 0.09805 | 0.1074 | 0.05408 | 0.07765 | 0.08534 |
+| supply current, uA | 27.6 | 28.27 | 29.03 | 27.76 | 29.42 | 28.12 | 28.9 |
+| nonlinearity at 10 mV, % of full scale | 0.1938 | 0.1933 | 0.09102 | 0.1906 | 0.09407 | 0.1925 | 0.09281 |
+| nonlinearity at 10.87 mV (headroom_cold), % of full scale | 0.2454 | 0.2294 | 0.1075 | 0.2252 | 0.1112 | 0.2274 | 0.1097 |
 | on-resistance, x matrix, kohm | 1.287 | 0.6744 | 0.9937 | 1.287 | 0.7136 | 0.7203 | 0.9508 |
 | on-resistance, y matrix, kohm | 1.052 | 0.6646 | 0.5902 | 1.052 | 0.4826 | 0.6059 | 0.615 |
 | on-resistance, output matrix, kohm | 22.22 | 12.95 | 10.16 | 22.22 | 8.121 | 10.46 | 11.98 |
-| on-resistance, CMFB switches, kohm | 17.1 | 10.58 | 7.808 | 17.1 | 6.383 | 8.898 | 8.616 |
-| OTA phase margin, degrees | 100.6 | 100.6 | 101 | 101.6 | 99.85 | 101.3 | 100.3 |
-| input common-mode loop margin, degrees | 53.88 | 52.81 | 53.92 | 53.47 | 51.92 | 52.49 | 52.85 |
-| output noise, frozen phase 0, % of full scale rms | 0.1135 | 0.1135 | 0.19 | 0.1136 | 0.1883 | 0.1135 | 0.1891 |
-| CMFB overshoot after a common-mode step, % of the step | 0.06723 | 0.08304 | 0.04054 | 0.04045 | 0.09627 | 0.06598 | 0.06774 |
-| common-mode error after start-up and a stopped clock, mV | -7.236 | -6.923 | 11.71 | -7.021 | 6.06 | -6.957 | 7.499 |
-| core-minutes | 12.5 | 11.9 | 13.0 | 11.4 | 11.7 | 9.8 | 11.2 |
+| on-resistance, CMFB switches, kohm | 37.94 | 24.03 | 16.49 | 37.94 | 13.66 | 19.21 | 18.92 |
+| OTA phase margin, degrees | 85.97 | 86.01 | 84.93 | 84.52 | 86.2 | 85.48 | 85.57 |
+| input common-mode loop margin, degrees | 53.81 | 52.7 | 53.74 | 53.38 | 51.86 | 52.34 | 52.71 |
+| output noise, frozen phase 0, % of full scale rms | 0.1132 | 0.1133 | 0.1884 | 0.113 | 0.1874 | 0.113 | 0.1881 |
+| CMFB overshoot after a common-mode step, % of the step | 3.618 | 4.079 | 3.582 | 4.102 | 3.149 | 3.718 | 3.041 |
+| common-mode error after start-up and a stopped clock, mV | -6.503 | -6.706 | 2.428 | -6.145 | -5.663 | -6.866 | -4.024 |
+| core-minutes | 12.0 | 12.2 | 12.5 | 11.7 | 11.8 | 10.8 | 11.4 |
 
 ### ss_cold_1v71
 
-ss, 1.71 V, -40 C, passives high (the slow_cold corner), 12.5 core-minutes.
+ss, 1.71 V, -40 C, passives high (the slow_cold corner), 12.0 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
-| full scale | at least 0.54, at most 0.66 at tt only | 0.9894 | V | reported |
-| quadrant error | at most 3 | 1.791 | % of full scale | met |
-| supply current | at most 40 at tt only | 26.43 | uA | reported |
+| full scale | at least 0.54, at most 0.66 at tt only | 1.003 | V | reported |
+| quadrant error | at most 3 | 0.06208 | % of full scale | met |
+| supply current | at most 40 at tt only | 27.6 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9663 | of the frozen gain | met |
+| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.147 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.08199 | % of full scale | met |
 | R_f, the bench's copy |  | 14.59 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.1947 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2582 | % of full scale | met |
+| nonlinearity at 10 mV | at most 3 | 0.1938 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2454 | % of full scale | met |
 | on-resistance, x matrix | at most 5 | 1.287 | kohm | met |
 | on-resistance, y matrix | at most 5 | 1.052 | kohm | met |
 | on-resistance, output matrix | at most 100 | 22.22 | kohm | met |
-| on-resistance, CMFB switches | at most 100 | 17.1 | kohm | met |
-| OTA phase margin | at least 55 | 100.6 | degrees | met |
-| input common-mode loop margin | at least 45 | 53.88 | degrees | met |
+| on-resistance, CMFB switches | at most 100 | 37.94 | kohm | met |
+| OTA phase margin | at least 55 | 85.97 | degrees | met |
+| input common-mode loop margin | at least 45 | 53.81 | degrees | met |
 | x input level vxcm |  | 0.7657 | V | reported |
 | y input level vycm |  | 1.082 | V | reported |
-| output noise, frozen phase 0 | at most 0.2 | 0.1135 | % of full scale rms | met |
-| output noise, equalized estimate |  | 0.02052 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 0.06723 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -7.236 | mV | met |
-| common-mode excursion of the step |  | 12.22 | mV | reported |
-| common-mode refresh ripple, peak to peak |  | 1.039 | mV | reported |
+| output noise, frozen phase 0 | at most 0.2 | 0.1132 | % of full scale rms | met |
+| output noise, equalized estimate |  | 0.02049 | % of full scale rms | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 3.618 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.503 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 3.618 | % of the step | met |
+| common-mode excursion of the step |  | 13.95 | mV | reported |
+| common-mode refresh ripple, peak to peak |  |  | mV | reported |
 
 ```
 signoff sim signoff/detector.toml function --corner slow_cold --at vdd=1.71 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v71-function
@@ -98,30 +102,34 @@ signoff sim signoff/detector.toml startup --corner slow_cold --at vdd=1.71 --at 
 
 ### ss_cold_1v89
 
-ss, 1.89 V, -40 C, passives high, 11.9 core-minutes.
+ss, 1.89 V, -40 C, passives high, 12.2 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
-| full scale | at least 0.54, at most 0.66 at tt only | 0.9936 | V | reported |
-| quadrant error | at most 3 | 1.722 | % of full scale | met |
-| supply current | at most 40 at tt only | 27.07 | uA | reported |
+| full scale | at least 0.54, at most 0.66 at tt only | 1.006 | V | reported |
+| quadrant error | at most 3 | 0.05751 | % of full scale | met |
+| supply current | at most 40 at tt only | 28.27 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9632 | of the frozen gain | met |
+| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1487 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.08296 | % of full scale | met |
 | R_f, the bench's copy |  | 14.59 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.1938 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2303 | % of full scale | met |
+| nonlinearity at 10 mV | at most 3 | 0.1933 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2294 | % of full scale | met |
 | on-resistance, x matrix | at most 5 | 0.6744 | kohm | met |
 | on-resistance, y matrix | at most 5 | 0.6646 | kohm | met |
 | on-resistance, output matrix | at most 100 | 12.95 | kohm | met |
-| on-resistance, CMFB switches | at most 100 | 10.58 | kohm | met |
-| OTA phase margin | at least 55 | 100.6 | degrees | met |
-| input common-mode loop margin | at least 45 | 52.81 | degrees | met |
+| on-resistance, CMFB switches | at most 100 | 24.03 | kohm | met |
+| OTA phase margin | at least 55 | 86.01 | degrees | met |
+| input common-mode loop margin | at least 45 | 52.7 | degrees | met |
 | x input level vxcm |  | 0.7701 | V | reported |
 | y input level vycm |  | 1.092 | V | reported |
-| output noise, frozen phase 0 | at most 0.2 | 0.1135 | % of full scale rms | met |
-| output noise, equalized estimate |  | 0.02051 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 0.08304 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.923 | mV | met |
-| common-mode excursion of the step |  | 11.67 | mV | reported |
-| common-mode refresh ripple, peak to peak |  | 1.192 | mV | reported |
+| output noise, frozen phase 0 | at most 0.2 | 0.1133 | % of full scale rms | met |
+| output noise, equalized estimate |  | 0.02048 | % of full scale rms | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 4.079 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.706 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 4.079 | % of the step | met |
+| common-mode excursion of the step |  | 13.6 | mV | reported |
+| common-mode refresh ripple, peak to peak |  |  | mV | reported |
 
 ```
 signoff sim signoff/detector.toml function --corner slow_cold --at vdd=1.89 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v89-function
@@ -134,30 +142,34 @@ signoff sim signoff/detector.toml startup --corner slow_cold --at vdd=1.89 --at 
 
 ### ff_hot_1v71
 
-ff, 1.71 V, 85 C, passives low, 13.0 core-minutes.
+ff, 1.71 V, 85 C, passives low, 12.5 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
-| full scale | at least 0.54, at most 0.66 at tt only | 0.3609 | V | reported |
-| quadrant error | at most 3 | 1.257 | % of full scale | met |
-| supply current | at most 40 at tt only | 27.82 | uA | reported |
+| full scale | at least 0.54, at most 0.66 at tt only | 0.3646 | V | reported |
+| quadrant error | at most 3 | 0.09805 | % of full scale | met |
+| supply current | at most 40 at tt only | 29.03 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9858 | of the frozen gain | met |
+| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1227 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.06644 | % of full scale | met |
 | R_f, the bench's copy |  | 10.78 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.09113 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 at slow_cold only | 0.1077 | % of full scale | reported |
+| nonlinearity at 10 mV | at most 3 | 0.09102 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 at slow_cold only | 0.1075 | % of full scale | reported |
 | on-resistance, x matrix | at most 5 | 0.9937 | kohm | met |
 | on-resistance, y matrix | at most 5 | 0.5902 | kohm | met |
 | on-resistance, output matrix | at most 100 | 10.16 | kohm | met |
-| on-resistance, CMFB switches | at most 100 | 7.808 | kohm | met |
-| OTA phase margin | at least 55 | 101 | degrees | met |
-| input common-mode loop margin | at least 45 | 53.92 | degrees | met |
+| on-resistance, CMFB switches | at most 100 | 16.49 | kohm | met |
+| OTA phase margin | at least 55 | 84.93 | degrees | met |
+| input common-mode loop margin | at least 45 | 53.74 | degrees | met |
 | x input level vxcm |  | 0.5656 | V | reported |
 | y input level vycm |  | 0.8297 | V | reported |
-| output noise, frozen phase 0 | at most 0.2 | 0.19 | % of full scale rms | met |
-| output noise, equalized estimate |  | 0.0446 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 0.04054 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | 11.71 | mV | met |
-| common-mode excursion of the step |  | 14.76 | mV | reported |
-| common-mode refresh ripple, peak to peak |  | 1.377 | mV | reported |
+| output noise, frozen phase 0 | at most 0.2 | 0.1884 | % of full scale rms | met |
+| output noise, equalized estimate |  | 0.04442 | % of full scale rms | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 3.582 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | 2.428 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 3.582 | % of the step | met |
+| common-mode excursion of the step |  | 16.68 | mV | reported |
+| common-mode refresh ripple, peak to peak |  |  | mV | reported |
 
 ```
 signoff sim signoff/detector.toml function --corner fast_hot --at vdd=1.71 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_1v71-function
@@ -170,30 +182,34 @@ signoff sim signoff/detector.toml startup --corner fast_hot --at vdd=1.71 --at t
 
 ### ss_cold_passives_low
 
-ss, 1.71 V, -40 C, passives low, 11.4 core-minutes.
+ss, 1.71 V, -40 C, passives low, 11.7 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
-| full scale | at least 0.54, at most 0.66 at tt only | 0.7166 | V | reported |
-| quadrant error | at most 3 | 0.8919 | % of full scale | met |
-| supply current | at most 40 at tt only | 26.58 | uA | reported |
+| full scale | at least 0.54, at most 0.66 at tt only | 0.7233 | V | reported |
+| quadrant error | at most 3 | 0.1074 | % of full scale | met |
+| supply current | at most 40 at tt only | 27.76 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9831 | of the frozen gain | met |
+| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1135 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.06066 | % of full scale | met |
 | R_f, the bench's copy |  | 10.78 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.1909 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2256 | % of full scale | met |
+| nonlinearity at 10 mV | at most 3 | 0.1906 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2252 | % of full scale | met |
 | on-resistance, x matrix | at most 5 | 1.287 | kohm | met |
 | on-resistance, y matrix | at most 5 | 1.052 | kohm | met |
 | on-resistance, output matrix | at most 100 | 22.22 | kohm | met |
-| on-resistance, CMFB switches | at most 100 | 17.1 | kohm | met |
-| OTA phase margin | at least 55 | 101.6 | degrees | met |
-| input common-mode loop margin | at least 45 | 53.47 | degrees | met |
+| on-resistance, CMFB switches | at most 100 | 37.94 | kohm | met |
+| OTA phase margin | at least 55 | 84.52 | degrees | met |
+| input common-mode loop margin | at least 45 | 53.38 | degrees | met |
 | x input level vxcm |  | 0.7127 | V | reported |
 | y input level vycm |  | 0.9495 | V | reported |
-| output noise, frozen phase 0 | at most 0.2 | 0.1136 | % of full scale rms | met |
-| output noise, equalized estimate |  | 0.02066 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 0.04045 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -7.021 | mV | met |
-| common-mode excursion of the step |  | 12.55 | mV | reported |
-| common-mode refresh ripple, peak to peak |  | 1.36 | mV | reported |
+| output noise, frozen phase 0 | at most 0.2 | 0.113 | % of full scale rms | met |
+| output noise, equalized estimate |  | 0.0206 | % of full scale rms | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 4.102 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.145 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 4.102 | % of the step | met |
+| common-mode excursion of the step |  | 14.19 | mV | reported |
+| common-mode refresh ripple, peak to peak |  |  | mV | reported |
 
 ```
 signoff sim benches/crossings.toml function --corner slow_cold_passives_low --samples 0 -j 1 --out build/crossings/ss_cold_passives_low-function
@@ -206,30 +222,34 @@ signoff sim benches/crossings.toml startup --corner slow_cold_passives_low --sam
 
 ### ff_hot_passives_high
 
-ff, 1.89 V, 85 C, passives high, 11.7 core-minutes.
+ff, 1.89 V, 85 C, passives high, 11.8 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
-| full scale | at least 0.54, at most 0.66 at tt only | 0.508 | V | reported |
-| quadrant error | at most 3 | 2.123 | % of full scale | met |
-| supply current | at most 40 at tt only | 28.19 | uA | reported |
+| full scale | at least 0.54, at most 0.66 at tt only | 0.5147 | V | reported |
+| quadrant error | at most 3 | 0.05408 | % of full scale | met |
+| supply current | at most 40 at tt only | 29.42 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.965 | of the frozen gain | met |
+| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1567 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.08842 | % of full scale | met |
 | R_f, the bench's copy |  | 14.59 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.09418 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 at slow_cold only | 0.1113 | % of full scale | reported |
+| nonlinearity at 10 mV | at most 3 | 0.09407 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 at slow_cold only | 0.1112 | % of full scale | reported |
 | on-resistance, x matrix | at most 5 | 0.7136 | kohm | met |
 | on-resistance, y matrix | at most 5 | 0.4826 | kohm | met |
 | on-resistance, output matrix | at most 100 | 8.121 | kohm | met |
-| on-resistance, CMFB switches | at most 100 | 6.383 | kohm | met |
-| OTA phase margin | at least 55 | 99.85 | degrees | met |
-| input common-mode loop margin | at least 45 | 51.92 | degrees | met |
+| on-resistance, CMFB switches | at most 100 | 13.66 | kohm | met |
+| OTA phase margin | at least 55 | 86.2 | degrees | met |
+| input common-mode loop margin | at least 45 | 51.86 | degrees | met |
 | x input level vxcm |  | 0.624 | V | reported |
 | y input level vycm |  | 0.9748 | V | reported |
-| output noise, frozen phase 0 | at most 0.2 | 0.1883 | % of full scale rms | met |
-| output noise, equalized estimate |  | 0.04404 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 0.09627 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | 6.06 | mV | met |
-| common-mode excursion of the step |  | 14.44 | mV | reported |
-| common-mode refresh ripple, peak to peak |  | 1.37 | mV | reported |
+| output noise, frozen phase 0 | at most 0.2 | 0.1874 | % of full scale rms | met |
+| output noise, equalized estimate |  | 0.04394 | % of full scale rms | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 3.149 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -5.663 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 3.149 | % of the step | met |
+| common-mode excursion of the step |  | 16.9 | mV | reported |
+| common-mode refresh ripple, peak to peak |  |  | mV | reported |
 
 ```
 signoff sim benches/crossings.toml function --corner fast_hot_passives_high --samples 0 -j 1 --out build/crossings/ff_hot_passives_high-function
@@ -242,30 +262,34 @@ signoff sim benches/crossings.toml startup --corner fast_hot_passives_high --sam
 
 ### tt_cold
 
-tt, 1.8 V, -40 C, passives typical, 9.8 core-minutes.
+tt, 1.8 V, -40 C, passives typical, 10.8 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
-| full scale | at least 0.54, at most 0.66 at tt only | 0.8598 | V | reported |
-| quadrant error | at most 3 | 1.266 | % of full scale | met |
-| supply current | at most 40 at tt only | 26.92 | uA | reported |
+| full scale | at least 0.54, at most 0.66 at tt only | 0.8683 | V | reported |
+| quadrant error | at most 3 | 0.07765 | % of full scale | met |
+| supply current | at most 40 at tt only | 28.12 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9742 | of the frozen gain | met |
+| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1325 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.07251 | % of full scale | met |
 | R_f, the bench's copy |  | 12.69 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.1928 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2282 | % of full scale | met |
+| nonlinearity at 10 mV | at most 3 | 0.1925 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2274 | % of full scale | met |
 | on-resistance, x matrix | at most 5 | 0.7203 | kohm | met |
 | on-resistance, y matrix | at most 5 | 0.6059 | kohm | met |
 | on-resistance, output matrix | at most 100 | 10.46 | kohm | met |
-| on-resistance, CMFB switches | at most 100 | 8.898 | kohm | met |
-| OTA phase margin | at least 55 | 101.3 | degrees | met |
-| input common-mode loop margin | at least 45 | 52.49 | degrees | met |
+| on-resistance, CMFB switches | at most 100 | 19.21 | kohm | met |
+| OTA phase margin | at least 55 | 85.48 | degrees | met |
+| input common-mode loop margin | at least 45 | 52.34 | degrees | met |
 | x input level vxcm |  | 0.7269 | V | reported |
 | y input level vycm |  | 1.007 | V | reported |
-| output noise, frozen phase 0 | at most 0.2 | 0.1135 | % of full scale rms | met |
-| output noise, equalized estimate |  | 0.02055 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 0.06598 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.957 | mV | met |
-| common-mode excursion of the step |  | 11.97 | mV | reported |
-| common-mode refresh ripple, peak to peak |  | 1.094 | mV | reported |
+| output noise, frozen phase 0 | at most 0.2 | 0.113 | % of full scale rms | met |
+| output noise, equalized estimate |  | 0.02051 | % of full scale rms | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 3.718 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.866 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 3.718 | % of the step | met |
+| common-mode excursion of the step |  | 13.84 | mV | reported |
+| common-mode refresh ripple, peak to peak |  |  | mV | reported |
 
 ```
 signoff sim signoff/detector.toml function --corner tt --at temp=-40 --samples 0 -j 1 --out build/crossings/tt_cold-function
@@ -278,30 +302,34 @@ signoff sim signoff/detector.toml startup --corner tt --at temp=-40 --samples 0 
 
 ### tt_hot
 
-tt, 1.8 V, 85 C, passives typical, 11.2 core-minutes.
+tt, 1.8 V, 85 C, passives typical, 11.4 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
-| full scale | at least 0.54, at most 0.66 at tt only | 0.4336 | V | reported |
-| quadrant error | at most 3 | 1.646 | % of full scale | met |
-| supply current | at most 40 at tt only | 27.69 | uA | reported |
+| full scale | at least 0.54, at most 0.66 at tt only | 0.4387 | V | reported |
+| quadrant error | at most 3 | 0.08534 | % of full scale | met |
+| supply current | at most 40 at tt only | 28.9 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.976 | of the frozen gain | met |
+| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.138 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.07638 | % of full scale | met |
 | R_f, the bench's copy |  | 12.69 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.09299 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 at slow_cold only | 0.1099 | % of full scale | reported |
+| nonlinearity at 10 mV | at most 3 | 0.09281 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 at slow_cold only | 0.1097 | % of full scale | reported |
 | on-resistance, x matrix | at most 5 | 0.9508 | kohm | met |
 | on-resistance, y matrix | at most 5 | 0.615 | kohm | met |
 | on-resistance, output matrix | at most 100 | 11.98 | kohm | met |
-| on-resistance, CMFB switches | at most 100 | 8.616 | kohm | met |
-| OTA phase margin | at least 55 | 100.3 | degrees | met |
-| input common-mode loop margin | at least 45 | 52.85 | degrees | met |
+| on-resistance, CMFB switches | at most 100 | 18.92 | kohm | met |
+| OTA phase margin | at least 55 | 85.57 | degrees | met |
+| input common-mode loop margin | at least 45 | 52.71 | degrees | met |
 | x input level vxcm |  | 0.6092 | V | reported |
 | y input level vycm |  | 0.9156 | V | reported |
-| output noise, frozen phase 0 | at most 0.2 | 0.1891 | % of full scale rms | met |
-| output noise, equalized estimate |  | 0.04432 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 0.06774 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | 7.499 | mV | met |
-| common-mode excursion of the step |  | 14.74 | mV | reported |
-| common-mode refresh ripple, peak to peak |  | 1.086 | mV | reported |
+| output noise, frozen phase 0 | at most 0.2 | 0.1881 | % of full scale rms | met |
+| output noise, equalized estimate |  | 0.0442 | % of full scale rms | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 3.041 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -4.024 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 3.041 | % of the step | met |
+| common-mode excursion of the step |  | 16.97 | mV | reported |
+| common-mode refresh ripple, peak to peak |  |  | mV | reported |
 
 ```
 signoff sim signoff/detector.toml function --corner tt --at temp=85 --samples 0 -j 1 --out build/crossings/tt_hot-function

@@ -40,7 +40,11 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The refresh capacitors loaded the differential output.** Refresh capacitors of 1 pF switched at 400 kHz put about 2.5 Mohm from each output to its common mode, below the OTA's output resistance of about 8 Mohm. The equalized OTA gain was therefore 129 against 540 frozen, and each p2 edge moved the output by 57 mV at tt. The refresh capacitors are now 10 fF, which keeps 97% of the frozen gain and leaves a kick of 0.8 mV (function testbench, tt). They are shorted in phase 1 rather than connected to vcm and vbcm, because those switches stepped vcm by 0.5 mV at every p1 edge.
 
-**The common-mode step crept and read as overshoot.** With 10 fF refresh capacitors, the DC path sets the loop's low-frequency gain, and it passes half the output common mode to cmctl while the sense capacitors passed about 0.7 at high frequency. A step then crept for tens of microseconds, and switch charge on cmctl (0.25 mV at each p2 edge at slow_cold) set the trough. A 1 pF capacitor from cmctl to vss matches the divider, and the cmctl-side switches are single nfets with matched dummies. The overshoot is 13.0, 10.8 and 9.5% at tt, slow_cold and fast_hot (startup testbench, before the load cascodes). The input common-mode loop margin fell by 3 degrees, to 48.9 at tt.
+**The common-mode step crept and read as overshoot.** With 10 fF refresh capacitors, the DC path sets the loop's low-frequency gain, and it passed half the output common mode to cmctl while the sense capacitors passed about two thirds at high frequency. A step then crept for tens of microseconds, and switch charge on cmctl (0.25 mV at each p2 edge at slow_cold) set the trough. The cmctl-side switches are single nfets with matched dummies, and the DC path's divider now matches the sense capacitors (see the next note).
+
+**The divider of one half doubled the output common-mode error.** With the refresh capacitors at 10 fF the unclocked divider from the outputs to cmctl and from cmctl to vdc sets the common-mode loop's DC gain, and with one half it left the output common mode 5 to 7 mV below vcm at tt and slow_cold, with a spread of 5.5 mV over the mismatch samples. The offset bench's windows reached 21.7 mV at tt and 24.2 mV at slow_cold in one sample each, against the 20 mV check (a fresh-clone CI run). A 1 pF capacitor from cmctl to vss had matched the sense capacitors to one half. Both are replaced by one 25 Mohm resistor from cmctl to vdc, which gives two thirds at DC, as the sense capacitors give against the control gates. A 200 nA step now moves the output common mode by 13 to 16 mV instead of 18 to 22 mV (cmstep bench of benches/crossings.toml at tt, slow_cold, fast_hot and ff with high passives). A divider of one (no resistor to vdc) gave 11 to 13 mV but 18 to 22% overshoot, since the sense capacitors cannot reach one against the control gates.
+
+**The overshoot figure divided by the refresh ripple.** The step bench took the swing below the final value over the peak's excursion above it, which suits a loop that returns the common mode to its level before the step. With the DC path setting the loop's gain, the common mode settles 13 to 22 mV higher and peaks only about 1 mV above its final value, about as much as the refresh ripple, so the old figure read 37 to 84% at the crossings for a response with no ringing. The benches now take the largest swing past the final value over the largest departure from it. That is the old figure where the common mode departs upward from its final value, and the usual overshoot of a step where it departs from the base below it. The overshoot is 3.1 to 3.6% at the four corners run.
 
 **The Y quad stays at 1,000 um2 a device.** The frozen-phase noise at fast_hot is 0.188% of full scale against 0.2%, 79% of it the Y quad's 1/f noise and 20% the loads' (noise bench at fast_hot, shares of its generators). Layout and mismatch do not move this figure, and on silicon R_f's lower value at 85 C scales the noise and full scale alike. Twice the area would bring the figure near 0.15%, but it would double the 7 pF of Y gates that the Y matrix must settle in every phase, and with it the equalized gain lost to settling, and it would add 4,000 um2 to the core. The area is kept, with the figure 6% inside the limit at fast_hot and at its crossings. The equalized estimate is 0.044%.
 
@@ -59,6 +63,8 @@ Each entry is a failure met while the channel was designed, with its cause and t
 ## Benches and logic
 
 **A simulator's diagnostic file was committed.** ngspice writes bsim4v5.out into its working folder when a model parameter draws a warning, and the gm/ID script ran it in the repository's root. The script now runs ngspice in its build folder, and the file is removed and ignored by git.
+
+**Operating points stopped on an overflow in xhigh_po.** In a fresh-clone CI run, one offset sample at fast_hot and the planted short Y quad's noise run at tt printed "out of range for ^" in the body expression of the CMFB's 25 Mohm resistor to vdc, and signoff voids any run that prints an ngspice error. The first, direct Newton attempt of the operating point had driven that resistor's voltage beyond 1e80 V before dynamic gmin stepping found the right solution. Every simulation now starts its operating point with gmin stepping (`noopiter` in the configurations' options), and the failed offset sample then gives -0.061% of full scale without an error.
 
 **The sequencer's outputs were 0 V at the operating point.** d_cosim holds its outputs low until Icarus first runs, after the operating point, and Icarus misses a reset that is low from time zero. The bench glue ORs sx, sy and so with reset and ANDs p1 and p2 with it, so a transient that starts in reset starts in phase 0. Reset is held over at least one rising clock edge.
 
