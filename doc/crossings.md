@@ -37,7 +37,7 @@ A row that the specification holds at every corner is judged at each crossing as
 
 ## Results
 
-Every row that the specification holds at every corner is met at every crossing. The set below was made on the circuit of commit b4c57ba in three parts. The function, linearity, switches and noise runs are from the first `make -j2 crossing-runs`. The startup runs were repeated after the bench was mended (see the findings), and the stability runs after the bench began to print the input levels. Both were repeated by their own targets, for example `make build/crossings/tt_hot-startup.txt`. Core-minutes are the processor time of each `signoff sim` and its simulations.
+Every row that the specification holds at every corner is met at every crossing. The set below was made on the circuit of commit 0b97d9f by one `make -j2 crossing-runs`. Core-minutes are the processor time of each `signoff sim` and its simulations.
 
 <!-- results: written by scripts/crossings.py -->
 The whole set took 82 core-minutes. In the overview, X marks a row held at every corner that is missed at the crossing, and -- a row that was not measured.
@@ -343,45 +343,24 @@ signoff sim signoff/detector.toml startup --corner tt --at temp=85 --samples 0 -
 
 ## Findings
 
-### The CMFB overshoot counted the refresh ripple
+The results above are from `make crossings` (run as `make -j2 crossing-runs`, then `python3 scripts/crossings.py build/crossings --doc doc/crossings.md`) on commit 0b97d9f, with the load cascodes, the CMFB with 10 fF refresh capacitors and a divider of two thirds, and the extracted core. Every row that the specification holds at every corner is met at all seven crossings. Full scale and supply current are reported only. The configurations have since gained `noopiter`, which changes how an operating point is started and not where it lands.
 
-The first set of runs measured the common-mode step from the raw extremes of the output common mode (`benches/startup.sp` as of commit 34febf3). At ss_cold_passives_low the cmfb_stability row was missed, and the cold crossings came close to the limit. Each figure below is from the command of the crossing's startup run in the results above, with that deck.
+### Common-mode step
 
-| crossing | cmfb_overshoot_pct (at most 25) | cm_error_mv (within 20) |
-|---|---|---|
-| ss_cold_1v71 | 23.51 | -7.24 |
-| ss_cold_1v89 | 24.81 | -6.92 |
-| ff_hot_1v71 | 14.86 | 11.71 |
-| ss_cold_passives_low | 26.65 (missed) | -7.02 |
-| ff_hot_passives_high | 18.12 | 6.06 |
-| tt_cold | 15.28 | -6.96 |
-| tt_hot | 7.85 | 7.50 |
-
-The step was isolated in the `cmstep` bench of `benches/crossings.toml`, which applies the startup bench's 200 nA step 200 us after the operating point instead of after the 1 ms supply ramp. It runs in 1.5 core-minutes against 9 and gave the startup bench's figures exactly (26.65% at slow_cold_passives_low, 23.51% at slow_cold), with the deck of commit be97f7c:
+The first set of runs, on the circuit before the CMFB repair (1 pF refresh capacitors), missed cmfb_stability at ss_cold_passives_low with 26.65% against 25%, and came within 1.5% of the limit at the other cold crossings. With the repaired CMFB the figure is 3.0 to 4.1% at every crossing. The step bench takes the overshoot as the largest swing past the final value over the largest departure from it, as the design notes explain. The `cmstep` bench of `benches/crossings.toml` applies the startup bench's 200 nA step 200 us after the operating point instead of after the 1 ms supply ramp, in 1.5 core-minutes against 12, and was used to compare CMFB variants:
 
 ```
 signoff sim benches/crossings.toml cmstep --corner slow_cold_passives_low --samples 0 -j 1 --out build/diagnosis/cmstep-passives_low
-signoff sim benches/crossings.toml cmstep --corner slow_cold --samples 0 -j 1 --out build/diagnosis/cmstep-slow_cold
 ```
-
-signoff's corners move resistors and capacitors together, so the deck that signoff wrote for slow_cold_passives_low (`build/diagnosis/cmstep-passives_low/spec/cmstep/slow_cold_passives_low/run.sp`) was copied with its `cells.spice` and co-simulation file and run in ngspice with the kit's resistor and capacitor files exchanged:
-
-```
-sed -e 's/parameters_res_low/parameters_res_high/; s/res_low__cap_low/res_high__cap_low/g' run.sp > mixed/res_high__cap_low/run.sp
-sed -e 's/parameters_cap_low/parameters_cap_high/; s/res_low__cap_low/res_low__cap_high/g' run.sp > mixed/res_low__cap_high/run.sp
-cd mixed/res_high__cap_low && ngspice -b run.sp > run.log
-```
-
-High resistors with low capacitors gave 25.93%, and low resistors with high capacitors 23.99%, so the capacitors account for most of the rise.
-
-The same deck with `wrdata cmout.txt cmout` after the transient shows why. Averaged over each 2.5 us refresh period, the common mode falls monotonically after the step, from 8.96 mV in the second period to 7.06 mV. Every period carries the same refresh ripple (6.34 to 7.70 mV after the step, -4.41 to -3.17 mV before it). The trough that the bench found was the bottom of the ripple in the last period, 0.71 mV below the final mean, against an excursion of 2.66 mV above it. The loop does not overshoot. Low capacitors raise the ripple (1.36 mV at slow_cold_passives_low against 1.04 mV at slow_cold), and with it the figure.
-
-The bench was mended in `benches/startup.sp` and `benches/cmstep.sp` (commit 6b87756). The step's peak and trough are taken from averages over each 2.5 us refresh period, and the ripple is printed as `cm_ripple_mv`. Ringing of the loop still shows in the averages, since a sampled loop cannot ring at its own sampling rate and an alternation from one period to the next shows as alternate period averages. With the mended deck, the same two cmstep commands (output folders `build/diagnosis/cmstep2-*`) gave 0.040% with 1.36 mV of ripple at slow_cold_passives_low and 0.066% with 1.04 mV at slow_cold. The startup results above are from the mended deck. The figures of the sign-off corners move as well. The cmstep bench gives 0.066% with 1.01 mV of ripple at tt and 0.17% with 1.65 mV at fast_hot (`signoff sim benches/crossings.toml cmstep --corner fast_hot --samples 0 -j 1 --out build/diagnosis/cmstep2-fast_hot`, and likewise for tt), and the startup bench's figures at the three corners are to be taken again from `signoff run`.
 
 ### Noise at 85 C
 
-The frozen-phase noise follows temperature rather than process, supply or passives. Every hot crossing gives 0.188 to 0.190% against 0.2%, as fast_hot does, and every cold crossing 0.114%. Nearly all of it is the core's 1/f noise (the equalized estimate is near 0.045% at 85 C), measured against a full scale that shrinks as the devices warm. No crossing is worse than fast_hot (0.18998% from `signoff sim signoff/detector.toml noise --corner fast_hot --samples 0 -j 1 --out build/diagnosis/noise-fast_hot`, against 0.18999% at ff_hot_1v71), so the fast_hot row covers it.
+The frozen-phase noise follows temperature rather than process, supply or passives. Every hot crossing gives 0.187 to 0.188% against 0.2%, as fast_hot does, and every cold crossing 0.113%. Nearly all of it is the core's 1/f noise, measured against a full scale that shrinks as the devices warm. No crossing is worse than fast_hot, so the fast_hot row covers it.
 
 ### Input levels
 
-The switches bench sets its own input levels and sweeps vxcm over 0.55 to 0.8 V and vycm over 0.8 to 1.25 V, so the stability bench now prints both levels from the bias block's operating point. Over the crossings vxcm lies between 0.566 V (ff_hot_1v71) and 0.770 V (ss_cold_1v89), and vycm between 0.830 V and 1.092 V at the same two crossings. Both stay inside the swept ranges, with 16 mV (x) and 30 mV (y) to spare at the bottom at ff_hot_1v71. The x level drops by 53 mV from ss_cold_1v71 to ss_cold_passives_low, because the replica's source resistor is a poly resistor.
+The switches bench sets its own input levels and sweeps vxcm over 0.55 to 0.8 V and vycm over 0.8 to 1.25 V, so the stability bench prints both levels from the bias block's operating point. In the first set of runs vxcm lay between 0.566 V (ff_hot_1v71) and 0.770 V (ss_cold_1v89), and vycm between 0.830 V and 1.092 V, inside the swept ranges with 16 mV (x) and 30 mV (y) to spare at the bottom at ff_hot_1v71. The bias block's input-level replicas were not changed since.
+
+### A false operating point
+
+In the set of runs before the CMFB's divider was changed, the linearity bench at tt_cold printed an overflow in the CMFB's DC-path resistor during one operating point, and signoff voided the run although gmin stepping then converged to the right solution. The same overflow later voided two runs of a CI run, which is why every operating point now starts with gmin stepping.
