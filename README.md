@@ -14,27 +14,32 @@ liege-square is a band-power detector IP for a vibration-sensor chip on SKY130 w
 
 ## Results
 
-Every figure below is from transistor-level schematics with junction areas and estimated wire loads, simulated in ngspice by `signoff run signoff/detector.toml` at the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), with 30 mismatch samples a corner for offset and 10 for test mode. The core's own wire estimates were dropped when it was drawn, and its extracted figure is given under Drawn core below. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice; the equalized estimate leaves out the 1/f noise of the core's devices, which equalization moves to the exchange frequency.
+Every figure below is the worst over the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), from one fresh-clone run of `.ci/run` (`make test`, which runs `signoff run` on signoff/detector.toml and signoff/core.toml) on commit 2f51e2f. The core is simulated as extracted from its layout (Magic, capacitance only), and the bias, averager, CMFB and input matrices as schematics with junction areas and estimated wire loads. Offset uses 30 mismatch samples a corner and test mode 10. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice. That run took 1205 s on 8 cores and 110 processor-minutes.
 
-| row | limit | tt | slow_cold | fast_hot |
+| row | limit | worst | where | source |
 |---|---|---|---|---|
-| full scale (+10/+10 mV, equalized) | 0.54 to 0.66 V at tt | 0.591 V | 0.989 V | 0.362 V |
-| quadrant error | at most 3% | 1.43% | 1.79% | 1.20% |
-| nonlinearity, each input over +/-10 mV | at most 3% | 0.13% | 0.19% | 0.09% |
-| nonlinearity with silicon's R_f at -40 C (headroom_cold) | at most 3% | | 0.26% | |
-| offset plus feedthrough, 3 sigma of 30 samples | within 1% | 0.60% | 0.50% | 0.80% |
-| offset, stretch row (gates nothing) | within 0.3% | missed | missed | missed |
-| output noise 1 to 100 Hz, frozen phase 0 | at most 0.2% rms | 0.150% | 0.113% | 0.190% |
-| output noise, equalized estimate (datasheet) | | 0.032% | | 0.045% |
-| test mode, mean of four frozen phases less equalized, worst of 10 samples | within 0.6% | -0.15% | -0.17% | -0.17% |
-| OTA phase margin | at least 55 degrees | 101 | 101 | 101 |
-| input common-mode loop margin | at least 45 degrees | 52 | 54 | 54 |
-| CMFB overshoot after a common-mode step | at most 25% | 8% | 24% | 19% |
-| common-mode error after start-up and a stopped clock | within 20 mV | 5.1 mV | -7.2 mV | 12.6 mV |
-| supply current, equalization running | at most 40 uA | 27.4 uA | | |
-| switch on-resistance X / Y / output matrix / CMFB | 5 / 5 / 100 / 100 kohm | 0.85 / 0.61 / 11 / 8.7 | 1.29 / 1.05 / 22 / 17 | 0.71 / 0.48 / 8.1 / 6.4 |
-| sine mean against half the DC full scale | within 3% | -0.06% | -0.06% | -0.03% |
+| full scale (+10/+10 mV, equalized) | 0.54 to 0.66 V at tt | 0.597 V | tt | extracted core |
+| quadrant error | at most 3% | 0.10% | fast_hot | extracted core |
+| nonlinearity, each input over +/-10 mV | at most 3% | 0.19% | slow_cold | extracted core |
+| nonlinearity, core alone in signoff/core.toml | at most 3% | 0.19% | slow_cold | extracted core |
+| nonlinearity with silicon's R_f at -40 C (headroom_cold) | at most 3% | 0.25% | slow_cold | extracted core |
+| offset plus feedthrough, 3 sigma of 30 samples | within 1% | 0.57% | fast_hot | extracted core |
+| offset with R_f at its silicon value, 85 C | within 1% | 0.62% | fast_hot | extracted core |
+| offset, stretch row (gates nothing) | within 0.3% | 0.57%, missed | fast_hot | extracted core |
+| output noise 1 to 100 Hz, frozen phase 0 | at most 0.2% rms | 0.188% | fast_hot | extracted core |
+| test mode, four frozen phases less equalized | within 0.6% | -0.15% | fast_hot | extracted core |
+| OTA phase margin, voltage and current injection | at least 55 degrees | 85.0 | fast_hot | extracted core |
+| input common-mode loop margin | at least 45 degrees | 52.1 | tt | extracted core |
+| OTA gain with equalization running, of its frozen gain | at least 0.909 | 0.966 | slow_cold | extracted core |
+| output kick at a p2 edge | at most 0.21% | 0.147% | slow_cold | extracted core |
+| CMFB overshoot after a common-mode step | at most 25% (20% project row) | 3.6% | slow_cold | extracted core |
+| common-mode error after start-up and a stopped clock | within 20 mV | -6.5 mV | slow_cold | extracted core |
+| supply current, equalization running | at most 40 uA | 28.6 uA | tt | extracted core |
+| switch on-resistance X / Y / output matrix / CMFB | 5 / 5 / 100 / 100 kohm | 1.29 / 1.05 / 22.2 / 37.9 | slow_cold | schematic |
+| sine mean against half the DC full scale | within 3% | 0.32% | slow_cold | extracted core |
 | Python model, sequencer bench, reset test, OpenROAD flow | | not built yet | | |
+
+Each block's shortest bench was also run at the crossings of the supply and temperature ranges (`make crossings`), where every row held at every corner is met (doc/crossings.md).
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -103,6 +108,6 @@ The core (the Gilbert cell with its loads and the output exchange matrix) is dra
 | rst_n, test_en, test_phase[1:0] | in | logic levels; test mode freezes the exchange in one phase |
 | xp, xn, yp, yn | in | differential, +/-10 mV full scale, at vxcm and vycm |
 | vxcm, vycm | out | input common-mode references for the stage in front |
-| outp, outn | out | differential output at VDD/2, 0.59 V full scale at typical, 5 pF a side |
+| outp, outn | out | differential output at VDD/2, 0.60 V full scale at typical, 5 pF a side |
 
 The output carries the mean square of the inputs with a first-order smoothing of R_f C_f = 80 us (a pole near 2 kHz). The double-frequency term of a band's signal is attenuated by that pole only, and the next stage averages it over the band's integration time. With a 2.5 kHz sine of 10 mV peak on both inputs, the ripple is about half of full scale peak to peak, and the mean is within 0.1% of half the DC full scale (sine bench, tt).
