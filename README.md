@@ -14,7 +14,7 @@ liege-square is a band-power detector IP for a vibration-sensor chip on SKY130 w
 
 ## Results
 
-Every figure below is the worst over the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), from one fresh-clone run of `.ci/run` (`make test`, which runs `signoff run` on signoff/detector.toml and signoff/core.toml) on commit 2f51e2f. The core is simulated as extracted from its layout (Magic, capacitance only), and the bias, averager, CMFB and input matrices as schematics with junction areas and estimated wire loads. Offset uses 30 mismatch samples a corner and test mode 10. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice. That run took 1205 s on 8 cores and 110 processor-minutes.
+Every figure below is the worst over the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), from one fresh-clone run of `.ci/run` (`make test`, which runs `signoff run` on signoff/detector.toml and signoff/core.toml) on commit 31a6c1c. The core is simulated as extracted from its layout (Magic, capacitance only), and the bias, averager, CMFB and input matrices as schematics with junction areas and estimated wire loads. Offset uses 30 mismatch samples a corner and test mode 10. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice. That run took 1205 s on 8 cores and 110 processor-minutes.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
