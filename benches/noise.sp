@@ -37,10 +37,12 @@ echo "cmdev_sum = $&cmdev_sum"
 echo "cmdev_vcm = $&cmdev_vcm"
 
 * frozen-phase noise at zero input, with each generator's share kept for the equalized estimate
-noise v(outp,outn) vxd dec 20 1 100 1000
+noise v(outp,outn) vxd dec 20 1 100 1
 set filetype=ascii
 write noise_totals.raw
 let noise_v = onoise_total
 echo "noise_v = $&noise_v"
+setplot previous
+write noise_spectrum.raw onoise_spectrum
 .endc
 .end

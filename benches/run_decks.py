@@ -20,9 +20,10 @@ COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")')
 
 def subcircuits(path):
     try:
-        return {name.lower() for name in SUBCIRCUIT.findall(Path(path).read_text())}
-    except OSError:
-        return set()
+        text = Path(path).read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    return {name.lower() for name in SUBCIRCUIT.findall(text)}
 
 
 def expand(path, seen=(), supplied=frozenset()):

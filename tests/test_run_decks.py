@@ -10,11 +10,18 @@ import run_decks  # noqa: E402
 DECKS = Path(__file__).resolve().parent / "cases/decks"
 
 
-def test_compose_reads_in_includes_and_links_the_cosimulation(tmp_path):
-    text = run_decks.compose(DECKS / "top.sp", tmp_path, "/h/header.spice", "/h/cells.spice")
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* no cells\n")
+    return path
+
+
+def test_compose_reads_in_includes_and_links_the_cosimulation(tmp_path, netlist):
+    text = run_decks.compose(DECKS / "top.sp", tmp_path, "/h/header.spice", netlist)
     lines = text.splitlines()
     assert lines[0] == "top deck for the deck runner's tests"
-    assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
+    assert lines[1:3] == [".include /h/header.spice", f".include {netlist}"]
     assert "r1 a 0 1k" in lines
     assert 'sim_args=["./logic.vvp"]' in text
     assert (tmp_path / "logic.vvp").resolve() == (DECKS / "logic.vvp").resolve()
@@ -33,18 +40,23 @@ def test_compose_leaves_out_a_cell_that_the_netlist_supplies(tmp_path):
     assert "r2 a b 2k" in text
 
 
-def test_compose_refuses_a_missing_include(tmp_path):
+def test_compose_refuses_a_missing_include(tmp_path, netlist):
     deck = tmp_path / "bad.sp"
     deck.write_text("bad deck\n.include nowhere.inc\n.end\n")
+    with pytest.raises(measure.MeasureError, match="no file"):
+        run_decks.compose(deck, tmp_path, "h", netlist)
+
+
+def test_compose_refuses_a_missing_netlist(tmp_path):
     with pytest.raises(measure.MeasureError):
-        run_decks.compose(deck, tmp_path, "h", "n")
+        run_decks.compose(DECKS / "top.sp", tmp_path, "h", tmp_path / "cells.spice")
 
 
-def test_compose_refuses_an_unbuilt_cosimulation(tmp_path):
+def test_compose_refuses_an_unbuilt_cosimulation(tmp_path, netlist):
     deck = tmp_path / "bad.sp"
     deck.write_text('bad deck\n.model m d_cosim sim_args=["/nowhere/logic.vvp"]\n.end\n')
-    with pytest.raises(measure.MeasureError):
-        run_decks.compose(deck, tmp_path, "h", "n")
+    with pytest.raises(measure.MeasureError, match="not built"):
+        run_decks.compose(deck, tmp_path, "h", netlist)
 
 
 @pytest.mark.parametrize("line", [

@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""The datasheet's curves, drawn from the run folders that `signoff run` or `signoff sim` leaves (spec/BENCH/RUN)."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+import matplotlib.ticker
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+SIZE = (5.6, 3.4)
+OFFSET_LIMIT_PCT = 1.0
+
+
+def run_folder(spec, bench, corner):
+    folder = spec / bench / corner
+    if not (folder / "run.log").is_file():
+        raise measure.MeasureError(f"no run of {bench} at {corner} in {spec}")
+    return folder
+
+
+def values_of(folder):
+    """The figures that the deck and its script printed in one run folder."""
+    text = (folder / "run.log").read_text()
+    post = folder / "post.log"
+    if post.is_file():
+        text += "\n" + post.read_text()
+    return measure.read_values(text)
+
+
+def sample_folders(spec, bench, corner):
+    folders = sorted((spec / bench).glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not folders:
+        raise measure.MeasureError(f"no mismatch samples of {bench} at {corner} in {spec}")
+    return folders
+
+
+def run_temperature(folder):
+    """The temperature in the title line that signoff writes into each run's deck ('* run at tt, 1.8 V, 27 C')."""
+    title = (folder / "run.sp").read_text().splitlines()[0]
+    match = re.search(rf",\s*({measure.NUMBER})\s*C\b", title)
+    if not match:
+        raise measure.MeasureError(f"{folder / 'run.sp'}: no temperature in its title line")
+    return float(match[1])
+
+
+def read_spectrum(path):
+    """(frequency, density) of an ngspice ASCII raw file of two real vectors."""
+    try:
+        head, separator, body = path.read_text().partition("Values:\n")
+    except OSError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    numbers = np.array([float(word) for index, word in enumerate(body.split()) if index % 3])
+    if not separator or "No. Variables: 2" not in head or len(numbers) < 4 or len(numbers) % 2:
+        raise measure.MeasureError(f"{path}: not a spectrum of one vector")
+    return numbers[0::2], numbers[1::2]
+
+
+def stamp(figure, run):
+    figure.text(0.99, 0.01, run, ha="right", va="bottom", fontsize=6, color="0.4")
+
+
+def save(figure, path, run):
+    stamp(figure, run)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def linearity_runs(spec):
+    runs = {}
+    for corner in CORNERS:
+        folder = run_folder(spec, "linearity", corner)
+        text = (folder / "run.log").read_text()
+        values = measure.read_values(text)
+        sweeps = measure.read_sweeps(text)
+        if set(sweeps) != {"x_at_1", "x_at_-1", "y_at_1", "y_at_-1"}:
+            raise measure.MeasureError(f"{folder}: the linearity sweeps are incomplete")
+        runs[corner] = (measure.full_scale_frozen(values), sweeps)
+    return runs
+
+
+def transfer(spec, out, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, (_, sweeps) in linearity_runs(spec).items():
+        for name, style in (("x_at_1", "-"), ("x_at_-1", "--")):
+            rows = sweeps[name]
+            label = corner if name == "x_at_1" else None
+            axes.plot(rows[:, 0] * 1e3, rows[:, 1], style, color=COLOURS[corner], marker=".", label=label)
+    axes.set_xlabel("v_x (mV), v_y at +10 mV (solid) and -10 mV (dashed)")
+    axes.set_ylabel("differential output (V)")
+    axes.set_title("Transfer, frozen phase 0", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out / "transfer.png", run)
+
+
+def nonlinearity(spec, out, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, (full_scale, sweeps) in linearity_runs(spec).items():
+        for name, style in (("x_at_1", "-"), ("x_at_-1", "--"), ("y_at_1", "-."), ("y_at_-1", ":")):
+            rows = sweeps[name]
+            line = np.polyval(np.polyfit(rows[:, 0], rows[:, 1], 1), rows[:, 0])
+            label = corner if name == "x_at_1" else None
+            axes.plot(rows[:, 0] * 1e3, (rows[:, 1] - line) / full_scale * 100, style, color=COLOURS[corner],
+                      label=label)
+    axes.set_xlabel("swept input (mV), the other input at +/-10 mV")
+    axes.set_ylabel("deviation from best line (% of FS)")
+    axes.set_title("Nonlinearity, each input swept (four sweeps a corner)", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out / "nonlinearity.png", run)
+
+
+def offset_histogram(spec, out, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    bins = np.linspace(-OFFSET_LIMIT_PCT, OFFSET_LIMIT_PCT, 41)
+    for corner in CORNERS:
+        offsets = np.array([measure.require(values_of(folder), "offset_pct")[0]
+                            for folder in sample_folders(spec, "offset", corner)])
+        three_sigma = 3 * offsets.std(ddof=1)
+        axes.hist(offsets, bins=bins, histtype="step", color=COLOURS[corner], linewidth=1.5,
+                  label=f"{corner}: 3 sigma {three_sigma:.2f}% ({len(offsets)} samples)")
+    for limit in (-OFFSET_LIMIT_PCT, OFFSET_LIMIT_PCT):
+        axes.axvline(limit, color="0.3", linestyle=":")
+    axes.set_xlabel("offset plus feedthrough (% of full scale)")
+    axes.set_ylabel("samples")
+    axes.set_title("Offset of the mismatch samples, equalized", fontsize=10)
+    axes.legend(fontsize=7)
+    save(figure, out / "offset_histogram.png", run)
+
+
+def noise_density(spec, out, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        folder = run_folder(spec, "noise", corner)
+        values = values_of(folder)
+        frequency, density = read_spectrum(folder / "noise_spectrum.raw")
+        resistors = measure.resistor_noise(measure.feedback_resistance(values), run_temperature(folder)) / math.sqrt(measure.NOISE_BAND_HZ)
+        total = np.sqrt(density**2 + resistors**2)
+        axes.loglog(frequency, total * 1e6, color=COLOURS[corner],
+                    label=f"{corner}: {measure.require(values, 'noise_pct')[0]:.3f}% of FS rms, 1 to 100 Hz")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output noise (uV/sqrt(Hz))")
+    for axis in (axes.xaxis, axes.yaxis):
+        axis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+        axis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_title("Output noise density, frozen phase 0, zero input", fontsize=10)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    save(figure, out / "noise_density.png", run)
+
+
+PLOTS = {"transfer": transfer, "nonlinearity": nonlinearity, "offset_histogram": offset_histogram,
+         "noise_density": noise_density}
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", type=Path, help="the spec folder of a sign-off run, such as build/signoff/detector/spec")
+    parser.add_argument("--run", required=True, help="what made the runs, printed on every plot")
+    parser.add_argument("--out", type=Path, default=Path("doc/plots"))
+    parser.add_argument("--only", nargs="+", default=list(PLOTS), metavar="PLOT", help=", ".join(PLOTS))
+    options = parser.parse_args(arguments)
+    unknown = set(options.only) - set(PLOTS)
+    if unknown:
+        raise measure.MeasureError(f"no plot named {', '.join(sorted(unknown))}")
+    options.out.mkdir(parents=True, exist_ok=True)
+    for name in options.only:
+        PLOTS[name](options.spec, options.out, options.run)
+        print(f"plots: {options.out / name}.png")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except measure.MeasureError as error:
+        sys.exit(f"plots: {error}")
