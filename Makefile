@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/detector.toml
 
-.PHONY: all gmid rtl layout layout-png unit channel test signoff clean crossings crossing-runs
+.PHONY: all gmid rtl sequencer layout layout-png unit channel test signoff clean crossings crossing-runs
 
 all: gmid rtl
 
@@ -16,6 +16,14 @@ rtl: $(BUILD)/rtl/sequencer.vvp
 $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ rtl/sequencer.sv
+
+# both sequencer testbenches, failing on any nonzero count
+sequencer:
+	mkdir -p $(BUILD)/sequencer
+	$(PYTHON) benches/sequencer.py $(BUILD)/sequencer > $(BUILD)/sequencer/figures.txt
+	cat $(BUILD)/sequencer/figures.txt
+	grep -qx 'failures = 0' $(BUILD)/sequencer/figures.txt
+	grep -qx 'unknown_outputs = 0' $(BUILD)/sequencer/figures.txt
 
 layout: $(BUILD)/layout/core.gds
 

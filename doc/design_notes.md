@@ -77,3 +77,11 @@ Each entry is a failure met while the channel was designed, with its cause and t
 **Vectors of one operating point were gone after the next.** Each analysis makes a new current plot. Decks print each value right after the analysis that makes it.
 
 **The noise generators' shares added up to several times the total.** The integrated noise plot holds each device's total as well as each of its generators, so summing every entry counts the noise twice. The noise bench sums the generators only and checks that their squares add up to the integrated total within 1% before it prints a figure.
+
+## Sequencer verification
+
+**vvp finished normally after a runtime error.** A `$display` of an unpacked array printed "ERROR: ... does not support argument type (vpiMemory)" and the simulation ran on to `$finish` with exit status 0. benches/sequencer.py therefore fails a run whose log holds an error or fatal line as well as one with a nonzero exit status.
+
+**Icarus refused an array element as the target of `$value$plusargs`.** The frozen levels are read into a plain variable and then copied into the array.
+
+**Resets in the middle of a period were undercounted.** The coverage counter and the reference model both waited on the falling edge of rst_n, and when the model ran first the counter saw its cycle already cleared, so 5 of 10 resets were counted. The model's own block now counts them before it clears the cycle.
