@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""Writes the datasheet's tables of characteristics from the run folders of one sign-off run (spec/BENCH/RUN)."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+START = "<!-- characteristics: written by scripts/datasheet.py -->"
+END = "<!-- end of characteristics -->"
+
+# label, unit, bench, figure, statistic, source, digits
+CHARACTERISTICS = [
+    ("full scale, +10/+10 mV, equalized", "V", "function", "full_scale_v", "value", "extracted core", 3),
+    ("quadrant error at +/-10 mV", "% of FS", "function", "quadrant_error_pct", "value", "extracted core", 2),
+    ("nonlinearity, each input over +/-10 mV", "% of FS", "linearity", "nonlinearity_pct", "value", "extracted core", 2),
+    ("offset plus feedthrough, 3 sigma", "% of FS", "offset", "offset_pct", "3sigma", "extracted core", 2),
+    ("offset with R_f at its silicon value, 3 sigma", "% of FS", "offset", "offset_silicon_pct", "3sigma",
+     "extracted core", 2),
+    ("output noise 1 to 100 Hz, frozen phase 0", "% of FS rms", "noise", "noise_pct", "value", "extracted core", 3),
+    ("output noise 1 to 100 Hz, equalized estimate", "% of FS rms", "noise", "noise_equalized_pct", "value",
+     "extracted core", 3),
+    ("test mode, four frozen phases less equalized, worst sample", "% of FS", "testmode", "testmode_error_pct",
+     "worst", "extracted core", 2),
+    ("OTA phase margin", "degrees", "stability", "phase_margin_deg", "value", "extracted core", 1),
+    ("input common-mode loop phase margin", "degrees", "stability", "cm_margin_deg", "value", "extracted core", 1),
+    ("OTA gain, equalized over frozen", "ratio", "function", "ota_gain_ratio", "value", "extracted core", 3),
+    ("output step at a p2 edge", "% of FS", "function", "p2_kick_out_pct", "value", "extracted core", 3),
+    ("CMFB overshoot after a common-mode step", "% of step", "startup", "cmfb_overshoot_pct", "value",
+     "extracted core", 1),
+    ("common-mode error after start-up and a stopped clock", "mV", "startup", "cm_error_mv", "value",
+     "extracted core", 1),
+    ("supply current, equalization running", "uA", "function", "supply_current_ua", "value", "extracted core", 1),
+    ("sine mean against half the DC full scale", "%", "sine", "sine_mean_error_pct", "value", "extracted core", 2),
+    ("R_f as simulated (no temperature coefficient)", "Mohm", "function", "rf_mohm", "value", "extracted core", 2),
+    ("X input common mode, vxcm", "V", "stability", "vxcm_v", "value", "extracted core", 3),
+    ("Y input common mode, vycm", "V", "stability", "vycm_v", "value", "extracted core", 3),
+    ("on-resistance, X matrix", "kohm", "switches", "ron_x_kohm", "value", "schematic", 2),
+    ("on-resistance, Y matrix", "kohm", "switches", "ron_y_kohm", "value", "schematic", 2),
+    ("on-resistance, output matrix", "kohm", "switches", "ron_out_kohm", "value", "schematic", 1),
+    ("on-resistance, CMFB switches", "kohm", "switches", "ron_cmfb_kohm", "value", "schematic", 1),
+    ("model against transistors, largest difference", "% of FS", "model", "model_error_pct", "value", "model", 2),
+    ("full scale predicted by the model", "V", "model", "full_scale_v", "value", "model", 3),
+]
+
+LOGIC = [
+    ("sequencer testbench mismatches", "sequencer", "failures"),
+    ("outputs unknown after reset", "sequencer", "unknown_outputs"),
+    ("detailed-route violations", "flow", "route_violations"),
+    ("worst setup slack, slow and fast corners, 5% derate (ns)", "flow", "setup_slack_ns"),
+    ("worst hold slack, slow and fast corners, 5% derate (ns)", "flow", "hold_slack_ns"),
+]
+
+
+def folder_values(folder):
+    text = ""
+    for name in ("run.log", "post.log"):
+        if (folder / name).is_file():
+            text += (folder / name).read_text() + "\n"
+    if not text:
+        raise measure.MeasureError(f"{folder} holds no log")
+    return measure.read_values(text)
+
+
+def run_folders(spec, bench, corner):
+    """The nominal run of a bench at a corner, or else its mismatch samples."""
+    nominal = spec / bench / corner
+    if nominal.is_dir():
+        return [nominal]
+    samples = sorted((spec / bench).glob(f"{corner}_sample_*"))
+    if not samples:
+        raise measure.MeasureError(f"no run of {bench} at {corner} in {spec}")
+    return samples
+
+
+def figure(spec, bench, name, statistic, corner):
+    values = np.array([measure.require(folder_values(folder), name)[0] for folder in run_folders(spec, bench, corner)])
+    if statistic == "value":
+        if len(values) != 1:
+            raise measure.MeasureError(f"{bench} at {corner} has {len(values)} runs where one was expected")
+        return values[0], ""
+    if statistic == "worst":
+        return measure.worst(values), f"{len(values)} samples"
+    if statistic == "3sigma":
+        if len(values) < 3:
+            raise measure.MeasureError(f"{bench} at {corner} has only {len(values)} samples for a 3-sigma figure")
+        spread = 3 * values.std(ddof=1)
+        return measure.worst([values.mean() - spread, values.mean() + spread]), f"{len(values)} samples"
+    raise measure.MeasureError(f"unknown statistic {statistic}")
+
+
+def characteristics(spec):
+    lines = ["| characteristic | unit | tt | slow_cold | fast_hot | source |", "|---|---|---|---|---|---|"]
+    for label, unit, bench, name, statistic, source, digits in CHARACTERISTICS:
+        cells, counts = [], set()
+        for corner in CORNERS:
+            value, count = figure(spec, bench, name, statistic, corner)
+            cells.append(f"{value:.{digits}f}")
+            counts.add(count)
+        note = f", {counts.pop()}" if counts - {""} else ""
+        lines.append(f"| {label} | {unit} | {' | '.join(cells)} | {source}{note} |")
+    lines += ["", "| logic and flow | value |", "|---|---|"]
+    for label, bench, name in LOGIC:
+        run = spec / bench
+        folders = [path for path in run.iterdir() if path.is_dir()] if run.is_dir() else []
+        if len(folders) != 1:
+            raise measure.MeasureError(f"{run} should hold exactly one run")
+        value = measure.require(folder_values(folders[0]), name)[0]
+        lines.append(f"| {label} | {value:g} |")
+    return lines
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", type=Path, help="the spec folder of a sign-off run, such as build/signoff/detector/spec")
+    parser.add_argument("--run", required=True, help="what made the runs, written above the tables")
+    parser.add_argument("--doc", type=Path, default=Path("doc/datasheet.md"))
+    options = parser.parse_args(arguments)
+    text = options.doc.read_text()
+    pattern = re.compile(re.escape(START) + r".*?" + re.escape(END), re.S)
+    if not pattern.search(text):
+        raise measure.MeasureError(f"{options.doc} has no characteristics section")
+    block = [START, f"From {options.run}.", "", *characteristics(options.spec), END]
+    options.doc.write_text(pattern.sub(lambda _: "\n".join(block), text))
+    print(f"datasheet: {options.doc} written")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except measure.MeasureError as error:
+        sys.exit(f"datasheet: {error}")
