@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/detector.toml
 
-.PHONY: all gmid rtl layout layout-png unit channel test signoff clean crossings crossing-runs
+.PHONY: all gmid rtl layout layout-png unit channel flow test signoff clean crossings crossing-runs
 
 all: gmid rtl
 
@@ -36,6 +36,10 @@ unit:
 # the channel at the typical corner, printing its figures
 channel: rtl layout
 	signoff sim $(CONFIG) function --corner tt
+
+# the sequencer through the stock OpenROAD flow, printing its routing and slack figures
+flow:
+	$(PYTHON) benches/flow.py $(BUILD)/flow
 
 signoff: all layout
 	signoff run $(CONFIG)

@@ -77,3 +77,15 @@ Each entry is a failure met while the channel was designed, with its cause and t
 **Vectors of one operating point were gone after the next.** Each analysis makes a new current plot. Decks print each value right after the analysis that makes it.
 
 **The noise generators' shares added up to several times the total.** The integrated noise plot holds each device's total as well as each of its generators, so summing every entry counts the noise twice. The noise bench sums the generators only and checks that their squares add up to the integrated total within 1% before it prints a figure.
+
+## Sequencer flow
+
+The sequencer goes through the kit's stock OpenROAD flow on sky130hd with `make flow` (benches/flow.py, the `flow` bench). The flow repairs and times two corners, ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, both outside the 1.71 to 1.89 V supply range. The script then times 6_final.odb once for each corner with that corner's Liberty alone, the project's flow/constraint.sdc (5% derate early and late) and the flow's own extraction (6_final.spef, one set of RC rules for both corners). In `signoff sim signoff/detector.toml flow --corner tt` the route had no violations, the worst setup slack was 9.985 ns and the worst hold slack 0.137 ns, both at the fast corner (10.008 and 0.605 ns at the slow one). That run took 74 s of wall time and 145 s of CPU time on 8 cores, and the same script pinned to 2 cores took 81 s with the same results.
+
+**The worst setup slack is the reset bound, not a clock path.** rst_n is released through reset_sync, so it has no hold check and a bound of 10 ns from the port instead (set_max_delay -ignore_clock_latency). The clocked paths have hundreds of nanoseconds to spare at 625 ns, and the bound's 9.985 ns of slack is what the setup figure shows.
+
+**rst_n had no input delay.** check_setup warned of an input port without set_input_delay, because the reset had only its max-delay bound. rst_n now has an input delay of 0 against clk under that bound, and check_setup is clean at both corners.
+
+**A clean route leaves an empty violation report.** The detailed router writes 5_route_drc.rpt with no lines when nothing is left, so an empty file cannot tell a clean route from a lost one. The script counts the report's entries and requires the flow's own count in 5_2_route.json to agree. The router's first pass on this design left four violations (two met1 shorts and two met3 spacing faults on clk at its pin), which the second pass cleared.
+
+**Placement slowed tenfold on a busy machine.** With NUM_CORES at all 8 cores while other jobs ran, each global placement took 20 to 24 s instead of 1 to 3 s, and the whole flow 112 s of wall time and 374 s of CPU time. The layout was the same in every run (equal database hashes at every step). The script sets NUM_CORES from the cores that its process may use, as nproc counts them, so a run pinned to 2 cores or a 2-core CI machine starts no more threads than it has.
