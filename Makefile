@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/detector.toml
 
-.PHONY: all gmid rtl sequencer layout layout-png unit channel flow test signoff clean crossings crossing-runs
+.PHONY: all gmid rtl sequencer layout layout-png unit channel flow test signoff datasheet datasheet-check clean crossings crossing-runs
 
 all: gmid rtl
 
@@ -53,7 +53,22 @@ signoff: all layout
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
-test: unit signoff
+# the datasheet's table and curves from the last sign-off run of the channel: into build/ for a check, into doc/ to commit
+RUN_FOLDERS := $(BUILD)/signoff/detector/spec
+DATASHEET_RUN ?= signoff run of $(CONFIG) on commit $(shell git rev-parse --short HEAD)
+
+datasheet-check:
+	rm -rf $(BUILD)/datasheet
+	mkdir -p $(BUILD)/datasheet
+	cp doc/datasheet.md $(BUILD)/datasheet/datasheet.md
+	$(PYTHON) scripts/datasheet.py $(RUN_FOLDERS) --run "$(DATASHEET_RUN)" --doc $(BUILD)/datasheet/datasheet.md
+	$(PYTHON) scripts/plots.py $(RUN_FOLDERS) --run "$(DATASHEET_RUN)" --out $(BUILD)/datasheet/plots
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(RUN_FOLDERS) --run "$(DATASHEET_RUN)"
+	$(PYTHON) scripts/plots.py $(RUN_FOLDERS) --run "$(DATASHEET_RUN)" --out doc/plots
+
+test: unit signoff datasheet-check
 
 # crossings of the supply and temperature ranges, outside CI
 CROSSINGS := $(BUILD)/crossings

@@ -1,0 +1,109 @@
+# liege-square band-power detector channel
+
+The channel squares a band-passed sensor signal and delivers its average as a differential voltage. The same differential signal drives the X and Y inputs, each at its own common mode, and a weak-inversion MOS Gilbert cell multiplies them. Its differential output current passes an output exchange matrix into the virtual ground of a folded-cascode OTA, whose feedback resistors R_f set the gain and whose feedback capacitors C_f set an averaging time constant of about 80 us. Exchange matrices on X, Y and the output swap their inputs in four phases, so that the offsets and feedthrough of the cell and its loads change sign within every 10 us period and average out. A switched-capacitor loop with a DC path holds the output common mode. A synthesisable sequencer derives the phases from a 1.6 MHz clock and can freeze them for production test.
+
+The channel is built on SKY130 with 1.8 V devices, draws 29 uA and gives 0.6 V full scale for +10 mV on both inputs at 27 C.
+
+## Block diagram
+
+```
+ ibias 1 uA --[bias]-- tail and cascode biases, load cascode bias, vcm, vxcm, vycm, iref
+                                                  loadbias (input common-mode loop)
+                                                       |
+ xp,xn --[exchange X]--+--[gilbert: X pair, Y quad, cascodes, 4 uA tail, cascoded PMOS loads]--[exchange out]-- sum_p,sum_n --[averager: OTA, Rf || Cf]-- outp,outn
+ yp,yn --[exchange Y]--+                                                                                                                  |
+                                                                                                                        [cmfb: switched capacitors, DC path]
+ clk 1.6 MHz, rst_n, test_en, test_phase --[sequencer]-- sx, sy, so, p1, p2
+```
+
+The drawn core contains the Gilbert cell with its loads and the output exchange matrix (doc/core_layout.png, 167.6 um by 231.7 um). The bias, the averager, the CMFB, the input matrices and the sequencer are not drawn yet.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| ibias | in | 1 uA reference current into the bias diode |
+| xp, xn | in | X input, differential, at common mode vxcm |
+| yp, yn | in | Y input, differential, at common mode vycm |
+| vxcm, vycm | out | common-mode references for the stage in front, one for each input |
+| outp, outn | out | differential output at VDD/2 |
+| clk | in | 1.6 MHz clock of the sequencer |
+| rst_n | in | asynchronous reset, active low, released through a two-stage synchronizer |
+| test_en | in | freezes the exchange in the phase given by test_phase |
+| test_phase[1:0] | in | frozen phase in test mode |
+
+## Operating conditions
+
+| parameter | condition |
+|---|---|
+| supply | 1.71 to 1.89 V |
+| temperature | -40 to 85 C |
+| reference current | 1 uA |
+| clock | 1.6 MHz, edges of about 1 ns |
+| input signal | +/-10 mV differential on each input for full scale, from 5 kohm and 1 pF a side |
+| output load | 5 pF a side |
+
+## Transfer
+
+In each phase the core gives a differential current of I_T tanh(v_x/2n_xU_T) tanh(v_y/2n_yU_T), with a tail current I_T of 4 uA, and the OTA turns it into a voltage across R_f. The output of the equalized channel is therefore
+
+V_out = A_eq R_f I_T tanh(v_x/2n_xU_T) tanh(v_y/2n_yU_T) + V_os
+
+where A_eq gathers the OTA's finite gain and the product lost while the input matrices settle after each swap, and V_os is the residual offset. With both inputs driven by the same signal v, the output is proportional to v² for |v| well below 2nU_T (about 80 mV), and the compression at 10 mV is below 0.2% of full scale. The model in model/ evaluates this equation with parameters taken from block simulations at each corner, and the model bench compares it with the transistors on the linearity sweep.
+
+Full scale goes as 1/T² through U_T and with R_f. ngspice drops the temperature coefficient of the xhigh_po resistor that forms R_f, so the simulated full scale at the corners differs from the one on silicon. The model records full scale over temperature with the kit's coefficients (doc/model_records.md).
+
+## Electrical characteristics
+
+Each figure is the value at the corner of the column, from the run named above the table. tt is typical process at 1.8 V and 27 C. slow_cold is slow process at 1.71 V and -40 C with high resistors and capacitors, and fast_hot is fast process at 1.89 V and 85 C with low resistors and capacitors. "extracted core" means the core simulated from its layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Offset is taken over 30 mismatch samples a corner and test mode over 10. Noise is an estimate from .noise in the frozen phase 0, because ngspice has no periodic noise analysis, with the thermal noise of R_f added by the bench.
+
+<!-- characteristics: written by scripts/datasheet.py -->
+<!-- end of characteristics -->
+
+## Equalization
+
+The sequencer counts 16 clocks of 1.6 MHz for one 10 us period and holds each of the four phases for 4 clocks. sx and sy are 100 kHz square waves in quadrature, and so is the sign correction, so the output matrix toggles at every phase change.
+
+| phase | sx | sy | so |
+|---|---|---|---|
+| 0 | 1 | 1 | 1 |
+| 1 | 1 | 0 | 0 |
+| 2 | 0 | 0 | 1 |
+| 3 | 0 | 1 | 0 |
+
+The product keeps its sign in every phase, while the offsets of the X pair, the Y quad and the loads, and their products, each sum to zero over the four phases. The residue is averaged only over whole periods, so the output carries a ripple at the phase rate. The CMFB phases p1 and p2 pulse once in every phase, on the falling clock edge, half a clock away from every exchange edge, so that each phase sees the same CMFB disturbance. The OTA itself is not equalized, and its offset sets most of the residual offset in the table above.
+
+## Test mode
+
+With test_en high the sequencer holds sx, sy and so in the phase given by test_phase, while p1 and p2 keep running, so the output settles to the product of that phase with its offsets. A production test measures the output in each of the four phases at zero input. Their mean, less the equalized output at zero input, lies within the test-mode figure of the table, so the mean of the four frozen phases stands in for the equalized offset. The sequencer leaves reset in phase 0, and the first clock after reset holds phase 0 whatever test_en says. rtl/sequencer.sv and doc/sequencer.md describe the logic and its testbenches.
+
+## Input common modes
+
+The stage in front must drive each input pair at the common mode that the channel gives on its own reference pin, from a source of 5 kohm or less a side. vxcm is low, where the nfet switches of the X matrix conduct at every corner, and vycm is high, where the pfet switches of the Y matrix conduct. The table gives both at each corner. Each reference comes from a replica stack in the bias block and can drive no DC load. The X and Y matrices need their on-resistance plus the source resistance to be 10 kohm or less, because they settle about 7 pF of Y gates after every swap, and the time lost to settling lowers the equalized gain.
+
+## Output and averaging
+
+The output is a differential voltage at VDD/2. The channel itself averages with one pole at 1/(2 pi R_f C_f), about 2 kHz. Two components of the output must be averaged further by the next stage.
+
+- The square of a sine of frequency f has a component at 2f, which the channel's pole attenuates to 1/sqrt(1 + (4 pi f R_f C_f)^2) of the mean. At 2.5 kHz this is about 0.37 of the mean, so the next stage must average over many signal periods or filter far below 2f.
+- The equalization leaves a triangular ripple at the phase rate (400 kHz) and its subharmonics down to the 100 kHz period, of the order of 15 mV peak to peak for a raw offset current of 60 nA. The next stage must average over whole 10 us periods, in step with the sequencer, or filter well below 100 kHz.
+
+Band power is the mean of the output over the next stage's averaging time, less the channel's residual offset.
+
+## Limits that stay open
+
+The stretch goal on offset (0.3% of full scale at 3 sigma) is not met. The figure in the table lies below the OTA's own unequalized offset, so it cannot be met while the OTA is not equalized. The noise figures are estimates from a frozen phase and exclude the folding of noise by the exchange. The effect of R_f's temperature coefficient on silicon is not seen by the simulator and is covered by the headroom and offset rows at silicon values and by the model's records over temperature. The bias, averager, CMFB, input matrices and sequencer are simulated as schematics with estimated wire loads and are not drawn.
+
+## Curves
+
+| curve | file | made by |
+|---|---|---|
+| transfer, frozen phase 0, every corner | doc/plots/transfer.png | linearity bench |
+| nonlinearity, every sweep and corner | doc/plots/nonlinearity.png | linearity bench |
+| offset of the mismatch samples | doc/plots/offset_histogram.png | offset bench |
+| output noise density, frozen phase 0 | doc/plots/noise_density.png | noise bench |
+| full scale over temperature with the kit's R_f coefficients | doc/plots/full_scale_temperature.png | model records |
+| core layout | doc/core_layout.png | layout/png.py |
+
+scripts/plots.py draws the first four from the run folders of a sign-off run, and scripts/datasheet.py writes the table of characteristics from the same folders. Each plot names the run that made it.
