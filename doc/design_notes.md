@@ -78,6 +78,8 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The noise generators' shares added up to several times the total.** The integrated noise plot holds each device's total as well as each of its generators, so summing every entry counts the noise twice. The noise bench sums the generators only and checks that their squares add up to the integrated total within 1% before it prints a figure.
 
+**The offset window lies close enough to the settled offset.** The offset bench starts its transient from the phase-0 operating point and averages the zero-input output over the four periods from 12.8 to 52.8 us, while part of the raw offset held at the start is still decaying. A deck that held zero input for 350 us and took the same average from 312.8 to 352.8 us was run on four mismatch samples at fast_hot on the extracted core (`signoff sim` of a scratch configuration that includes signoff/detector.toml, samples 1 to 4). The early and late output offsets differed by 0.109, 0.083, 0.038 and 0.010 mV, or at most 0.03% of full scale, where the two samples before the CMFB repair differed by 0.13 and 0.16%. The bench keeps its short window.
+
 ## Sequencer verification
 
 **vvp finished normally after a runtime error.** A `$display` of an unpacked array printed "ERROR: ... does not support argument type (vpiMemory)" and the simulation ran on to `$finish` with exit status 0. benches/sequencer.py therefore fails a run whose log holds an error or fatal line as well as one with a nonzero exit status.
