@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/detector.toml
 
-.PHONY: all gmid rtl layout layout-png unit channel test signoff clean crossings crossing-runs
+.PHONY: all gmid rtl layout layout-png unit channel test signoff clean crossings crossing-runs records record-runs
 
 all: gmid rtl
 
@@ -80,6 +80,33 @@ $(CROSSINGS)/%.txt: $(BUILD)/rtl/sequencer.vvp
 	@mkdir -p $(CROSSINGS)
 	@echo '$$ $(crossing_command)' > $@.part
 	/usr/bin/time -f 'cpu_seconds = %U + %S' -o $(CROSSINGS)/$*.time $(crossing_command) >> $@.part 2>&1; \
+	  echo "exit = $$?" >> $@.part
+	mv $@.part $@
+
+# the model over temperature at each process corner, outside CI
+RECORDS := $(BUILD)/records
+RECORD_CONFIG := benches/records.toml
+RECORD_CORNERS := tt slow_cold fast_hot
+RECORD_TEMPERATURES := m40 0 27 55 85
+RECORD_NAMES := $(foreach corner,$(RECORD_CORNERS),$(foreach temperature,$(RECORD_TEMPERATURES),$(corner)_$(temperature)))
+
+# A failed run still leaves its printout, and the document lists it, so the script judges the runs and fails
+# after writing the document.
+records:
+	rm -rf $(RECORDS)
+	$(MAKE) -j2 record-runs
+	$(PYTHON) scripts/model_records.py $(RECORDS) $(RECORD_NAMES) --doc doc/model_records.md
+
+record-runs: $(foreach name,$(RECORD_NAMES),$(RECORDS)/$(name).txt)
+
+record_temperature = $(lastword $(subst _, ,$*))
+record_command = signoff sim $(RECORD_CONFIG) records --corner $(patsubst %_$(record_temperature),%,$*) \
+  --at temp=$(subst m,-,$(record_temperature)) --samples 0 -j 1 --out $(RECORDS)/$*
+
+$(RECORDS)/%.txt: $(BUILD)/rtl/sequencer.vvp $(BUILD)/layout/core.gds
+	@mkdir -p $(RECORDS)
+	@echo '$$ $(record_command)' > $@.part
+	/usr/bin/time -f 'cpu_seconds = %U + %S' -o $(RECORDS)/$*.time $(record_command) >> $@.part 2>&1; \
 	  echo "exit = $$?" >> $@.part
 	mv $@.part $@
 

@@ -47,8 +47,10 @@ def expand(path, seen=(), supplied=frozenset()):
     return lines
 
 
-def compose(deck, folder, header, netlist):
-    """The deck with the run's models and cells in front, its includes read in, and its co-simulation file linked."""
+def compose(deck, folder, header, netlist, before=(), after=()):
+    """The deck with the run's models and cells in front, its includes read in, and its co-simulation file linked.
+    Lines in before go ahead of the models, where an .option seed takes precedence over the header's, and lines in
+    after follow the cells, where a .param overrides the header's."""
     title, *body = expand(deck, supplied=frozenset(subcircuits(netlist)))
 
     def linked(match):
@@ -61,16 +63,16 @@ def compose(deck, folder, header, netlist):
         return f"{match[1]}./{target.name}{match[3]}"
 
     body = COSIM.sub(linked, "\n".join(body))
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}\n"
+    return "\n".join([title, *before, f".include {header}", f".include {netlist}", *after, body]) + "\n"
 
 
 def failures(log):
     return [line.strip() for line in log.splitlines() if FAILURE.search(line)]
 
 
-def simulate(deck, folder, header, netlist):
-    path = Path(folder) / deck.with_suffix(".sp").name
-    path.write_text(compose(deck, folder, header, netlist))
+def simulate(deck, folder, header, netlist, name=None, before=(), after=()):
+    path = Path(folder) / (name or deck.with_suffix(".sp").name)
+    path.write_text(compose(deck, folder, header, netlist, before, after))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600)
     log = done.stdout + done.stderr
     path.with_suffix(".log").write_text(log)
