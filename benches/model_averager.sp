@@ -13,36 +13,50 @@ cwloadbias loadbias 0 20f
 vxd xd 0 dc 0
 vyd yd 0 dc 0
 
-* the core's differential current, drawn from sum_p and returned to sum_n
-* The level (itest) is the core's full-scale current, set by the model bench.
+* the core's differential current (itest, set by the model bench), drawn from sum_p and
+* returned to sum_n, then reversed
+itestp sum_p 0 dc {itest/2}
+itestn sum_n 0 dc {-itest/2}
 vlevel level 0 dc {itest}
-itestp sum_p 0 dc 0
-itestn sum_n 0 dc 0
 
 .control
+* An operating point with vcm far from mid-supply is a false one of the xhigh_po bodies
+* (about one mismatch draw in 30 at -40 or 85 C), and is solved again by source
+* stepping alone.
 op
-let itest = v(level)
-set level = "$&itest"
+if abs(v(vcm) - v(vdd)/2) gt 0.1
+  option gminsteps=0
+  op
+end
+let current = v(level)
+let vout = v(outp) - v(outn)
+let vsum = v(sum_p) - v(sum_n)
+let across = (v(outp) - v(sum_p)) - (v(outn) - v(sum_n))
+let cmdev_out = (v(outp) + v(outn))/2 - v(vcm)
+let cmdev_sum = (v(sum_p) + v(sum_n))/2 - v(vcm)
 let rf_sheet_kohm = v(rfsheet)
 echo "rf_sheet_kohm = $&rf_sheet_kohm"
-set case = 0
-foreach sign 0 1 -1
-  let next = $case + 1
-  set case = "$&next"
-  let half = $sign*$level/2
-  let minus = -half
-  alter itestp dc=$&half
-  alter itestn dc=$&minus
+echo "averager test $&current $&vout $&vsum $&across"
+echo "cmdev_averager_out_1 = $&cmdev_out"
+echo "cmdev_averager_sum_1 = $&cmdev_sum"
+
+let minus = -current/2
+let half = current/2
+alter itestp dc=$&minus
+alter itestn dc=$&half
+op
+if abs(v(vcm) - v(vdd)/2) gt 0.1
+  option gminsteps=0
   op
-  let current = $sign*$level
-  let vout = v(outp) - v(outn)
-  let vsum = v(sum_p) - v(sum_n)
-  let across = (v(outp) - v(sum_p)) - (v(outn) - v(sum_n))
-  let cmdev_out = (v(outp) + v(outn))/2 - v(vcm)
-  let cmdev_sum = (v(sum_p) + v(sum_n))/2 - v(vcm)
-  echo "averager test $&current $&vout $&vsum $&across"
-  echo "cmdev_averager_out_$case = $&cmdev_out"
-  echo "cmdev_averager_sum_$case = $&cmdev_sum"
 end
+let current = -v(level)
+let vout = v(outp) - v(outn)
+let vsum = v(sum_p) - v(sum_n)
+let across = (v(outp) - v(sum_p)) - (v(outn) - v(sum_n))
+let cmdev_out = (v(outp) + v(outn))/2 - v(vcm)
+let cmdev_sum = (v(sum_p) + v(sum_n))/2 - v(vcm)
+echo "averager test $&current $&vout $&vsum $&across"
+echo "cmdev_averager_out_2 = $&cmdev_out"
+echo "cmdev_averager_sum_2 = $&cmdev_sum"
 .endc
 .end

@@ -95,13 +95,13 @@ def positive_resistance(resistance, where):
 
 
 def averager_parameters(text):
-    """R_f, the OTA's frozen gain and its own output offset, from test currents of zero and plus and minus full
-    scale."""
+    """R_f, the OTA's frozen gain and its own offsets at the output and the summing nodes, from test currents of plus
+    and minus full scale. The offsets are the mean of the two points, which holds for a linear stage."""
     values = checked_values(text)
     tests = rows(text, "averager", "test")
-    if len(tests) != 3 or sorted(np.sign(tests[:, 0])) != [-1, 0, 1]:
-        raise measure.MeasureError("expected the averager at zero and at plus and minus the test current")
-    zero, plus, minus = (tests[np.sign(tests[:, 0]) == sign][0] for sign in (0, 1, -1))
+    if len(tests) != 2 or sorted(np.sign(tests[:, 0])) != [-1, 1]:
+        raise measure.MeasureError("expected the averager at plus and minus the test current")
+    plus, minus = (tests[np.sign(tests[:, 0]) == sign][0] for sign in (1, -1))
     current, vout, vsum, across = plus - minus
     gain = -vout / vsum if vsum else 0.0
     if not gain > 10:
@@ -110,8 +110,9 @@ def averager_parameters(text):
     if not 1e6 < resistance < 1e8:
         raise measure.MeasureError(f"R_f came out as {resistance:.4g} ohm, outside 1 to 100 Mohm")
     sheet = measure.require(values, "rf_sheet_kohm")[0]
-    return {"feedback_resistance": resistance, "frozen_gain": gain, "ota_offset": zero[1], "ota_offset_sum": zero[2],
-            "sheet_kohm": sheet}
+    offset = (plus + minus) / 2
+    return {"feedback_resistance": resistance, "frozen_gain": gain, "ota_offset": offset[1],
+            "ota_offset_sum": offset[2], "sheet_kohm": sheet}
 
 
 def equalized_parameters(text):

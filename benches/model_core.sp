@@ -30,6 +30,7 @@ vholdn sum_n hold 0
 bservo 0 loadbias i = 0.02*(i(vholdp) + i(vholdn))
 
 .control
+* A false operating point, with vcm far from mid-supply, is solved again by source stepping.
 * each input over -10, -5, 0, 5 and 10 mV against the other
 let grid = vector(5)
 let grid[0] = -0.01
@@ -46,6 +47,10 @@ while row < 5
     alter vxd dc=$&vx
     alter vyd dc=$&vy
     op
+    if abs(v(vcm) - v(vdd)/2) gt 0.1
+      option gminsteps=0
+      op
+    end
     let vx = grid[row]
     let vy = grid[column]
     let idiff = i(vholdn) - i(vholdp)
@@ -62,6 +67,10 @@ alter vyd dc=0
 alter vholdp dc=0.005
 alter vholdn dc=-0.005
 op
+if abs(v(vcm) - v(vdd)/2) gt 0.1
+  option gminsteps=0
+  op
+end
 let apart = i(vholdn) - i(vholdp)
 let apart_v = v(sum_p) - v(sum_n)
 let cmdev_hold = v(hold) - v(vdd)/2

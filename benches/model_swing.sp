@@ -12,13 +12,19 @@ cwloadbias loadbias 0 20f
 vxd xd 0 dc 0
 vyd yd 0 dc 0
 
-* test current for each intended output, through R_f as the averager's run found it (rftest)
+* test current for each intended output, through R_f as the averager's run found it
+* (rftest), starting at the first point rather than at zero current
 vrf rflevel 0 dc {rftest}
-itestp sum_p 0 dc 0
-itestn sum_n 0 dc 0
+itestp sum_p 0 dc {0.05/rftest}
+itestn sum_n 0 dc {-0.05/rftest}
 
 .control
+* a false operating point, with vcm far from mid-supply, is solved again by source stepping
 op
+if abs(v(vcm) - v(vdd)/2) gt 0.1
+  option gminsteps=0
+  op
+end
 let rf = v(rflevel)
 set rf = "$&rf"
 let cmdev_vcm = v(vcm) - v(vdd)/2
@@ -31,6 +37,10 @@ while $step <= 30
   alter itestp dc=$&half
   alter itestn dc=$&minus
   op
+  if abs(v(vcm) - v(vdd)/2) gt 0.1
+    option gminsteps=0
+    op
+  end
   let intended = 0.1*$step
   let vout = v(outp) - v(outn)
   let vsum = v(sum_p) - v(sum_n)

@@ -225,7 +225,7 @@ def test_averager_parameters_of_the_recorded_run():
     averager = bench.averager_parameters(log("model_averager"))
     assert averager["frozen_gain"] == pytest.approx(0.646513 / 0.00119838, rel=1e-5)
     assert averager["feedback_resistance"] == pytest.approx(0.647712 / 5.10798e-8, rel=1e-5)
-    assert averager["ota_offset"] == pytest.approx(3.22568e-11)
+    assert averager["ota_offset"] == pytest.approx(0, abs=1e-6)
 
 
 def test_recorded_run_predicts_its_sweep():
@@ -259,8 +259,11 @@ def test_noise_parameters_of_the_recorded_run():
     assert 0.7 < noise["noise_exponent"] < 1.0
 
 
-def test_mismatch_sample_has_an_offset():
-    assert abs(bench.averager_parameters(log("model_mismatch_1"))["ota_offset"]) > 1e-5
+def test_mismatch_sample_offset_is_the_mean_of_both_points():
+    averager = bench.averager_parameters(log("model_mismatch_1"))
+    plus, minus = [line.split() for line in log("model_mismatch_1").splitlines() if line.startswith("averager test")]
+    assert averager["ota_offset"] == pytest.approx((float(plus[3]) + float(minus[3])) / 2)
+    assert abs(averager["ota_offset"]) > 1e-5
 
 
 # missing and garbled block results
@@ -294,7 +297,7 @@ def test_an_open_loop_averager_fails():
 
 
 def test_common_mode_off_by_more_than_20_mv_fails():
-    text = log("model_averager").replace("cmdev_averager_out_1 = -0.00354368", "cmdev_averager_out_1 = -0.0254368")
+    text = log("model_averager").replace("cmdev_averager_out_1 = -0.00355313", "cmdev_averager_out_1 = -0.0255313")
     with pytest.raises(measure.MeasureError):
         bench.averager_parameters(text)
 

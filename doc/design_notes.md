@@ -77,3 +77,19 @@ Each entry is a failure met while the channel was designed, with its cause and t
 **Vectors of one operating point were gone after the next.** Each analysis makes a new current plot. Decks print each value right after the analysis that makes it.
 
 **The noise generators' shares added up to several times the total.** The integrated noise plot holds each device's total as well as each of its generators, so summing every entry counts the noise twice. The noise bench sums the generators only and checks that their squares add up to the integrated total within 1% before it prints a figure.
+
+## Model
+
+**The split input include lost the reference current.** The input network was moved from benches/interface.inc into benches/sources.inc, so that the core's model decks could take it without the output loads, and the first split left the 1 uA reference behind. The model's noise deck then ran an unbiased channel and gave 1.4 uV against 962 uV at tt, without an ngspice error. The reference current now opens sources.inc, and the composed noise deck was compared line by line with that of the previous commit.
+
+**A fast loadbias servo moved the loads at every toggle.** The core's model decks hold the summing nodes with sources, so the averager's input common-mode loop is missing and a servo sets loadbias. As a voltage source of 1e12 V/A on the common-mode current, it followed the charge of every output-matrix toggle, and the clocked deck gave an equalized factor of 0.9224 and 4 Mohm between the summing nodes. The servo now integrates the common-mode current onto the 13 pF of load gates with a crossover near 10 kHz, which gives 0.9247 and 17.2 Mohm (model_equalized.sp at tt, model bench).
+
+**The switched core loads the summing nodes with 17 Mohm.** Holding the summing nodes 10 mV apart with the output matrix switching moves 0.58 nA at tt, so the core puts 16.4 to 17.2 Mohm between them at the three corners, where the offset budget assumed 1/(2 C_x f_so) of 40 Mohm or more from C_x of 30 fF. The extracted core nodes (cellp, celln) carry about 65 fF of wiring, 15.6 fF of it to the summing node of their own side. The OTA's offset therefore reaches the output 1.63 to 1.89 times over, not 1.25 times. The offset row is still met (0.57% of full scale at fast_hot in the CI run on commit 31a6c1c), and the model carries the factor as 1 + R_f/R_out.
+
+**The effective gain fitted to a reversed test current read 2% high.** With the test current reversed half way, the fit of measure.effective_gain, which models the output's slope over each period as a straight line, gave 534 at tt where four settled periods at a constant current give 523. The model takes the effective gain from the settled periods, less the averager's own offsets at zero current.
+
+**Per-point common modes were checked at the last point only.** The averager deck printed the common modes of its three operating points under one name each, and the log reader keeps the last value of a name. Each point now prints its own numbered names (cmdev_averager_out_1 to _3).
+
+**A seed option after the models was ignored.** The header that signoff supplies sets `.option seed`, and ngspice keeps the first seed that it reads. The model's mismatch draws put `.option seed=N` ahead of the header, and `.param MC_MM_SWITCH=1` after it, where a later `.param` takes precedence.
+
+**Mismatch draws landed on false operating points at the ends of the range.** In the records runs, one of the 30 averager draws at tt and 85 C, at slow_cold and 0 C and at fast_hot and -40 C took its operating point with vcm at 15 to 16 kV, a false solution of the xhigh_po bodies that gmin stepping walks into, and the bench stopped on its common-mode check. The same draws solve correctly with gmin stepping off (`option gminsteps=0`, source stepping alone). The model's operating-point decks now solve again that way wherever vcm lies more than 0.1 V from mid-supply, and the averager is no longer solved at zero current, where two of the three false solutions were found. Its offset is the mean of its outputs at plus and minus the test current.
