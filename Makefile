@@ -94,6 +94,9 @@ RECORD_NAMES := $(foreach corner,$(RECORD_CORNERS),$(foreach temperature,$(RECOR
 # after writing the document.
 records:
 	rm -rf $(RECORDS)
+	mkdir -p $(RECORDS)
+	git rev-parse --short HEAD > $(RECORDS)/commit
+	git status --porcelain --untracked-files=no > $(RECORDS)/changes
 	$(MAKE) -j2 record-runs
 	$(PYTHON) scripts/model_records.py $(RECORDS) $(RECORD_NAMES) --doc doc/model_records.md
 

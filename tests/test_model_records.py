@@ -71,3 +71,15 @@ def test_run_that_exited_with_an_error_is_a_failure(tmp_path):
     log.parent.mkdir(parents=True)
     log.write_text("model: ngspice failed on model_core.sp\n")
     assert "ngspice failed" in model_records.read_run(tmp_path, "tt_27")["error"]
+
+
+def test_summary_names_the_extremes_and_any_clipping():
+    lines = [{"corner": "tt", "celsius": 27, "full_scale_silicon_v": 0.6, "clip_margin": 2.5, "offset_3sigma_pct": 0.4,
+              "noise_pct": 0.15, "model_error_pct": 0.01},
+             {"corner": "slow_cold", "celsius": -40, "full_scale_silicon_v": 1.6, "clip_margin": 0.95,
+              "offset_3sigma_pct": 0.2, "noise_pct": 0.11, "model_error_pct": 0.03}]
+    text = model_records.summary(lines)
+    assert "from 0.6 V (tt, 27 C) to 1.6 V (slow_cold, -40 C)" in text
+    assert "clips within +/-10 mV at slow_cold at -40 C" in text
+    assert "largest offset is 0.4% (tt, 27 C)" in text
+    assert "within 0.03% (slow_cold, -40 C)" in text
