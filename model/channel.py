@@ -1,5 +1,5 @@
 """The detector channel in equations: the Gilbert cell's tanh product into the averager's transimpedance, with offset
-and noise. Every parameter comes from a block simulation at the corner (benches/model.py)."""
+and noise. Every parameter comes from a block simulation at the corner (benches/model_bench.py)."""
 
 import math
 from dataclasses import dataclass, replace
@@ -46,7 +46,7 @@ class Channel:
     feedback_resistance: float  # R_f, ohm
     frozen_gain: float  # OTA gain in phase 0
     effective_gain: float  # OTA gain with the refresh capacitors clocked
-    ota_offset: float  # averager's own output at zero current, V
+    ota_offset: float  # averager's own output offset, V
     frozen_resistance: float  # core's differential resistance at the summing nodes, phase 0, ohm
     equalized_resistance: float  # the same with the output matrix switching, ohm
     ota_offset_sigma: float  # sigma of the averager's own output offset over mismatch, V
