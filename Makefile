@@ -62,11 +62,11 @@ datasheet-check:
 	mkdir -p $(BUILD)/datasheet
 	cp doc/datasheet.md $(BUILD)/datasheet/datasheet.md
 	$(PYTHON) scripts/datasheet.py $(RUN_FOLDERS) --run "$(DATASHEET_RUN)" --doc $(BUILD)/datasheet/datasheet.md
-	$(PYTHON) scripts/plots.py $(RUN_FOLDERS) --run "$(DATASHEET_RUN)" --out $(BUILD)/datasheet/plots
+	$(PYTHON) scripts/plots.py $(RUN_FOLDERS) --run "$(DATASHEET_RUN)" --out $(BUILD)/datasheet/plots --records doc/model_records
 
 datasheet:
 	$(PYTHON) scripts/datasheet.py $(RUN_FOLDERS) --run "$(DATASHEET_RUN)"
-	$(PYTHON) scripts/plots.py $(RUN_FOLDERS) --run "$(DATASHEET_RUN)" --out doc/plots
+	$(PYTHON) scripts/plots.py $(RUN_FOLDERS) --run "$(DATASHEET_RUN)" --out doc/plots --records doc/model_records
 
 test: unit signoff datasheet-check
 

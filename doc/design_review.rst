@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked from the specification and the plan alone. The findings R1 to R8 came from a first round of hand analysis, and S1 to S3 from a second reading of the plan and the specification. T1 to T7 came from a review of the simulated channel, which read the netlists and simulated a few cases at the three corners. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the bench and row that cover it. No limit of the specification was eased for any of them.
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked from the specification and the plan alone. The findings R1 to R8 came from a first round of hand analysis, and S1 to S3 from a second reading of the plan and the specification. T1 to T7 came from a review of the simulated channel, and T8 from the model's block simulations, which read the netlists and simulated a few cases at the three corners. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the bench and row that cover it. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - ngspice drops the temperature coefficient of res_xhigh_po, so the benches see a smaller full scale at -40 C than silicon and a larger one at 85 C.
      - moderate
      - The output stage swings 0.21 to 1.48 V a side at slow_cold. The cold case is simulated with the kit's coefficient folded into the input amplitude (see S1). At 85 C silicon's full scale is about 14% below the simulated one, which the model is to record against the offset figure.
-     - headroom_cold at slow_cold; the model's temperature record, pending.
+     - headroom_cold at slow_cold; the model's records over -40 to 85 C with the kit's coefficients (doc/model_records.md, `make records`), where the silicon full scale spans 0.319 to 1.186 V and the output stage clips no nearer than 1.31 times full scale.
    * - R8
      - Waiting several R_f C_f for the output in every mismatch sample puts CI beyond its time.
      - minor
@@ -102,3 +102,8 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - minor
      - The Y quad keeps 1,000 um2 a device, since twice the area would double the Y gates that the Y matrix settles in every phase. The decision and its figures are in the design notes.
      - noise at every corner and at the crossings.
+   * - T8
+     - With the output matrix switching, the core puts 16 to 17 Mohm between the summing nodes, where the offset budget assumed 40 Mohm or more from 30 fF on each core output. The extracted core outputs carry about 65 fF, so the OTA's offset reaches the output 1.6 to 1.9 times over instead of 1.25.
+     - moderate
+     - None. The offset row is met with the factor included (0.57% at 3 sigma at fast_hot), and the model carries the factor in its offset. The stretch goal of 0.3% stays out of reach, since the OTA's own offset alone gives 0.61% at fast_hot in the model bench.
+     - offset, 30 samples at every corner on the extracted core; the model bench, which prints the switched core's resistance and the offset it implies.

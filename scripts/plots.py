@@ -162,6 +162,35 @@ def noise_density(spec, out, run):
     save(figure, out / "noise_density.png", run)
 
 
+def full_scale_temperature(records, out):
+    """Full scale over temperature from the model's records, with R_f at its silicon value, and the onset of
+    clipping. The records name the commit of their runs in their document."""
+    document = (records.parent / f"{records.name}.md").read_text()
+    commit = re.search(r"from the runs of commit (\w+)", document)
+    if not commit:
+        raise measure.MeasureError(f"{records.parent / records.name}.md names no commit of its runs")
+    table = np.genfromtxt(records / "temperature.csv", delimiter=",", names=True, dtype=None, encoding="utf-8")
+    if table.size == 0 or not {"corner", "celsius", "full_scale_silicon_v", "clip_onset_v"} <= set(table.dtype.names):
+        raise measure.MeasureError(f"{records / 'temperature.csv'} is not a table of the model's records")
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        rows = table[table["corner"] == corner]
+        if len(rows) < 2:
+            raise measure.MeasureError(f"the records hold fewer than two temperatures at {corner}")
+        rows = np.sort(rows, order="celsius")
+        axes.plot(rows["celsius"], rows["full_scale_silicon_v"], "-o", color=COLOURS[corner], markersize=3,
+                  label=f"{corner}: full scale, R_f on silicon")
+        axes.plot(rows["celsius"], rows["full_scale_simulated_v"], ":", color=COLOURS[corner])
+        axes.plot(rows["celsius"], rows["clip_onset_v"], "--", color=COLOURS[corner])
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("differential output (V)")
+    axes.set_title("Full scale (dotted: as simulated) and clipping onset (dashed)", fontsize=10)
+    axes.set_ylim(bottom=0)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="center right")
+    save(figure, out / "full_scale_temperature.png", f"model records, make records on commit {commit[1]}")
+
+
 PLOTS = {"transfer": transfer, "nonlinearity": nonlinearity, "offset_histogram": offset_histogram,
          "noise_density": noise_density}
 
@@ -171,6 +200,7 @@ def main(arguments):
     parser.add_argument("spec", type=Path, help="the spec folder of a sign-off run, such as build/signoff/detector/spec")
     parser.add_argument("--run", required=True, help="what made the runs, printed on every plot")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
+    parser.add_argument("--records", type=Path, help="the folder of the model's records, such as doc/model_records")
     parser.add_argument("--only", nargs="+", default=list(PLOTS), metavar="PLOT", help=", ".join(PLOTS))
     options = parser.parse_args(arguments)
     unknown = set(options.only) - set(PLOTS)
@@ -180,6 +210,9 @@ def main(arguments):
     for name in options.only:
         PLOTS[name](options.spec, options.out, options.run)
         print(f"plots: {options.out / name}.png")
+    if options.records:
+        full_scale_temperature(options.records, options.out)
+        print(f"plots: {options.out / 'full_scale_temperature'}.png")
 
 
 if __name__ == "__main__":

@@ -53,12 +53,16 @@ Two commands set the project up and run it, from the repository root:
 | `make test` | builds everything from source, runs the project's own tests, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws the core into `build/layout/core.gds` (`make layout-png` also redraws `doc/core_layout.png`) |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply and temperature ranges, outside CI (doc/crossings.md) |
+| `make records` | runs the model bench over -40 to 85 C at each process corner and writes doc/model_records.md, outside CI |
+| `make sequencer` | runs the sequencer's self-checking testbench and its reset test in Icarus |
+| `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd into `build/flow`, printing its route violations and slack |
+| `make datasheet` | writes the datasheet's table and curves (doc/datasheet.md, doc/plots/) from the last `signoff run` of the channel |
 
 `.ci/run` installs what the tests need and calls `make test`.
 
 ## Tools
 
-The project needs ngspice 45 (with XSPICE d_cosim and KLU), Icarus Verilog, Python 3 with NumPy and pytest, GNU make, the SKY130 PDK under `$PDK_ROOT`, Magic 8.3 for the layout, KLayout's Python module (`$PYTHON_EXE`) for its picture, and the `signoff` command, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs ngspice 45 (with XSPICE d_cosim and KLU), Icarus Verilog, Python 3 with NumPy, Matplotlib and pytest, GNU make, the SKY130 PDK under `$PDK_ROOT`, Magic 8.3 for the layout, KLayout (its Python module in `$PYTHON_EXE` for the layout's picture, and the `klayout` command for the flow's GDS), Yosys with its built-in SystemVerilog reader (read_slang), OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` with the sky130hd platform, and the `signoff` command, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 ## Layout of the repository
 
@@ -66,12 +70,14 @@ The project needs ngspice 45 (with XSPICE d_cosim and KLU), Icarus Verilog, Pyth
 |---|---|
 | `cells/` | one SPICE subcircuit a block: gilbert, exchange, core, averager, cmfb, bias and the detector top level |
 | `rtl/sequencer.sv` | the phase sequencer and test-mode decoder |
-| `benches/` | ngspice testbenches, their shared interface and the measurement script |
+| `model/channel.py` | the channel's Python model, whose parameters come from block simulations |
+| `benches/` | ngspice testbenches, the model bench and its block decks, the sequencer's testbenches, the flow's script, their shared interface and the measurement script |
+| `flow/` | the sequencer's configuration and constraints for the stock OpenROAD flow |
 | `layout/` | the core's layout script and the script that draws its picture |
-| `scripts/gmid.py` | gm/ID tables of the kit's devices (`make gmid`), from which the devices were sized |
+| `scripts/` | gm/ID tables of the kit's devices (`make gmid`), from which the devices were sized, and the writers of the crossings, model records, datasheet table and plots |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | the design review table and the design notes |
-| `tests/` | tests of the measurement code, the planted faults and their cases |
+| `doc/` | the datasheet with its plots, the model, the model's records, the sequencer, the crossings, the design review table and the design notes |
+| `tests/` | tests of the measurement code, the model and the logic's scripts, the planted faults and their cases |
 
 ## Drawn core
 
