@@ -71,6 +71,14 @@ def stamp(figure, run):
     figure.text(0.99, 0.01, run, ha="right", va="bottom", fontsize=6, color="0.4")
 
 
+def annotate(axes, xlabel, ylabel, title, legend_size=8):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=legend_size)
+
+
 def save(figure, path, run):
     stamp(figure, run)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -98,11 +106,8 @@ def transfer(spec, out, run):
             rows = sweeps[name]
             label = corner if name == "x_at_1" else None
             axes.plot(rows[:, 0] * 1e3, rows[:, 1], style, color=COLOURS[corner], marker=".", label=label)
-    axes.set_xlabel("v_x (mV), v_y at +10 mV (solid) and -10 mV (dashed)")
-    axes.set_ylabel("differential output (V)")
-    axes.set_title("Transfer, frozen phase 0", fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    annotate(axes, "v_x (mV), v_y at +10 mV (solid) and -10 mV (dashed)", "differential output (V)",
+          "Transfer, frozen phase 0")
     save(figure, out / "transfer.png", run)
 
 
@@ -115,11 +120,8 @@ def nonlinearity(spec, out, run):
             label = corner if name == "x_at_1" else None
             axes.plot(rows[:, 0] * 1e3, (rows[:, 1] - line) / full_scale * 100, style, color=COLOURS[corner],
                       label=label)
-    axes.set_xlabel("swept input (mV), the other input at +/-10 mV")
-    axes.set_ylabel("deviation from best line (% of FS)")
-    axes.set_title("Nonlinearity, each input swept (four sweeps a corner)", fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    annotate(axes, "swept input (mV), the other input at +/-10 mV", "deviation from best line (% of FS)",
+          "Nonlinearity, each input swept (four sweeps a corner)")
     save(figure, out / "nonlinearity.png", run)
 
 
@@ -134,10 +136,7 @@ def offset_histogram(spec, out, run):
                   label=f"{corner}: 3 sigma {three_sigma:.2f}% ({len(offsets)} samples)")
     for limit in (-OFFSET_LIMIT_PCT, OFFSET_LIMIT_PCT):
         axes.axvline(limit, color="0.3", linestyle=":")
-    axes.set_xlabel("offset plus feedthrough (% of full scale)")
-    axes.set_ylabel("samples")
-    axes.set_title("Offset of the mismatch samples, equalized", fontsize=10)
-    axes.legend(fontsize=7)
+    annotate(axes, "offset plus feedthrough (% of full scale)", "samples", "Offset of the mismatch samples, equalized", 7)
     save(figure, out / "offset_histogram.png", run)
 
 
@@ -147,18 +146,15 @@ def noise_density(spec, out, run):
         folder = run_folder(spec, "noise", corner)
         values = values_of(folder)
         frequency, density = read_spectrum(folder / "noise_spectrum.raw")
-        resistors = measure.resistor_noise(measure.feedback_resistance(values), run_temperature(folder)) / math.sqrt(measure.NOISE_BAND_HZ)
+        band_rms = measure.resistor_noise(measure.feedback_resistance(values), run_temperature(folder))
+        resistors = band_rms / math.sqrt(measure.NOISE_BAND_HZ)
         total = np.sqrt(density**2 + resistors**2)
         axes.loglog(frequency, total * 1e6, color=COLOURS[corner],
                     label=f"{corner}: {measure.require(values, 'noise_pct')[0]:.3f}% of FS rms, 1 to 100 Hz")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("output noise (uV/sqrt(Hz))")
     for axis in (axes.xaxis, axes.yaxis):
         axis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
         axis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-    axes.set_title("Output noise density, frozen phase 0, zero input", fontsize=10)
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7)
+    annotate(axes, "frequency (Hz)", "output noise (uV/sqrt(Hz))", "Output noise density, frozen phase 0, zero input", 7)
     save(figure, out / "noise_density.png", run)
 
 
@@ -182,12 +178,9 @@ def full_scale_temperature(records, out):
                   label=f"{corner}: full scale, R_f on silicon")
         axes.plot(rows["celsius"], rows["full_scale_simulated_v"], ":", color=COLOURS[corner])
         axes.plot(rows["celsius"], rows["clip_onset_v"], "--", color=COLOURS[corner])
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("differential output (V)")
-    axes.set_title("Full scale (dotted: as simulated) and clipping onset (dashed)", fontsize=10)
     axes.set_ylim(bottom=0)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="center right")
+    annotate(axes, "temperature (C)", "differential output (V)",
+             "Full scale (dotted: as simulated) and clipping onset (dashed)", 7)
     save(figure, out / "full_scale_temperature.png", f"model records, make records on commit {commit[1]}")
 
 
