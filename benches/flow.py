@@ -84,8 +84,9 @@ def main(folder):
     for name in FLOW_OUTPUTS:
         subprocess.run(["rm", "-rf", str(folder / name)], check=True)
 
-    # yosys's abc hangs on a long TMPDIR
-    environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(len(os.sched_getaffinity(0))))
+    # yosys's abc hangs on a long TMPDIR. One thread, because sign-off runs the flow beside its simulations and
+    # OpenROAD's idle threads spin: global placement took four times its time in processor time on eight.
+    environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES="1")
     run(flow_command(folder, "finish"), folder, folder / "flow.log", environment)
 
     names = ["CORNERS", "LOG_DIR", "REPORTS_DIR", "RESULTS_DIR", "SDC_FILE"]

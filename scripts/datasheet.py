@@ -45,7 +45,7 @@ CHARACTERISTICS = [
     ("on-resistance, Y matrix", "kohm", "switches", "ron_y_kohm", "value", "schematic", 2),
     ("on-resistance, output matrix", "kohm", "switches", "ron_out_kohm", "value", "schematic", 1),
     ("on-resistance, CMFB switches", "kohm", "switches", "ron_cmfb_kohm", "value", "schematic", 1),
-    ("model against transistors, largest difference", "% of FS", "model", "model_error_pct", "value", "model", 2),
+    ("model against transistors, largest difference", "% of FS", "model", "model_error_pct", "value", "model", 3),
     ("full scale predicted by the model", "V", "model", "full_scale_v", "value", "model", 3),
 ]
 
@@ -60,7 +60,7 @@ LOGIC = [
 
 def folder_values(folder):
     text = ""
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         if (folder / name).is_file():
             text += (folder / name).read_text() + "\n"
     if not text:

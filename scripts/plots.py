@@ -33,9 +33,9 @@ def run_folder(spec, bench, corner):
 def values_of(folder):
     """The figures that the deck and its script printed in one run folder."""
     text = (folder / "run.log").read_text()
-    post = folder / "post.log"
-    if post.is_file():
-        text += "\n" + post.read_text()
+    for name in ("post.log", "command.log"):
+        if (folder / name).is_file():
+            text += "\n" + (folder / name).read_text()
     return measure.read_values(text)
 
 
@@ -131,9 +131,10 @@ def offset_histogram(spec, out, run):
     for corner in CORNERS:
         offsets = np.array([measure.require(values_of(folder), "offset_pct")[0]
                             for folder in sample_folders(spec, "offset", corner)])
-        three_sigma = 3 * offsets.std(ddof=1)
+        spread = 3 * offsets.std(ddof=1)
+        bound = measure.worst([offsets.mean() - spread, offsets.mean() + spread])
         axes.hist(offsets, bins=bins, histtype="step", color=COLOURS[corner], linewidth=1.5,
-                  label=f"{corner}: 3 sigma {three_sigma:.2f}% ({len(offsets)} samples)")
+                  label=f"{corner}: mean {offsets.mean():+.2f}%, 3 sigma about it to {bound:+.2f}% ({len(offsets)} samples)")
     for limit in (-OFFSET_LIMIT_PCT, OFFSET_LIMIT_PCT):
         axes.axvline(limit, color="0.3", linestyle=":")
     annotate(axes, "offset plus feedthrough (% of full scale)", "samples", "Offset of the mismatch samples, equalized", 7)

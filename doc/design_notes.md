@@ -98,7 +98,7 @@ The sequencer goes through the kit's stock OpenROAD flow on sky130hd with `make 
 
 **A clean route leaves an empty violation report.** The detailed router writes 5_route_drc.rpt with no lines when nothing is left, so an empty file cannot tell a clean route from a lost one. The script counts the report's entries and requires the flow's own count in 5_2_route.json to agree. The router's first pass on this design left four violations (two met1 shorts and two met3 spacing faults on clk at its pin), which the second pass cleared.
 
-**Placement slowed tenfold on a busy machine.** With NUM_CORES at all 8 cores while other jobs ran, each global placement took 20 to 24 s instead of 1 to 3 s, and the whole flow 112 s of wall time and 374 s of CPU time. The layout was the same in every run (equal database hashes at every step). The script sets NUM_CORES from the cores that its process may use, as nproc counts them, so a run pinned to 2 cores or a 2-core CI machine starts no more threads than it has.
+**Placement slowed tenfold on a busy machine.** With NUM_CORES at all 8 cores while other jobs ran, each global placement took 20 to 24 s instead of 1 to 3 s, and the whole flow 112 s of wall time and 374 s of CPU time. The layout was the same in every run (equal database hashes at every step). In a fresh-clone CI run on commit 427b6ec, where sign-off runs the flow beside its simulations, the two global placements ran at about 400% for 22 and 26 s, or 3 processor-minutes. The script now runs the flow on one thread (NUM_CORES = 1), as every ngspice run is.
 
 ## Model
 
