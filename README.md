@@ -14,7 +14,7 @@ liege-square is a band-power detector IP for a vibration-sensor chip on SKY130 w
 
 ## Results
 
-Every figure below is the worst over the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), from one fresh-clone run of `.ci/run` (`make test`, which runs `signoff run` on signoff/detector.toml and signoff/core.toml) on commit 31a6c1c. The core is simulated as extracted from its layout (Magic, capacitance only), and the bias, averager, CMFB and input matrices as schematics with junction areas and estimated wire loads. Offset uses 30 mismatch samples a corner and test mode 10. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice. That run took 1205 s on 8 cores and 110 processor-minutes.
+Every figure below is the worst over the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), from one fresh-clone run of `.ci/run` (`make test`, which runs `signoff run` on signoff/detector.toml and signoff/core.toml) on commit 90e831a. The core is simulated as extracted from its layout (Magic, capacitance only), and the bias, averager, CMFB and input matrices as schematics with junction areas and estimated wire loads. Offset uses 30 mismatch samples a corner and test mode 10. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice. That run took 1929 s on 8 cores and 189 processor-minutes. With eight simulations side by side each one costs about 1.65 times the processor time that it takes alone: one offset sample took 45 s alone and with two at a time (`signoff sim` of the offset bench at tt), against 77 s in that run. On a machine of two cores the run is therefore estimated at about 115 processor-minutes, or about an hour.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
@@ -37,11 +37,19 @@ Every figure below is the worst over the three corners of the specification (tt:
 | supply current, equalization running | at most 40 uA | 28.6 uA | tt | extracted core |
 | switch on-resistance X / Y / output matrix / CMFB | 5 / 5 / 100 / 100 kohm | 1.29 / 1.05 / 22.2 / 37.9 | slow_cold | schematic |
 | sine mean against half the DC full scale | within 3% | 0.32% | slow_cold | extracted core |
-| Python model, sequencer bench, reset test, OpenROAD flow | | not built yet | | |
+| Python model against the transistors on the linearity sweep | at most 2% | 0.024% | slow_cold | model, from block simulations |
+| full scale predicted by the model (project row) | 0.54 to 0.66 V at tt | 0.598 V | tt | model, from block simulations |
+| test mode in a clocked transient: exchange edges, p1 and p2 pulses | 0, 8 and 8 | 0, 8 and 8 | every corner | extracted core |
+| sequencer testbench against its reference model | no mismatch | 0 | | Icarus |
+| sequencer outputs unknown after reset | none | 0 | | Icarus |
+| sequencer through the stock OpenROAD flow on sky130hd: route violations | none | 0 | | OpenROAD |
+| worst setup and hold slack at the slow and fast corners, 5% derate | at least 0 | 9.985 and 0.137 ns | fast | OpenROAD |
 
 Each block's shortest bench was also run at the crossings of the supply and temperature ranges (`make crossings`), where every row held at every corner is met (doc/crossings.md).
 
-Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
+Both configurations end in `SIGNOFF PASS` in that run. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints. It holds only the stretch row on offset (0.3% at 3 sigma), which gates nothing and stays out of reach while the OTA is not equalized.
+
+The datasheet (doc/datasheet.md) gives every figure at each corner, with its curves in doc/plots/, written by `make datasheet` from the same run.
 
 ## Use
 

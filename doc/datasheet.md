@@ -2,7 +2,7 @@
 
 The channel squares a band-passed sensor signal and delivers its average as a differential voltage. The same differential signal drives the X and Y inputs, each at its own common mode, and a weak-inversion MOS Gilbert cell multiplies them. Its differential output current passes an output exchange matrix into the virtual ground of a folded-cascode OTA, whose feedback resistors R_f set the gain and whose feedback capacitors C_f set an averaging time constant of about 80 us. Exchange matrices on X, Y and the output swap their inputs in four phases, so that the offsets and feedthrough of the cell and its loads change sign within every 10 us period and average out. A switched-capacitor loop with a DC path holds the output common mode. A synthesisable sequencer derives the phases from a 1.6 MHz clock and can freeze them for production test.
 
-The channel is built on SKY130 with 1.8 V devices, draws 29 uA and gives 0.6 V full scale for +10 mV on both inputs at 27 C.
+The channel is built on SKY130 with 1.8 V devices. At the typical corner it draws about 29 uA and gives about 0.6 V full scale for +10 mV on both inputs, as the table of electrical characteristics gives in full.
 
 ## Block diagram
 
@@ -59,6 +59,43 @@ Full scale goes as 1/T² through U_T and with R_f. ngspice drops the temperature
 Each figure is the value at the corner of the column, from the run named above the table. tt is typical process at 1.8 V and 27 C. slow_cold is slow process at 1.71 V and -40 C with high resistors and capacitors, and fast_hot is fast process at 1.89 V and 85 C with low resistors and capacitors. "extracted core" means the core simulated from its layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Offset is taken over 30 mismatch samples a corner and test mode over 10. Noise is an estimate from .noise in the frozen phase 0, because ngspice has no periodic noise analysis, with the thermal noise of R_f added by the bench.
 
 <!-- characteristics: written by scripts/datasheet.py -->
+From the fresh-clone CI run (make test, signoff run of signoff/detector.toml) on commit 90e831a.
+
+| characteristic | unit | tt | slow_cold | fast_hot | source |
+|---|---|---|---|---|---|
+| full scale, +10/+10 mV, equalized | V | 0.597 | 1.003 | 0.366 | extracted core |
+| quadrant error at +/-10 mV | % of FS | 0.08 | 0.06 | 0.10 | extracted core |
+| nonlinearity, each input over +/-10 mV | % of FS | 0.13 | 0.19 | 0.09 | extracted core |
+| offset plus feedthrough, 3 sigma | % of FS | 0.39 | 0.26 | 0.57 | extracted core, 30 samples |
+| offset with R_f at its silicon value, 3 sigma | % of FS | 0.39 | 0.24 | 0.62 | extracted core, 30 samples |
+| output noise 1 to 100 Hz, frozen phase 0 | % of FS rms | 0.149 | 0.113 | 0.188 | extracted core |
+| output noise 1 to 100 Hz, equalized estimate | % of FS rms | 0.032 | 0.020 | 0.044 | extracted core |
+| test mode, four frozen phases less equalized, worst sample | % of FS | -0.11 | -0.09 | -0.15 | extracted core, 10 samples |
+| OTA phase margin | degrees | 85.5 | 86.0 | 85.0 | extracted core |
+| input common-mode loop phase margin | degrees | 52.1 | 53.8 | 53.3 | extracted core |
+| OTA gain, equalized over frozen | ratio | 0.975 | 0.966 | 0.985 | extracted core |
+| output step at a p2 edge | % of FS | 0.136 | 0.147 | 0.123 | extracted core |
+| CMFB overshoot after a common-mode step | % of step | 3.3 | 3.6 | 3.2 | extracted core |
+| common-mode error after start-up and a stopped clock | mV | -5.6 | -6.5 | 2.9 | extracted core |
+| supply current, equalization running | uA | 28.6 | 27.6 | 29.6 | extracted core |
+| sine mean against half the DC full scale | % | 0.22 | 0.32 | 0.16 | extracted core |
+| R_f as simulated (no temperature coefficient) | Mohm | 12.69 | 14.59 | 10.78 | extracted core |
+| X input common mode, vxcm | V | 0.663 | 0.766 | 0.568 | extracted core |
+| Y input common mode, vycm | V | 0.958 | 1.082 | 0.835 | extracted core |
+| on-resistance, X matrix | kohm | 0.85 | 1.29 | 0.71 | schematic |
+| on-resistance, Y matrix | kohm | 0.61 | 1.05 | 0.48 | schematic |
+| on-resistance, output matrix | kohm | 11.3 | 22.2 | 8.1 | schematic |
+| on-resistance, CMFB switches | kohm | 19.0 | 37.9 | 13.7 | schematic |
+| model against transistors, largest difference | % of FS | 0.014 | 0.024 | 0.010 | model |
+| full scale predicted by the model | V | 0.598 | 1.004 | 0.366 | model |
+
+| logic and flow | value |
+|---|---|
+| sequencer testbench mismatches | 0 |
+| outputs unknown after reset | 0 |
+| detailed-route violations | 0 |
+| worst setup slack, slow and fast corners, 5% derate (ns) | 9.9849 |
+| worst hold slack, slow and fast corners, 5% derate (ns) | 0.1372 |
 <!-- end of characteristics -->
 
 ## Equalization
@@ -86,8 +123,8 @@ The stage in front must drive each input pair at the common mode that the channe
 
 The output is a differential voltage at VDD/2. The channel itself averages with one pole at 1/(2 pi R_f C_f), about 2 kHz. Two components of the output must be averaged further by the next stage.
 
-- The square of a sine of frequency f has a component at 2f, which the channel's pole attenuates to 1/sqrt(1 + (4 pi f R_f C_f)^2) of the mean. At 2.5 kHz this is about 0.37 of the mean, so the next stage must average over many signal periods or filter far below 2f.
-- The equalization leaves a triangular ripple at the phase rate (400 kHz) and its subharmonics down to the 100 kHz period, of the order of 15 mV peak to peak for a raw offset current of 60 nA. The next stage must average over whole 10 us periods, in step with the sequencer, or filter well below 100 kHz.
+- The square of a sine of frequency f has a component at 2f, which the channel's pole attenuates to 1/sqrt(1 + (4 pi f R_f C_f)^2) of the mean. At 2.5 kHz this is about 0.37 of the mean. In the sine bench of the run named above the table (2.5 kHz, 10 mV peak on both inputs), the output's mean is half the DC full scale and its ripple is 42 to 50% of full scale peak to peak over the three corners, so the next stage must average over many signal periods or filter far below 2f.
+- The equalization leaves a triangular ripple at the phase rate (400 kHz) and its subharmonics down to the 100 kHz period. The architecture's estimate is about 15 mV peak to peak for a raw offset current of 60 nA, which no bench has measured. The next stage must average over whole 10 us periods, in step with the sequencer, or filter well below 100 kHz.
 
 Band power is the mean of the output over the next stage's averaging time, less the channel's residual offset.
 

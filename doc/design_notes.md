@@ -80,6 +80,8 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The offset window lies close enough to the settled offset.** The offset bench starts its transient from the phase-0 operating point and averages the zero-input output over the four periods from 12.8 to 52.8 us, while part of the raw offset held at the start is still decaying. A deck that held zero input for 350 us and took the same average from 312.8 to 352.8 us was run on four mismatch samples at fast_hot on the extracted core (`signoff sim` of a scratch configuration that includes signoff/detector.toml, samples 1 to 4). The early and late output offsets differed by 0.109, 0.083, 0.038 and 0.010 mV, or at most 0.03% of full scale, where the two samples before the CMFB repair differed by 0.13 and 0.16%. The bench keeps its short window.
 
+**CI used 189 processor-minutes on 8 cores.** The fresh-clone CI runs on commits 427b6ec and 90e831a took 177 and 189 processor-minutes, where the run on 31a6c1c had taken 110 and the benches added since need about 10. The offset bench's 90 samples took 96 and 115 of them. One offset sample at tt took 45 s of processor time alone and also with two samples at a time, and 77 s on average among the eight that sign-off runs side by side, so the simulations cost about 1.65 times their own time when all eight cores are busy, and the figure moves with the machine's load. A machine of two cores is estimated at about 115 processor-minutes. Moving the startup bench's entry first in signoff/detector.toml did not start its three 5 to 12 minute runs earlier, because signoff starts the runs in the order of the specification's rows, so the spec check still ends on them (1758 s of the 1929 s run).
+
 ## Sequencer verification
 
 **vvp finished normally after a runtime error.** A `$display` of an unpacked array printed "ERROR: ... does not support argument type (vpiMemory)" and the simulation ran on to `$finish` with exit status 0. benches/sequencer.py therefore fails a run whose log holds an error or fatal line as well as one with a nonzero exit status.
