@@ -124,13 +124,13 @@ The stage in front must drive each input pair at the common mode that the channe
 The output is a differential voltage at VDD/2. The channel itself averages with one pole at 1/(2 pi R_f C_f), about 2 kHz. Two components of the output must be averaged further by the next stage.
 
 - The square of a sine of frequency f has a component at 2f, which the channel's pole attenuates to 1/sqrt(1 + (4 pi f R_f C_f)^2) of the mean. At 2.5 kHz this is about 0.37 of the mean. In the sine bench of the run named above the table (2.5 kHz, 10 mV peak on both inputs), the output's mean is half the DC full scale and its ripple is 42 to 50% of full scale peak to peak over the three corners, so the next stage must average over many signal periods or filter far below 2f.
-- The equalization leaves a triangular ripple at the phase rate (400 kHz) and its subharmonics down to the 100 kHz period. The architecture's estimate is about 15 mV peak to peak for a raw offset current of 60 nA, which no bench has measured. The next stage must average over whole 10 us periods, in step with the sequencer, or filter well below 100 kHz.
+- The equalization leaves a triangular ripple at the phase rate (400 kHz) and its subharmonics down to the 100 kHz period. A hand estimate gives about 15 mV peak to peak for a raw offset current of 60 nA, and no bench measures it. The next stage must average over whole 10 us periods, in step with the sequencer, or filter well below 100 kHz.
 
 Band power is the mean of the output over the next stage's averaging time, less the channel's residual offset.
 
 ## Limits that stay open
 
-The stretch goal on offset (0.3% of full scale at 3 sigma) is not met. The figure in the table lies below the OTA's own unequalized offset, so it cannot be met while the OTA is not equalized. The noise figures are estimates from a frozen phase and exclude the folding of noise by the exchange. The effect of R_f's temperature coefficient on silicon is not seen by the simulator and is covered by the headroom and offset rows at silicon values and by the model's records over temperature. The bias, averager, CMFB, input matrices and sequencer are simulated as schematics with estimated wire loads and are not drawn.
+The stretch goal on offset (0.3% of full scale at 3 sigma) is not met. The goal lies below the offset of the OTA alone, which is not equalized and gives 0.61% of full scale at fast_hot in the model bench, so it cannot be met while the OTA is not equalized. The noise figures are estimates from a frozen phase and exclude the folding of noise by the exchange. The effect of R_f's temperature coefficient on silicon is not seen by the simulator and is covered by the headroom and offset rows at silicon values and by the model's records over temperature. The bias, averager, CMFB, input matrices and sequencer are simulated as schematics with estimated wire loads and are not drawn.
 
 ## Curves
 
