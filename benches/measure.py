@@ -40,8 +40,8 @@ def require(values, *names):
     return [values[name] for name in names]
 
 
-def tagged_rows(text, tag):
-    """(NAME, [four numbers]) for every line 'TAG NAME N1 N2 N3 N4' of a log."""
+def tagged_rows(text, tag, numbers=4):
+    """(NAME, [numbers]) for every line 'TAG NAME N1 ... Nk' of a log, k being numbers."""
     for line in text.splitlines():
         words = line.split()
         if not words or words[0] != tag:
@@ -50,7 +50,7 @@ def tagged_rows(text, tag):
             row = [float(word) for word in words[2:]]
         except ValueError:
             raise MeasureError(f"garbled {tag} line: {line.strip()}") from None
-        if len(words) != 6 or not all(map(math.isfinite, row)):
+        if len(words) != numbers + 2 or not all(map(math.isfinite, row)):
             raise MeasureError(f"garbled {tag} line: {line.strip()}")
         yield words[1], row
 
@@ -279,6 +279,13 @@ def step_response(values):
 def startup(values):
     deviations = require(values, "started_out", "started_sum", "stopped_out", "stopped_sum")
     return {"cm_error_mv": worst(deviations) * 1000} | step_response(values)
+
+
+def processor_seconds(path):
+    """User plus system seconds from a file that /usr/bin/time -f 'cpu_seconds = %U + %S' wrote, or None."""
+    path = Path(path)
+    match = re.search(rf"cpu_seconds = ({NUMBER}) \+ ({NUMBER})", path.read_text()) if path.is_file() else None
+    return float(match[1]) + float(match[2]) if match else None
 
 
 def corner_temperature():

@@ -39,26 +39,10 @@ class Run:
         return run_decks.simulate(BENCHES / deck, self.folder, self.header, self.netlist, **options)
 
 
-def rows(text, tag, name):
-    """The numbers of every line 'TAG NAME N1 N2 N3 N4' of a log."""
-    return np.array([row for label, row in measure.tagged_rows(text, tag) if label == name]).reshape(-1, 4)
-
-
-def density_rows(text):
-    """(frequency, V/sqrt(Hz)) of every line 'density F V' of a log."""
-    found = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != "density":
-            continue
-        try:
-            row = [float(word) for word in words[1:]]
-        except ValueError:
-            raise measure.MeasureError(f"garbled density line: {line.strip()}") from None
-        if len(row) != 2 or not all(np.isfinite(row)):
-            raise measure.MeasureError(f"garbled density line: {line.strip()}")
-        found.append(row)
-    return np.array(found).reshape(-1, 2)
+def rows(text, tag, name, numbers=4):
+    """The numbers of every line 'TAG NAME N1 ... Nk' of a log."""
+    found = [row for label, row in measure.tagged_rows(text, tag, numbers) if label == name]
+    return np.array(found).reshape(-1, numbers)
 
 
 def checked_values(text):
@@ -146,7 +130,7 @@ def noise_parameters(text, transimpedance):
     """The phase-0 output noise density at 1 Hz, referred to the summing nodes as a current, and the exponent of
     its power law."""
     values = checked_values(text)
-    spectrum = density_rows(text)
+    spectrum = rows(text, "density", "spectrum", 2)
     density, exponent = fit_power_law(spectrum[:, 0], spectrum[:, 1])
     simulated = measure.require(values, "noise_simulated_v")[0]
     return {"noise_current": density**0.5 / transimpedance, "noise_exponent": exponent, "noise_simulated": simulated}

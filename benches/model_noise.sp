@@ -23,7 +23,7 @@ let k = 0
 while k < count
   let hertz = real(frequency[k])
   let density = onoise_spectrum[k]
-  echo "density $&hertz $&density"
+  echo "density spectrum $&hertz $&density"
   let k = k + 1
 end
 setplot noise2

@@ -7,6 +7,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff/detector.toml"
 BENCHES = ["function", "linearity", "switches", "stability", "noise", "startup"]
@@ -26,7 +29,6 @@ END = "<!-- end of results -->"
 
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 DETAIL = re.compile(r"^(\S+)\s*(.*?) \(([^)]*)\) at ")
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 # figures that no row judges, printed beside the rows
 EXTRA = {"function": [("rf_mohm", "R_f, the bench's copy", "Mohm")],
@@ -89,14 +91,12 @@ def read_run(folder, crossing, bench):
             run["exit"] = int(line.split("=")[1])
         elif match := ROW_LINE.match(line):
             run["rows"][match[1]] = (match[2], match[3])
-    time_file = folder / f"{crossing}-{bench}.time"
-    if time_file.is_file() and (match := re.search(r"cpu_seconds = ([\d.]+) \+ ([\d.]+)", time_file.read_text())):
-        run["cpu_s"] = float(match[1]) + float(match[2])
+    run["cpu_s"] = measure.processor_seconds(folder / f"{crossing}-{bench}.time") or 0.0
     # the plain point only, not the headroom point at another amplitude
     for log in sorted((folder / f"{crossing}-{bench}/spec/{bench}").glob("*/*.log")):
         if "_amp_" not in log.parent.name:
             for line in log.read_text(errors="replace").splitlines():
-                if match := VALUE_LINE.match(line):
+                if match := measure.VALUE_LINE.match(line):
                     run["values"][match[1].lower()] = float(match[2])
     return run
 

@@ -44,10 +44,7 @@ def read_run(folder, name):
         return {"error": f"{len(logs)} command logs where one was expected"}
     log = logs[0].read_text(errors="replace")
     figures = measure.read_values(log)
-    run = {"figures": figures, "cpu_s": None, "error": None}
-    time_file = folder / f"{name}.time"
-    if time_file.is_file() and (match := re.search(r"cpu_seconds = ([\d.]+) \+ ([\d.]+)", time_file.read_text())):
-        run["cpu_s"] = float(match[1]) + float(match[2])
+    run = {"figures": figures, "cpu_s": measure.processor_seconds(folder / f"{name}.time"), "error": None}
     if "exit = 0" not in text_file.read_text(errors="replace") or "model_error_pct" not in figures:
         failure = [line for line in log.splitlines() if line.startswith("model:") or "Error" in line]
         run["error"] = (failure or ["the run did not finish"])[-1].strip()

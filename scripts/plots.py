@@ -16,32 +16,24 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
+from datasheet import CORNERS, folder_values, run_folders  # noqa: E402
 
-CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 SIZE = (5.6, 3.4)
 OFFSET_LIMIT_PCT = 1.0
 
 
 def run_folder(spec, bench, corner):
+    """The one run of a bench at a corner, with its deck's log."""
     folder = spec / bench / corner
-    if not (folder / "run.log").is_file():
-        raise measure.MeasureError(f"no run of {bench} at {corner} in {spec}")
+    if run_folders(spec, bench, corner) != [folder] or not (folder / "run.log").is_file():
+        raise measure.MeasureError(f"no single run of {bench} with its run.log at {corner} in {spec}")
     return folder
 
 
-def values_of(folder):
-    """The figures that the deck and its script printed in one run folder."""
-    text = (folder / "run.log").read_text()
-    for name in ("post.log", "command.log"):
-        if (folder / name).is_file():
-            text += "\n" + (folder / name).read_text()
-    return measure.read_values(text)
-
-
 def sample_folders(spec, bench, corner):
-    folders = sorted((spec / bench).glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if not folders:
+    folders = run_folders(spec, bench, corner)
+    if folders == [spec / bench / corner]:
         raise measure.MeasureError(f"no mismatch samples of {bench} at {corner} in {spec}")
     return folders
 
@@ -129,7 +121,7 @@ def offset_histogram(spec, out, run):
     figure, axes = plt.subplots(figsize=SIZE)
     bins = np.linspace(-OFFSET_LIMIT_PCT, OFFSET_LIMIT_PCT, 41)
     for corner in CORNERS:
-        offsets = np.array([measure.require(values_of(folder), "offset_pct")[0]
+        offsets = np.array([measure.require(folder_values(folder), "offset_pct")[0]
                             for folder in sample_folders(spec, "offset", corner)])
         spread = 3 * offsets.std(ddof=1)
         bound = measure.worst([offsets.mean() - spread, offsets.mean() + spread])
@@ -145,7 +137,7 @@ def noise_density(spec, out, run):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         folder = run_folder(spec, "noise", corner)
-        values = values_of(folder)
+        values = folder_values(folder)
         frequency, density = read_spectrum(folder / "noise_spectrum.raw")
         band_rms = measure.resistor_noise(measure.feedback_resistance(values), run_temperature(folder))
         resistors = band_rms / math.sqrt(measure.NOISE_BAND_HZ)

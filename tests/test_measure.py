@@ -377,3 +377,10 @@ def test_startup_without_overshoot():
     del values["step_crest"]
     with pytest.raises(measure.MeasureError):
         measure.startup(values)
+
+
+def test_processor_seconds_from_a_time_file(tmp_path):
+    path = tmp_path / "run.time"
+    path.write_text("Command exited with non-zero status 1\ncpu_seconds = 78.80 + 0.84\n")
+    assert measure.processor_seconds(path) == pytest.approx(79.64)
+    assert measure.processor_seconds(tmp_path / "missing.time") is None

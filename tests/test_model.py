@@ -321,7 +321,7 @@ def test_equalized_parameters_need_every_value():
 
 
 def test_garbled_density_fails():
-    text = log("model_noise").replace("density 10 ", "density 10 x")
+    text = log("model_noise").replace("density spectrum 10 ", "density spectrum 10 x")
     with pytest.raises(measure.MeasureError):
         bench.noise_parameters(text, 12.66e6)
 
