@@ -82,6 +82,10 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **CI used 189 processor-minutes on 8 cores.** The fresh-clone CI runs on commits 427b6ec and 90e831a took 177 and 189 processor-minutes, where the run on 31a6c1c had taken 110 and the benches added since need about 10. The offset bench's 90 samples took 96 and 115 of them. One offset sample at tt took 45 s of processor time alone and also with two samples at a time, and 77 s on average among the eight that sign-off runs side by side, so the simulations cost about 1.65 times their own time when all eight cores are busy, and the figure moves with the machine's load. A machine of two cores is estimated at about 115 processor-minutes. Moving the startup bench's entry first in signoff/detector.toml did not start its three 5 to 12 minute runs earlier, because signoff starts the runs in the order of the specification's rows, so the spec check still ends on them (1758 s of the 1929 s run).
 
+**The noise spectrum came out one point long.** Writing the output spectrum for the datasheet from the plot named noise1 failed, because the operating points before the noise analysis had already taken that number, and with a summary count of 1000 in the noise line ngspice kept only every 1000th point of the spectrum. The deck now writes the spectrum from the plot before the integrated one (`setplot previous`) with a summary count of 1, which keeps every point and every generator's total. The noise figures did not move (0.188% at fast_hot before and after).
+
+**The datasheet check found no test-mode figure.** In the fresh-clone CI run on commit 427b6ec, `make datasheet-check` stopped with "the run printed no testmode_error_pct", although sign-off had judged that row. A command bench's figures are in the command.log of its run folder, not in run.log or post.log, which were the only files that the datasheet writer and the plot script read. Both now read command.log as well, through one reader in scripts/datasheet.py.
+
 ## Sequencer verification
 
 **vvp finished normally after a runtime error.** A `$display` of an unpacked array printed "ERROR: ... does not support argument type (vpiMemory)" and the simulation ran on to `$finish` with exit status 0. benches/sequencer.py therefore fails a run whose log holds an error or fatal line as well as one with a nonzero exit status.
