@@ -14,7 +14,7 @@ liege-square is a band-power detector IP for a vibration-sensor chip on SKY130 w
 
 ## Results
 
-Every figure below is the worst over the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), from one fresh-clone run of `.ci/run` (`make test`, which runs `signoff run` on signoff/detector.toml and signoff/core.toml) on commit 90e831a. The core is simulated as extracted from its layout (Magic, capacitance only), and the bias, averager, CMFB and input matrices as schematics with junction areas and estimated wire loads. Offset uses 30 mismatch samples a corner and test mode 10. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice. That run took 1929 s on 8 cores and 189 processor-minutes. With eight simulations side by side each one costs about 1.65 times the processor time that it takes alone: one offset sample took 45 s alone and with two at a time (`signoff sim` of the offset bench at tt), against 77 s in that run. On a machine of two cores the run is therefore estimated at about 115 processor-minutes, or about an hour.
+Every figure below is the worst over the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), from one fresh-clone run of `.ci/run` (`make test`, which runs `signoff run` on signoff/detector.toml and signoff/core.toml) on commit 90e831a. The core is simulated as extracted from its layout (Magic, capacitance only), and the bias, averager, CMFB and input matrices as schematics with junction areas and estimated wire loads. Offset uses 30 mismatch samples a corner and test mode 10. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice. That run took 1929 s on 8 cores and 189 processor-minutes. With eight simulations side by side each one costs about 1.65 times the processor time that it takes alone: one offset sample took 45 s alone and with two at a time (`signoff sim` of the offset bench at tt), against 77 s in that run. On a machine of two cores the run is therefore estimated at about 115 processor-minutes, or about an hour. A later fresh-clone run on commit 381b1bb, whose figures are the same to the last digit, took 2257 s and 222 processor-minutes, so the processor time on 8 cores is above the budget of about 180 and moves with the machine's load.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|

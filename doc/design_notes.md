@@ -80,7 +80,7 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The offset window lies close enough to the settled offset.** The offset bench starts its transient from the phase-0 operating point and averages the zero-input output over the four periods from 12.8 to 52.8 us, while part of the raw offset held at the start is still decaying. A deck that held zero input for 350 us and took the same average from 312.8 to 352.8 us was run on four mismatch samples at fast_hot on the extracted core (`signoff sim` of a scratch configuration that includes signoff/detector.toml, samples 1 to 4). The early and late output offsets differed by 0.109, 0.083, 0.038 and 0.010 mV, or at most 0.03% of full scale, where the two samples before the CMFB repair differed by 0.13 and 0.16%. The bench keeps its short window.
 
-**CI used 189 processor-minutes on 8 cores.** The fresh-clone CI runs on commits 427b6ec and 90e831a took 177 and 189 processor-minutes, where the run on 31a6c1c had taken 110 and the benches added since need about 10. The offset bench's 90 samples took 96 and 115 of them. One offset sample at tt took 45 s of processor time alone and also with two samples at a time, and 77 s on average among the eight that sign-off runs side by side, so the simulations cost about 1.65 times their own time when all eight cores are busy, and the figure moves with the machine's load. A machine of two cores is estimated at about 115 processor-minutes. Moving the startup bench's entry first in signoff/detector.toml did not start its three 5 to 12 minute runs earlier, because signoff starts the runs in the order of the specification's rows, so the spec check still ends on them (1758 s of the 1929 s run).
+**CI used 189 processor-minutes on 8 cores.** The fresh-clone CI runs on commits 427b6ec and 90e831a took 177 and 189 processor-minutes, where the run on 31a6c1c had taken 110 and the benches added since need about 10. The offset bench's 90 samples took 96 and 115 of them. One offset sample at tt took 45 s of processor time alone and also with two samples at a time, and 77 s on average among the eight that sign-off runs side by side, so the simulations cost about 1.65 times their own time when all eight cores are busy, and the figure moves with the machine's load. A third run, on commit 381b1bb, gave the same figures in 2257 s and 222 processor-minutes (offset 119, startup 44). A machine of two cores is estimated at about 115 processor-minutes. Moving the startup bench's entry first in signoff/detector.toml did not start its three 5 to 12 minute runs earlier, because signoff starts the runs in the order of the specification's rows, so the spec check still ends on them (1758 s of the 1929 s run).
 
 **The noise spectrum came out one point long.** Writing the output spectrum for the datasheet from the plot named noise1 failed, because the operating points before the noise analysis had already taken that number, and with a summary count of 1000 in the noise line ngspice kept only every 1000th point of the spectrum. The deck now writes the spectrum from the plot before the integrated one (`setplot previous`) with a summary count of 1, which keeps every point and every generator's total. The noise figures did not move (0.188% at fast_hot before and after).
 
