@@ -9,7 +9,9 @@ xcore xpi xni ypi yni corep coren so ibias cascbias pcascbias coreload vdd 0 cor
 vsump sum_p corep 0
 vsumn sum_n coren 0
 vloadbias loadbias coreload 0
-xaverager sum_p sum_n outp outn cmctl loadbias vcm iref vbcm vdc vdd 0 averager
+vgatep sum_p gate_p 0
+vgaten sum_n gate_n 0
+xaverager sum_p sum_n gate_p gate_n outp outn cmctl loadbias vcm iref vbcm vdc so vdd 0 averager
 xcmfb outp outn cmctl vcm vbcm vdc p1 p2 vdd 0 cmfb
 cwxpi xpi 0 10f
 cwxni xni 0 10f

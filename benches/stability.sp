@@ -60,7 +60,11 @@ let loopphase = 180/pi*cph(loop)
 meas ac diff_crossover_hz when loopdb=0 fall=1
 meas ac diff_phase find loopphase when loopdb=0 fall=1
 meas ac diff_dc_gain_db find loopdb at=10
-let phase_margin_deg = 180 + diff_phase
+meas ac diff_dc_phase find loopphase at=10
+* A loop that is positive at low frequency starts its phase near +180 degrees rather
+* than near 0. Its margin is taken a full turn lower, so that an inverted loop reads
+* negative instead of near 264 degrees.
+let phase_margin_deg = 180 + diff_phase - 360*(diff_dc_phase gt 90)
 let voltage_only_margin_deg = 180 + ac1.diff_v_phase
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "voltage_only_margin_deg = $&voltage_only_margin_deg"
@@ -84,7 +88,8 @@ let cmloopdb = db(cmloop)
 let cmloopphase = 180/pi*cph(cmloop)
 meas ac cm_crossover_hz when cmloopdb=0 fall=1
 meas ac cm_phase find cmloopphase when cmloopdb=0 fall=1
-let cm_margin_deg = 180 + cm_phase
+meas ac cm_dc_phase find cmloopphase at=10
+let cm_margin_deg = 180 + cm_phase - 360*(cm_dc_phase gt 90)
 echo "cm_margin_deg = $&cm_margin_deg"
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked from the specification and the plan alone. The findings R1 to R8 came from a first round of hand analysis, and S1 to S3 from a second reading of the plan and the specification. T1 to T7 came from a review of the simulated channel, and T8 from the model's block simulations, which read the netlists and simulated a few cases at the three corners. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the bench and row that cover it. No limit of the specification was eased for any of them.
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked from the specification and the plan alone. The findings R1 to R8 came from a first round of hand analysis, and S1 to S3 from a second reading of the plan and the specification. T1 to T7 came from a review of the simulated channel, and T8 from the model's block simulations, which read the netlists and simulated a few cases at the three corners. V1, V2 and V5 came from a review of the plan to chop the OTA, by hand analysis of the netlists, benches and results. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the bench and row that cover it. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -105,5 +105,20 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - T8
      - With the output matrix switching, the core puts 16 to 17 Mohm between the summing nodes, where the offset budget assumed 40 Mohm or more from 30 fF on each core output. The extracted core outputs carry about 65 fF, so the OTA's offset reaches the output 1.6 to 1.9 times over instead of 1.25.
      - moderate
-     - None. The offset row is met with the factor included (0.57% at 3 sigma at fast_hot), and the model carries the factor in its offset. The stretch goal of 0.3% stays out of reach, since the OTA's own offset alone gives 0.61% at fast_hot in the model bench.
+     - None. The offset row is met with the factor included (0.57% at 3 sigma at fast_hot), and the model carries the factor in its offset. The stretch goal of 0.3% stayed out of reach while the OTA was not chopped, since its own offset alone gave 0.61% at fast_hot in the model bench (see V1).
      - offset, 30 samples at every corner on the extracted core; the model bench, which prints the switched core's resistance and the offset it implies.
+   * - V1
+     - The gate chopper swaps the pair's gate capacitance between the summing nodes, a resistance R_g = 1/(2 C_g f) between them, so every part of the OTA's offset that no chopper covers reaches the output 1 + R_f/R_g + R_f/R_core times over. An unchopped sink offset alone would miss the stretch row.
+     - serious
+     - Three matrices chop the OTA, at the pair's gates, at the folding nodes and at the sinks' drains, all on so, so that test mode's four frozen phases hold each chopper state twice. On sx the chopper also rectified the summing-node ripple that the core's raw phase current leaves, because every sx edge follows a phase with so low. The pair is 25 um2, which raises R_g fourfold, and the folding sources, the CMFB's return mirror and the sinks are wide enough to stay saturated at their 0.2 V, so that the cascodes' mismatch moves little current at the folds and sinks. The design notes give the figures.
+     - offset and offset_stretch, 30 samples at every corner, with the chopped remainder and the chopper's term printed beside the total; test_mode; the fault with the folding chopper on a fixed level, caught by function_tt.
+   * - V2
+     - The benches read the core's current at ammeters on the core side of the summing nodes, and the gate chopper draws its own current from the summing nodes through R_f, so that current went unseen.
+     - serious
+     - The averager brings its gate links out on ports of their own (gate_p, gate_n), which the detector ties to the summing nodes. The benches put zero-volt sources in series with them and count R_f times their averaged difference in every output-referred figure, and the model takes the OTA's offset from a clocked averager deck.
+     - offset, function, test_mode and sine; the model bench; the tests of benches/measure.py with a known chopper current.
+   * - V5
+     - The CI budget was stated below the measured baseline, and the additions for the chopper, power-down and the drawn blocks cost more than the room left.
+     - moderate
+     - The budget is 190 processor-minutes as .ci/run prints them, about 100 minutes on two cores. The offset and test-mode samples were made cheaper without changing what they measure (design notes).
+     - the processor time that .ci/run prints.

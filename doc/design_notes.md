@@ -48,6 +48,12 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The Y quad stays at 1,000 um2 a device.** The frozen-phase noise at fast_hot is 0.188% of full scale against 0.2%, 79% of it the Y quad's 1/f noise and 20% the loads' (noise bench at fast_hot, shares of its generators). Layout and mismatch do not move this figure, and on silicon R_f's lower value at 85 C scales the noise and full scale alike. Twice the area would bring the figure near 0.15%, but it would double the 7 pF of Y gates that the Y matrix must settle in every phase, and with it the equalized gain lost to settling, and it would add 4,000 um2 to the core. The area is kept, with the figure 6% inside the limit at fast_hot and at its crossings. The equalized estimate is 0.044%.
 
+**The gate chopper drew ten times the offset that it took out.** The first chopped OTA had its three matrices on sx and kept the 400 um2 input pair. In the offset bench at fast_hot (`signoff sim` with 8 samples) the summing-node voltage term fell to 0.09% of full scale at 1 sigma, but R_f times the current in the gate links came to 1% at 1 sigma and 2% in one sample. A transient of one sample with the gate voltages saved showed two causes. Each swap moves the pair's gate charge, about 1.8 pF a gate, between the summing nodes, so the gate matrix puts 1/(4 C_g f) of about 1.4 Mohm between them, against 10.8 Mohm of R_f. On sx every chopper edge also follows a phase with so low, and the summing-node voltage at the end of those phases carries the core's raw phase current through the OTA's finite transconductance (about 0.55 mV in that sample), so the gate matrix rectified it. The matrices now run on so, which toggles at every phase edge, so the chopped offset and the core's phase term change sign together and drop out of the switched charge. The pair is now 25 um2 a side (w = 12.5, l = 2), which raises the switched resistance about fourfold. Its 1/f noise does not show in the noise figure (0.188% at fast_hot before and after).
+
+**The cascodes' mismatch reached the summing nodes through the folds' conductance.** With the pair at 25 um2 the summing-node remainder still had a sigma of about 100 uV in operating points of the averager alone in both chopper states (8 seeds at fast_hot), although the pair, the folding sources and the sinks are chopped. The cascodes sit outside the choppers, and a cascode's threshold mismatch moves its source by as much, which drives current through whatever conductance the fold or the sink has. The folding sources worked at 0.14 to 0.16 V with a V_dsat of 0.12 V, the CMFB's return mirror at the folds was in triode, and the fold had 5 to 7 uS, the sink 2 uS. Longer cascodes alone (80 and 24 um2) lowered the fold's voltage further, because their replicas kept a length of 1 um, and made it worse. The vbp, return-mirror and vbn units now have twice the width (V_dsat 0.09 and 0.11 V), the replicas have the cascodes' length, and the fold has 2 uS and the sink 0.6 uS. The remainder's sigma over the same seeds is 33 uV.
+
+**The offset window saw the start-up transient through the gate chopper.** The offset bench started from the phase-0 operating point, which holds the core's raw phase current on C_f, about 95 mV on the output in the zero-input window at fast_hot in one sample. That puts V_out/A on the summing nodes, which the gate chopper turns into current. The window gave 0.148% of full scale for that sample, against 0.089% from a run that held zero input for 392 us and took the same average from 352.8 us on. The offset and test-mode benches now hold the outputs together, and the summing nodes together, through bench switches that are closed at the operating point and open 1 ns into the run, so C_f starts empty. The window then gives 0.087% and -0.115% for the two samples tried, against 0.089% and -0.117% after 392 us.
+
 ## Layout
 
 **The generators drew every device at the origin.** `sky130::sky130_fd_pr__nfet_01v8_draw` resets the box before it draws, so a device cannot be placed by the box. Each unit device is drawn into a cell of its own and placed as an instance, and the layout script reads its stripes and gate contacts back from the saved cell.
