@@ -11,7 +11,7 @@ vxd xd 0 pwl(0 10m {t0+100u} 10m {t0+100.001u} -10m)
 vyd yd 0 pwl(0 10m {t0+50u} 10m {t0+50.001u} -10m {t0+100u} -10m {t0+100.001u} 10m {t0+150u} 10m {t0+150.001u} -10m)
 
 .control
-save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) i(vdd) v(rfcopy) i(vrfcopy)
+save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) i(vgatep) i(vgaten) i(vdd) v(rfcopy) i(vrfcopy)
 tran 20n 202.9u
 let vout = v(outp) - v(outn)
 let vsum = v(sum_p) - v(sum_n)
@@ -22,33 +22,53 @@ meas tran rf_current find i(vrfcopy) at=0
 let rf_ohms = -rf_volts/rf_current
 echo "rf_ohms = $&rf_ohms"
 
-* equalized quadrants: summing-node current and voltage over four periods
+* equalized quadrants: summing-node currents and voltage over four periods
 let vcmdev_out = (v(outp) + v(outn))/2 - v(vcm)
 let vcmdev_sum = (v(sum_p) + v(sum_n))/2 - v(vcm)
 meas tran ip_pp avg i(vsump) from=12.8125u to=52.8125u
 meas tran in_pp avg i(vsumn) from=12.8125u to=52.8125u
 meas tran vsum_pp avg vsum from=12.8125u to=52.8125u
+meas tran gp_pp avg i(vgatep) from=12.8125u to=52.8125u
+meas tran gn_pp avg i(vgaten) from=12.8125u to=52.8125u
 meas tran ip_pn avg i(vsump) from=62.8125u to=102.8125u
 meas tran in_pn avg i(vsumn) from=62.8125u to=102.8125u
 meas tran vsum_pn avg vsum from=62.8125u to=102.8125u
+meas tran gp_pn avg i(vgatep) from=62.8125u to=102.8125u
+meas tran gn_pn avg i(vgaten) from=62.8125u to=102.8125u
 meas tran ip_np avg i(vsump) from=112.8125u to=152.8125u
 meas tran in_np avg i(vsumn) from=112.8125u to=152.8125u
 meas tran vsum_np avg vsum from=112.8125u to=152.8125u
+meas tran gp_np avg i(vgatep) from=112.8125u to=152.8125u
+meas tran gn_np avg i(vgaten) from=112.8125u to=152.8125u
 meas tran ip_nn avg i(vsump) from=162.8125u to=202.8125u
 meas tran in_nn avg i(vsumn) from=162.8125u to=202.8125u
 meas tran vsum_nn avg vsum from=162.8125u to=202.8125u
+meas tran gp_nn avg i(vgatep) from=162.8125u to=202.8125u
+meas tran gn_nn avg i(vgaten) from=162.8125u to=202.8125u
 let isum_pp = ip_pp - in_pp
 let isum_pn = ip_pn - in_pn
 let isum_np = ip_np - in_np
 let isum_nn = ip_nn - in_nn
+let igate_pp = gp_pp - gn_pp
+let igate_pn = gp_pn - gn_pn
+let igate_np = gp_np - gn_np
+let igate_nn = gp_nn - gn_nn
 echo "isum_pp = $&isum_pp"
 echo "isum_pn = $&isum_pn"
 echo "isum_np = $&isum_np"
 echo "isum_nn = $&isum_nn"
+echo "igate_pp = $&igate_pp"
+echo "igate_pn = $&igate_pn"
+echo "igate_np = $&igate_np"
+echo "igate_nn = $&igate_nn"
 echo "vsum_pp = $&vsum_pp"
 echo "vsum_pn = $&vsum_pn"
 echo "vsum_np = $&vsum_np"
 echo "vsum_nn = $&vsum_nn"
+
+* output ripple over the last period at +10/+10 mV
+meas tran ripple_full pp vout from=42.8125u to=52.8125u
+echo "ripple_full = $&ripple_full"
 
 * OTA gain in the frozen phase, from the operating point at +10/+10 mV
 meas tran frozen_vout find vout at=0

@@ -12,6 +12,7 @@ import numpy as np
 CM_LIMIT_V = 0.020
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+NOT_A_NUMBER_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:nan|inf(?:inity)?))\s*$", re.IGNORECASE)
 QUADRANTS = {"pp": +1, "pn": -1, "np": -1, "nn": +1}
 PERIOD_S = 10e-6
 
@@ -21,10 +22,11 @@ class MeasureError(Exception):
 
 
 def read_values(text):
-    """Every 'name = number' line of a log; a name given twice keeps its last value."""
+    """Every 'name = number' line of a log; a name given twice keeps its last value. A value printed as nan or inf is
+    kept as such, so that a check on that name fails rather than finding no line."""
     values = {}
     for line in text.splitlines():
-        match = VALUE_LINE.match(line)
+        match = VALUE_LINE.match(line) or NOT_A_NUMBER_LINE.match(line)
         if match:
             values[match[1].lower()] = float(match[2])
     return values
@@ -103,9 +105,18 @@ def check_common_modes(values):
 
 
 def output_referred(values, tag, feedback_ohms):
-    """Equalized differential output: summing-node current times R_f plus the summing-node differential voltage."""
-    current, voltage = require(values, f"isum_{tag}", f"vsum_{tag}")
-    return feedback_ohms * current + voltage
+    """Equalized differential output: R_f times the current into the summing nodes, from the core and from the gate
+    chopper, plus the summing-node differential voltage."""
+    core, chopper, voltage = require(values, f"isum_{tag}", f"igate_{tag}", f"vsum_{tag}")
+    return feedback_ohms * (core + chopper) + voltage
+
+
+def ripple(values, name, full_scale):
+    """Peak-to-peak output over one settled period, in mV and in % of full scale."""
+    peak_to_peak = require(values, name)[0]
+    if peak_to_peak < 0:
+        raise MeasureError(f"{name} is negative, so it is not a peak-to-peak value")
+    return peak_to_peak * 1000, peak_to_peak / positive(full_scale) * 100
 
 
 def feedback_resistance(values):
@@ -141,11 +152,13 @@ def function(values, text):
         raise MeasureError(f"the frozen OTA gain came out as {frozen:.4g}, so the operating point is not the design's")
     gain = effective_gain(read_periods(text))
     kick_out, kick_sum = require(values, "p2_kick_out_v", "p2_kick_sum_v")
+    ripple_mv, ripple_pct = ripple(values, "ripple_full", full_scale)
     return {"full_scale_v": full_scale, "quadrant_error_pct": quadrant_error_pct(outputs, full_scale),
             "supply_current_ua": current * 1e6, "rf_mohm": resistance / 1e6,
             "ota_effective_gain": gain, "ota_gain_ratio": gain / frozen,
             "p2_kick_out_mv": kick_out * 1000, "p2_kick_sum_mv": kick_sum * 1000,
-            "p2_kick_out_pct": kick_out / positive(full_scale) * 100, "p2_kick_sum_pct": kick_sum / full_scale * 100}
+            "p2_kick_out_pct": kick_out / positive(full_scale) * 100, "p2_kick_sum_pct": kick_sum / full_scale * 100,
+            "ripple_full_mv": ripple_mv, "ripple_full_pct": ripple_pct}
 
 
 def silicon_resistance_factor(sheet_kohm, celsius):
@@ -168,9 +181,12 @@ def offset(values, celsius):
     simulated, full_scale = offset_pct(values, resistance)
     factor = silicon_resistance_factor(require(values, "rf_sheet_kohm")[0], celsius)
     silicon, silicon_full_scale = offset_pct(values, resistance * factor)
-    static = require(values, "vsum_zero")[0]
-    return {"offset_pct": simulated, "ota_static_pct": static / full_scale * 100, "full_scale_v": full_scale,
-            "offset_silicon_pct": silicon, "full_scale_silicon_v": silicon_full_scale}
+    remainder, chopper = require(values, "vsum_zero", "igate_zero")
+    ripple_mv, ripple_pct = ripple(values, "ripple_zero", full_scale)
+    return {"offset_pct": simulated, "ota_remainder_pct": remainder / full_scale * 100,
+            "chopper_current_pct": resistance * chopper / full_scale * 100, "full_scale_v": full_scale,
+            "offset_silicon_pct": silicon, "full_scale_silicon_v": silicon_full_scale,
+            "ripple_zero_mv": ripple_mv, "ripple_zero_pct": ripple_pct}
 
 
 def testmode(values):
@@ -178,7 +194,8 @@ def testmode(values):
     frozen = require(values, *(f"frozen{phase}_vout" for phase in range(4)))
     equalized = output_referred(values, "zero", resistance)
     full_scale = full_scale_frozen(values)
-    return {"testmode_error_pct": (sum(frozen) / 4 - equalized) / full_scale * 100}
+    return {"testmode_error_pct": (sum(frozen) / 4 - equalized) / full_scale * 100,
+            "raw_offset_pct": frozen[0] / full_scale * 100}
 
 
 def sine(values):

@@ -21,9 +21,20 @@ COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")')
 def subcircuits(path):
     try:
         text = Path(path).read_text()
-    except OSError as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise measure.MeasureError(f"{path}: {error}") from None
+    if "\0" in text:
+        raise measure.MeasureError(f"{path}: not a text file")
     return {name.lower() for name in SUBCIRCUIT.findall(text)}
+
+
+def supplied_cells(netlist):
+    """The subcircuits of the run's netlist. A netlist without any would leave every schematic cell in the deck, so it
+    fails instead."""
+    defined = subcircuits(netlist)
+    if not defined:
+        raise measure.MeasureError(f"{netlist}: the run's netlist defines no subcircuit")
+    return frozenset(defined)
 
 
 def expand(path, seen=(), supplied=frozenset()):
@@ -31,8 +42,12 @@ def expand(path, seen=(), supplied=frozenset()):
     in supplied is left out, as signoff leaves out a deck's own copy of a listed cell, such as the drawn core."""
     if path in seen:
         raise measure.MeasureError(f"{path} includes itself")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
     lines = []
-    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
         match = INCLUDE.match(line)
         if match:
             target = Path(match[1])
@@ -52,7 +67,7 @@ def compose(deck, folder, header, netlist, before=(), after=()):
     """The deck with the run's models and cells in front, its includes read in, and its co-simulation file linked.
     Lines in before go ahead of the models, where an .option seed takes precedence over the header's, and lines in
     after follow the cells, where a .param overrides the header's."""
-    title, *body = expand(deck, supplied=frozenset(subcircuits(netlist)))
+    title, *body = expand(deck, supplied=supplied_cells(netlist))
 
     def linked(match):
         target = Path(match[2])

@@ -13,7 +13,7 @@ vydc ym 0 pwl(0 10m {t0+50u} 10m {t0+50.001u} 0)
 vyd yd ym sin(0 10m 2.5k {t0+50u})
 
 .control
-save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) v(rfcopy) i(vrfcopy)
+save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) i(vgatep) i(vgaten) v(rfcopy) i(vrfcopy)
 tran 20n 273u
 let vout = v(outp) - v(outn)
 let vsum = v(sum_p) - v(sum_n)
@@ -31,10 +31,18 @@ meas tran vsum_full avg vsum from=12.8125u to=52.8125u
 meas tran ip_sine avg i(vsump) from=72.8125u to=272.8125u
 meas tran in_sine avg i(vsumn) from=72.8125u to=272.8125u
 meas tran vsum_sine avg vsum from=72.8125u to=272.8125u
+meas tran gp_full avg i(vgatep) from=12.8125u to=52.8125u
+meas tran gn_full avg i(vgaten) from=12.8125u to=52.8125u
+meas tran gp_sine avg i(vgatep) from=72.8125u to=272.8125u
+meas tran gn_sine avg i(vgaten) from=72.8125u to=272.8125u
 let isum_full = ip_full - in_full
 let isum_sine = ip_sine - in_sine
+let igate_full = gp_full - gn_full
+let igate_sine = gp_sine - gn_sine
 echo "isum_full = $&isum_full"
 echo "isum_sine = $&isum_sine"
+echo "igate_full = $&igate_full"
+echo "igate_sine = $&igate_sine"
 echo "vsum_full = $&vsum_full"
 echo "vsum_sine = $&vsum_sine"
 meas tran ripple_pp pp vout from=72.8125u to=272.8125u

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -77,9 +78,10 @@ def period_text(gain, tau=60e-6, offset=2e-4, count=19):
 
 def function_values(rf):
     values = {"rf_ohms": rf, "supply_current_a": 27.5e-6, "ota_frozen_gain": 540.0,
-              "p2_kick_out_v": 0.055, "p2_kick_sum_v": 0.032}
+              "p2_kick_out_v": 0.055, "p2_kick_sum_v": 0.032, "ripple_full": 0.0045}
     for name, current in {"pp": 51e-9, "pn": -50e-9, "np": -51.5e-9, "nn": 50.5e-9}.items():
         values[f"isum_{name}"] = current
+        values[f"igate_{name}"] = 0.0
         values[f"vsum_{name}"] = 0.0
     return values
 
@@ -96,6 +98,30 @@ def test_function_figures():
     assert figures["p2_kick_sum_mv"] == pytest.approx(32.0)
     assert figures["p2_kick_out_pct"] == pytest.approx(0.055 / (51e-9 * rf) * 100)
     assert figures["p2_kick_sum_pct"] == pytest.approx(0.032 / (51e-9 * rf) * 100)
+    assert figures["ripple_full_mv"] == pytest.approx(4.5)
+    assert figures["ripple_full_pct"] == pytest.approx(0.0045 / (51e-9 * rf) * 100)
+
+
+def test_function_counts_the_chopper_current():
+    rf = 11.7e6
+    values = function_values(rf)
+    values |= {"igate_pp": -1e-9, "igate_pn": 1e-9, "igate_np": 0.0, "igate_nn": 0.5e-9}
+    figures = measure.function(values, period_text(128.0))
+    assert figures["full_scale_v"] == pytest.approx(50e-9 * rf)
+    assert figures["quadrant_error_pct"] == pytest.approx(3 / 100 * 100)
+    del values["igate_np"]
+    with pytest.raises(measure.MeasureError, match="igate_np"):
+        measure.function(values, period_text(128.0))
+
+
+def test_function_needs_its_ripple():
+    values = function_values(11.7e6)
+    values["ripple_full"] = -0.001
+    with pytest.raises(measure.MeasureError):
+        measure.function(values, period_text(128.0))
+    del values["ripple_full"]
+    with pytest.raises(measure.MeasureError):
+        measure.function(values, period_text(128.0))
 
 
 def test_effective_gain_separates_the_settling_current():
@@ -130,14 +156,22 @@ def test_function_needs_its_gain_and_kicks():
         measure.function(function_values(11.7e6), "")
 
 
+def offset_values(**changes):
+    values = {"rf_ohms": 10e6, "rf_sheet_kohm": 1.7, "isum_zero": 0.0, "igate_zero": 0.0, "vsum_zero": 0.001,
+              "isum_full": 50e-9, "igate_full": 0.0, "vsum_full": 0.001, "ripple_zero": 0.002}
+    return values | changes
+
+
 def test_offset_adds_the_summing_node_voltage():
     rf = 10e6
-    values = {"rf_ohms": 10e6, "rf_sheet_kohm": 1.7,
-              "isum_zero": 0.2e-9, "vsum_zero": 0.001, "isum_full": 50.2e-9, "vsum_full": 0.001}
+    values = offset_values(isum_zero=0.2e-9, isum_full=50.2e-9)
     figures = measure.offset(values, 25)
     assert figures["offset_pct"] == pytest.approx((0.2e-9 * rf + 0.001) / 0.5 * 100)
-    assert figures["ota_static_pct"] == pytest.approx(0.2)
+    assert figures["ota_remainder_pct"] == pytest.approx(0.2)
+    assert figures["chopper_current_pct"] == 0
     assert figures["offset_silicon_pct"] == pytest.approx(figures["offset_pct"])
+    assert figures["ripple_zero_mv"] == pytest.approx(2.0)
+    assert figures["ripple_zero_pct"] == pytest.approx(0.4)
     values["vsum_zero"] = values["vsum_full"] = -0.001
     assert measure.offset(values, 25)["offset_pct"] == pytest.approx((0.2e-9 * rf - 0.001) / 0.5 * 100)
 
@@ -148,9 +182,29 @@ def test_silicon_resistance_at_the_ends_of_the_range():
     assert measure.silicon_resistance_factor(2.0, 25) == 1
 
 
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_offset_counts_the_chopper_current(sign):
+    rf = 10e6
+    values = offset_values(isum_zero=0.2e-9, igate_zero=sign * 0.1e-9, isum_full=50.2e-9, igate_full=sign * 1e-9,
+                           vsum_zero=0.0, vsum_full=0.0)
+    figures = measure.offset(values, 25)
+    full_scale = (50e-9 + sign * 0.9e-9) * rf
+    assert figures["full_scale_v"] == pytest.approx(full_scale)
+    assert figures["offset_pct"] == pytest.approx((0.2e-9 + sign * 0.1e-9) * rf / full_scale * 100)
+    assert figures["chopper_current_pct"] == pytest.approx(sign * 0.1e-9 * rf / full_scale * 100)
+    assert figures["ota_remainder_pct"] == 0
+
+
+@pytest.mark.parametrize("name", ["igate_zero", "igate_full", "isum_zero", "ripple_zero"])
+def test_offset_needs_every_current_and_its_ripple(name):
+    values = offset_values()
+    del values[name]
+    with pytest.raises(measure.MeasureError, match=name):
+        measure.offset(values, 25)
+
+
 def test_silicon_offset_grows_where_r_f_falls():
-    values = {"rf_ohms": 10e6, "rf_sheet_kohm": 1.7,
-              "isum_zero": 0.0, "vsum_zero": 0.001, "isum_full": 50e-9, "vsum_full": 0.001}
+    values = offset_values(vsum_full=0.001)
     figures = measure.offset(values, 85)
     assert figures["full_scale_silicon_v"] == pytest.approx(0.5 * 0.8705, rel=1e-4)
     assert figures["offset_silicon_pct"] == pytest.approx(0.001 / (0.5 * 0.8705) * 100, rel=1e-4)
@@ -158,7 +212,8 @@ def test_silicon_offset_grows_where_r_f_falls():
 
 
 def test_silicon_offset_needs_the_sheet_resistance():
-    values = {"rf_ohms": 10e6, "isum_zero": 0.0, "vsum_zero": 0.001, "isum_full": 50e-9, "vsum_full": 0.001}
+    values = offset_values()
+    del values["rf_sheet_kohm"]
     with pytest.raises(measure.MeasureError):
         measure.offset(values, 85)
     values["rf_sheet_kohm"] = 1700.0
@@ -166,11 +221,27 @@ def test_silicon_offset_needs_the_sheet_resistance():
         measure.offset(values, 85)
 
 
-def test_testmode_mean_of_four_phases():
+def equalized_and_frozen(**changes):
     values = {"op_vout": 0.61, "op_zero_vout": 0.01, "rf_ohms": 10e6,
-              "isum_zero": 0.1e-9, "vsum_zero": 0.0,
+              "isum_zero": 0.1e-9, "igate_zero": 0.0, "vsum_zero": 0.0,
               "frozen0_vout": 0.010, "frozen1_vout": -0.004, "frozen2_vout": 0.006, "frozen3_vout": -0.004}
-    assert measure.testmode(values)["testmode_error_pct"] == pytest.approx((0.002 - 0.001) / 0.6 * 100)
+    return values | changes
+
+
+def test_testmode_mean_of_four_phases():
+    figures = measure.testmode(equalized_and_frozen())
+    assert figures["testmode_error_pct"] == pytest.approx((0.002 - 0.001) / 0.6 * 100)
+    assert figures["raw_offset_pct"] == pytest.approx(0.010 / 0.6 * 100)
+    assert measure.testmode(equalized_and_frozen(frozen0_vout=-0.012))["raw_offset_pct"] == pytest.approx(-2.0)
+
+
+def test_testmode_counts_the_chopper_current():
+    figures = measure.testmode(equalized_and_frozen(igate_zero=-0.25e-9))
+    assert figures["testmode_error_pct"] == pytest.approx((0.002 + 0.0015) / 0.6 * 100)
+    values = equalized_and_frozen()
+    del values["igate_zero"]
+    with pytest.raises(measure.MeasureError, match="igate_zero"):
+        measure.testmode(values)
 
 
 def write_raw(folder, values):
@@ -238,9 +309,16 @@ def test_common_mode_check(limit, passes):
             measure.check_common_modes(values)
 
 
-def test_read_values_skips_garbled_lines():
-    values = measure.read_values("a = 1.5e-3\nb = 1.2.3\nc = nan\nd = 2 from= 3\n")
-    assert values == {"a": 1.5e-3}
+def test_read_values_skips_garbled_lines_and_keeps_a_nan():
+    values = measure.read_values("a = 1.5e-3\nb = 1.2.3\nc = nan\nd = 2 from= 3\ne = -inf\n")
+    assert values.keys() == {"a", "c", "e"}
+    assert values["a"] == 1.5e-3 and math.isnan(values["c"]) and values["e"] == -math.inf
+
+
+def test_a_common_mode_printed_as_nan_fails():
+    values = measure.read_values("cmdev_out = 0.001\ncmdev_sum = nan\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.check_common_modes(values)
 
 
 def sweep_text(curves, cm=0.001):
@@ -334,14 +412,26 @@ def test_recorded_run_log():
     measure.check_common_modes(values)
 
 
+def sine_values(**changes):
+    values = {"rf_ohms": 12e6, "isum_full": 50e-9, "igate_full": 0.0, "vsum_full": 0.0,
+              "isum_sine": 25.5e-9, "igate_sine": 0.0, "vsum_sine": 0.0, "ripple_pp": 0.3}
+    return values | changes
+
+
 def test_sine_mean_against_half_the_full_scale():
-    values = {"rf_ohms": 12e6,
-              "isum_full": 50e-9, "vsum_full": 0.0, "isum_sine": 25.5e-9, "vsum_sine": 0.0, "ripple_pp": 0.3}
-    figures = measure.sine(values)
+    figures = measure.sine(sine_values())
     assert figures["sine_mean_error_pct"] == pytest.approx(2.0)
     assert figures["sine_ripple_pct"] == pytest.approx(50.0)
-    values["isum_sine"] = -25e-9
-    assert measure.sine(values)["sine_mean_error_pct"] == pytest.approx(-200.0)
+    assert measure.sine(sine_values(isum_sine=-25e-9))["sine_mean_error_pct"] == pytest.approx(-200.0)
+
+
+def test_sine_counts_the_chopper_current():
+    figures = measure.sine(sine_values(igate_full=2e-9, igate_sine=-0.5e-9))
+    assert figures["sine_mean_error_pct"] == pytest.approx((2 * 25e-9 / 52e-9 - 1) * 100)
+    values = sine_values()
+    del values["igate_sine"]
+    with pytest.raises(measure.MeasureError, match="igate_sine"):
+        measure.sine(values)
 
 
 @pytest.mark.parametrize("order", [(0.004, -0.012, 0.001, 0.002), (-0.012, 0.004, 0.002, 0.001)])

@@ -13,7 +13,7 @@ DECKS = Path(__file__).resolve().parent / "cases/decks"
 @pytest.fixture
 def netlist(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text("* no cells\n")
+    path.write_text("* one cell\n.subckt cell a b\nr1 a b 1k\n.ends cell\n")
     return path
 
 
@@ -48,8 +48,30 @@ def test_compose_refuses_a_missing_include(tmp_path, netlist):
 
 
 def test_compose_refuses_a_missing_netlist(tmp_path):
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.MeasureError, match="cells.spice"):
         run_decks.compose(DECKS / "top.sp", tmp_path, "h", tmp_path / "cells.spice")
+
+
+@pytest.mark.parametrize("body", [b".subckt core a b\n\xff\xfe\x81\n.ends\n", b".subckt core a b\n\x00\x00\n.ends\n"])
+def test_compose_refuses_a_netlist_that_is_not_text(tmp_path, body):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_bytes(body)
+    with pytest.raises(measure.MeasureError, match="cells.spice"):
+        run_decks.compose(DECKS / "top.sp", tmp_path, "h", netlist)
+
+
+def test_compose_refuses_a_netlist_without_subcircuits(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\nr1 a 0 1k\n")
+    with pytest.raises(measure.MeasureError, match="no subcircuit"):
+        run_decks.compose(DECKS / "top.sp", tmp_path, "h", netlist)
+
+
+def test_compose_keeps_an_include_without_subcircuits(tmp_path, netlist):
+    (tmp_path / "sources.inc").write_text("* sources\nv1 a 0 dc 1\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("deck\n.include sources.inc\n.end\n")
+    assert "v1 a 0 dc 1" in run_decks.compose(deck, tmp_path, "h", netlist).splitlines()
 
 
 def test_compose_refuses_an_unbuilt_cosimulation(tmp_path, netlist):
