@@ -16,13 +16,14 @@ sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 import run_decks  # noqa: E402
 from model.channel import (Channel, ModelError, clipping_onset, fit_power_law, fit_slope_factors,  # noqa: E402
-                           parameter_figures, sweep_error_pct)
+                           parameter_figures, remainder_statistics, sweep_error_pct)
 
 BENCHES = ROOT / "benches"
 GRID_POINTS = 25
 # one ngspice run a seed, each drawing the kit's mismatch afresh for the bias, averager and cmfb
 MISMATCH_SEEDS = range(1, 31)
 SETTLED = 1e-3
+FALSE_COMMON_MODE = 0.1
 
 
 class Run:
@@ -47,8 +48,11 @@ def rows(text, tag, name, numbers=4):
 
 def checked_values(text):
     values = measure.read_values(text)
-    if not any(name.startswith("cmdev_") for name in values):
+    printed = [line.split("=")[0].strip().lower() for line in text.splitlines()
+               if line.startswith("cmdev_") and " = " in line]
+    if not printed:
         raise measure.MeasureError("a block run printed no common-mode check (cmdev_*)")
+    measure.require(values, *printed)
     measure.check_common_modes(values)
     return values
 
@@ -111,19 +115,35 @@ def equalized_parameters(text):
             "equalized_resistance": positive_resistance(volts / (apart - equalized), "the switched core's output")}
 
 
-def effective_gain(text, averager):
-    """-VOUT/VSUM over four settled periods with the refresh capacitors clocked, less the averager's own offsets."""
+def loaded_parameters(text, averager, test_current):
+    """The OTA's gain with the refresh capacitors and choppers clocked, less the averager's own offsets, and the gate
+    chopper's R_g = V_sum / I_gate, from four periods at the full-scale current.
+
+    The output leaves its phase-0 operating point with R_f C_f (80 us) once the gate chopper loads the summing nodes,
+    so it is taken as the level that each period's currents settle it to, V_sum + R_f (I_test + I_gate)."""
     checked_values(text)
-    periods = measure.read_periods(text)
+    periods = rows(text, "loaded", "period", 2)
     if len(periods) != 4:
         raise measure.MeasureError(f"expected four periods of the loaded averager, found {len(periods)}")
-    vout, vsum = periods[:, 0], periods[:, 1]
+    vsum, igate = periods.T
+    vout = vsum + averager["feedback_resistance"] * (test_current + igate)
     if np.ptp(vout) > SETTLED * abs(vout.mean()):
-        raise measure.MeasureError("the loaded averager's output still moves, so its gain is not a settled one")
+        raise measure.MeasureError("the loaded averager's settled output still moves, so its gain is not a settled one")
     gain = -(vout.mean() - averager["ota_offset"]) / (vsum.mean() - averager["ota_offset_sum"])
     if not gain > 10:
         raise measure.MeasureError(f"the OTA's gain with the refresh capacitors came out as {gain:.4g}")
-    return gain
+    gate = positive_resistance(vsum.mean() / igate.mean(), "the gate chopper's")
+    return {"effective_gain": gain, "gate_resistance": gate}
+
+
+def chopped_draws(text):
+    """V_sum and the gate chopper's current I_gate of one draw, averaged over one period at zero test current, and
+    how far vcm started from mid-supply."""
+    checked_values(text)
+    draw = rows(text, "remainder", "draw", 3)
+    if len(draw) != 1:
+        raise measure.MeasureError(f"expected one remainder line, found {len(draw)}")
+    return draw[0]
 
 
 def noise_parameters(text, transimpedance):
@@ -140,27 +160,44 @@ def build_channel(run, celsius):
     core = core_parameters(run.deck("model_core.sp"), celsius)
     level = [f".param itest={core['full_scale_current']:.6e}"]
     averager = averager_parameters(run.deck("model_averager.sp", after=level))
-    gain = effective_gain(run.deck("model_loaded.sp", after=level), averager)
+    loaded = loaded_parameters(run.deck("model_loaded.sp", after=level), averager, core["full_scale_current"])
     equalized = equalized_parameters(run.deck("model_equalized.sp"))
-
-    # the averager's offset over mismatch, referred to its output with the summing nodes open
-    offsets = []
-    for seed in MISMATCH_SEEDS:
-        text = run.deck("model_averager.sp", name=f"model_mismatch_{seed}.sp", before=[f".option seed={seed}"],
-                        after=[".param MC_MM_SWITCH=1", *level])
-        offsets.append(averager_parameters(text)["ota_offset"])
+    remainders, currents = mismatch_draws(run)
+    remainder_sigma, injection_sigma, correlation = remainder_statistics(
+        remainders, currents, loaded["gate_resistance"])
 
     partial = Channel(celsius=celsius, tail_current=core["tail_current"], slope_x=core["slope_x"],
                       slope_y=core["slope_y"], core_offset=core["core_offset"],
                       equalized_factor=equalized["equalized_factor"],
                       feedback_resistance=averager["feedback_resistance"], frozen_gain=averager["frozen_gain"],
-                      effective_gain=gain, ota_offset=averager["ota_offset"],
+                      effective_gain=loaded["effective_gain"], ota_offset=averager["ota_offset"],
                       frozen_resistance=core["frozen_resistance"],
-                      equalized_resistance=equalized["equalized_resistance"],
-                      ota_offset_sigma=float(np.std(offsets, ddof=1)), noise_current=0.0, noise_exponent=1.0)
+                      equalized_resistance=equalized["equalized_resistance"], ota_offset_sigma=remainder_sigma,
+                      noise_current=0.0, noise_exponent=1.0, gate_resistance=loaded["gate_resistance"],
+                      injection_sigma=injection_sigma, injection_correlation=correlation)
     noise = noise_parameters(run.deck("model_noise.sp"), partial.frozen_transimpedance())
     channel = replace(partial, noise_current=noise["noise_current"], noise_exponent=noise["noise_exponent"])
     return channel, {"core": core, "averager": averager, "noise": noise}
+
+
+def mismatch_draws(run):
+    """The chopped remainder and gate current of every draw. An operating point with vcm far from mid-supply is a
+    false one of the xhigh_po bodies, from which the transient can also stop on a short time step (seed 22 at
+    fast_hot). Such a draw is solved again by source stepping alone, as in model_averager.sp."""
+    draws = []
+    for seed in MISMATCH_SEEDS:
+        mismatch = {"before": [f".option seed={seed}"], "after": [".param MC_MM_SWITCH=1"]}
+        try:
+            draw = chopped_draws(run.deck("model_chopped.sp", name=f"model_chopped_{seed}.sp", **mismatch))
+        except measure.MeasureError:
+            draw = None
+        if draw is None or abs(draw[2]) > FALSE_COMMON_MODE:
+            mismatch["after"].append(".option gminsteps=0")
+            draw = chopped_draws(run.deck("model_chopped.sp", name=f"model_chopped_{seed}_stepped.sp", **mismatch))
+        if abs(draw[2]) > FALSE_COMMON_MODE:
+            raise measure.MeasureError(f"draw {seed} starts from a false operating point, vcm {draw[2]:.3g} V off")
+        draws.append(draw[:2])
+    return np.array(draws).T
 
 
 def figures(channel, details):
@@ -176,6 +213,7 @@ def figures(channel, details):
         "noise_simulated_uv": noise["noise_simulated"] * 1e6,
         "tanh_misfit_pct": core["misfit"] * 100,
         "rf_sheet_kohm": averager["sheet_kohm"],
+        "remainder_gain": channel.remainder_gain(),
         "mismatch_samples": len(MISMATCH_SEEDS),
     } | parameter_figures(channel)
 

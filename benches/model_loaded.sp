@@ -1,9 +1,11 @@
-model loaded: bias, averager and cmfb with the refresh capacitors clocked, driven by a test current
+model loaded: bias, averager and cmfb with the refresh capacitors and choppers clocked, driven by a test current
 .include interface.inc
 vdd vdd 0 {vdd}
 .include clocked.inc
 xbias ibias cascbias pcascbias vxcm vycm vcm iref vdd 0 bias
-xaverager sum_p sum_n outp outn cmctl loadbias vcm iref vbcm vdc vdd 0 averager
+vgatep sum_p gate_p 0
+vgaten sum_n gate_n 0
+xaverager sum_p sum_n gate_p gate_n outp outn cmctl loadbias vcm iref vbcm vdc so vdd 0 averager
 xcmfb outp outn cmctl vcm vbcm vdc p1 p2 vdd 0 cmfb
 * estimated wiring
 cwsump sum_p 0 5f
@@ -18,21 +20,19 @@ itestp sum_p 0 dc {itest/2}
 itestn sum_n 0 dc {-itest/2}
 
 .control
-save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm)
+save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vgatep) i(vgaten)
 tran 20n 52.9u
-let vout = v(outp) - v(outn)
 let vsum = v(sum_p) - v(sum_n)
+let igate = i(vgatep) - i(vgaten)
 
-* output and summing-node voltages over periods 1 to 4
+* summing-node voltage and gate chopper current over periods 1 to 4
 let k = 1
 while k < 5
   let period_start = 2.8125e-6 + 10e-6*k
   let period_end = period_start + 10e-6
-  meas tran period_vout avg vout from=$&period_start to=$&period_end
   meas tran period_vsum avg vsum from=$&period_start to=$&period_end
-  meas tran period_first find vout at=$&period_start
-  meas tran period_last find vout at=$&period_end
-  echo "period $&k $&period_vout $&period_vsum $&period_first $&period_last"
+  meas tran period_igate avg igate from=$&period_start to=$&period_end
+  echo "loaded period $&period_vsum $&period_igate"
   let k = k + 1
 end
 

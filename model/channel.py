@@ -49,9 +49,12 @@ class Channel:
     ota_offset: float  # averager's own output offset, V
     frozen_resistance: float  # core's differential resistance at the summing nodes, phase 0, ohm
     equalized_resistance: float  # the same with the output matrix switching, ohm
-    ota_offset_sigma: float  # sigma of the averager's own output offset over mismatch, V
+    ota_offset_sigma: float  # sigma of the chopped OTA's remainder at the summing nodes over mismatch, V
     noise_current: float  # current noise density at the summing nodes at 1 Hz, A/sqrt(Hz)
     noise_exponent: float  # the power density falls as f^-exponent
+    gate_resistance: float = math.inf  # gate chopper's V_sum over its differential current, ohm
+    injection_sigma: float = 0.0  # sigma of the gate chopper's current beyond the remainder's, A
+    injection_correlation: float = 0.0  # correlation of that current with the remainder over the draws
 
     def core_current(self, vx, vy):
         return gilbert_current(self.tail_current, self.slope_x, self.slope_y, self.celsius, vx, vy)
@@ -60,11 +63,17 @@ class Channel:
         return transimpedance(self.feedback_resistance, self.frozen_gain)
 
     def equalized_transimpedance(self):
-        return transimpedance(self.feedback_resistance, self.effective_gain)
+        """R_f around the clocked OTA, whose input also sees the gate chopper's R_g."""
+        loading = self.feedback_resistance / self.gate_resistance
+        return transimpedance(self.feedback_resistance, self.effective_gain / (1 + loading))
 
     def noise_gain(self, resistance):
         """The OTA's input offset reaches the output through 1 + R_f / R_out of the core."""
         return 1 + self.feedback_resistance / resistance
+
+    def remainder_gain(self):
+        """1 + R_f / R_g + R_f / R_e, from the chopped remainder at the summing nodes to the output."""
+        return self.noise_gain(self.equalized_resistance) + self.feedback_resistance / self.gate_resistance
 
     def frozen_output(self, vx, vy):
         current = self.core_current(vx, vy) + self.core_offset
@@ -81,7 +90,11 @@ class Channel:
         return self.frozen_output(amplitude, amplitude) - self.frozen_output(0.0, 0.0)
 
     def offset_sigma(self):
-        return self.ota_offset_sigma * self.noise_gain(self.equalized_resistance)
+        """The remainder V_r through 1 + R_f / R_g + R_f / R_e, and R_f times the gate chopper's own current."""
+        remainder = self.ota_offset_sigma * self.remainder_gain()
+        injection = self.injection_sigma * self.feedback_resistance
+        variance = remainder**2 + injection**2 + 2 * self.injection_correlation * remainder * injection
+        return math.sqrt(max(variance, 0.0))
 
     def noise_rms(self, band=NOISE_BAND_HZ):
         """Frozen-phase output noise over the band: the core's and OTA's current noise through the transimpedance,
@@ -145,6 +158,24 @@ def fit_power_law(frequency, density):
     return math.exp(logarithm), exponent
 
 
+def remainder_statistics(remainders, gate_currents, gate_resistance):
+    """sigma of V_r, sigma of the gate chopper's current less V_r / R_g, and their correlation, over mismatch draws.
+    With them offset_sigma gives exactly the sample sigma of V_r (1 + R_f / R_e) + R_f i_gate at any R_f and R_e."""
+    remainders, gate_currents = np.asarray(remainders, float), np.asarray(gate_currents, float)
+    if len(remainders) < 3 or len(remainders) != len(gate_currents):
+        raise ModelError("the remainder needs three or more draws, each with its gate current")
+    if not (np.all(np.isfinite(remainders)) and np.all(np.isfinite(gate_currents))):
+        raise ModelError("a draw's remainder or gate current is not a number")
+    if not gate_resistance > 0:
+        raise ModelError(f"gate resistance {gate_resistance:.4g} ohm is not positive")
+    injections = gate_currents - remainders / gate_resistance
+    remainder_sigma, injection_sigma = np.std(remainders, ddof=1), np.std(injections, ddof=1)
+    if remainder_sigma == 0:
+        raise ModelError("every draw gave the same remainder, so the draws share one mismatch")
+    correlation = np.corrcoef(remainders, injections)[0, 1] if injection_sigma > 0 else 0.0
+    return float(remainder_sigma), float(injection_sigma), float(correlation)
+
+
 def clipping_onset(intended, output, compression=0.01):
     """The output at which the stage falls short of its small-signal transimpedance by the compression (1%), by
     linear interpolation between the points of a rising test current."""
@@ -175,9 +206,12 @@ PARAMETERS = [
     ("ota_offset_uv", "ota_offset", 1e6),
     ("frozen_resistance_mohm", "frozen_resistance", 1e-6),
     ("equalized_resistance_mohm", "equalized_resistance", 1e-6),
-    ("ota_offset_sigma_uv", "ota_offset_sigma", 1e6),
+    ("remainder_sigma_uv", "ota_offset_sigma", 1e6),
     ("noise_current_fa", "noise_current", 1e15),
     ("noise_exponent", "noise_exponent", 1.0),
+    ("gate_resistance_mohm", "gate_resistance", 1e-6),
+    ("injection_sigma_pa", "injection_sigma", 1e12),
+    ("injection_correlation", "injection_correlation", 1.0),
 ]
 
 

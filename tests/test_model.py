@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import model_bench as bench  # noqa: E402
 from model.channel import (Channel, ModelError, channel_from_figures, clipping_onset, fit_power_law,  # noqa: E402
-                           fit_slope_factors, parameter_figures, sweep_error_pct, thermal_voltage)
+                           fit_slope_factors, parameter_figures, remainder_statistics, sweep_error_pct,
+                           thermal_voltage)
 
 RUN = ROOT / "tests/cases/model_tt"
 
@@ -20,6 +21,11 @@ CHANNEL = Channel(celsius=27.0, tail_current=4e-6, slope_x=1.6, slope_y=1.75, co
                   feedback_resistance=12.5e6, frozen_gain=500.0, effective_gain=480.0, ota_offset=0.0,
                   frozen_resistance=300e6, equalized_resistance=20e6, ota_offset_sigma=400e-6,
                   noise_current=3e-11, noise_exponent=1.0)
+CHOPPED = replace(CHANNEL, gate_resistance=1.25e6, injection_sigma=5e-12, injection_correlation=-0.3)
+
+# eight draws of the remainder and the gate current, the current partly following the remainder
+REMAINDERS = np.array([-50e-6, 37e-6, 12e-6, -8e-6, 61e-6, -23e-6, 4e-6, -30e-6])
+GATE_CURRENTS = REMAINDERS / 1.25e6 + np.array([3e-12, -6e-12, 1e-12, 7e-12, -2e-12, 0.5e-12, -4e-12, 2e-12])
 
 
 def log(name):
@@ -103,6 +109,51 @@ def test_noise_of_a_flatter_density():
     assert flat.noise_rms() == pytest.approx(math.sqrt((12.5e6 * 500 / 501) ** 2 * current + resistors), rel=1e-9)
 
 
+def test_remainder_through_the_gate_and_core_resistances():
+    currents = REMAINDERS / 1.25e6
+    sigma, injection, _ = remainder_statistics(REMAINDERS, currents, 1.25e6)
+    channel = replace(CHANNEL, ota_offset_sigma=sigma, gate_resistance=1.25e6, injection_sigma=injection)
+    assert injection == pytest.approx(0, abs=1e-20)
+    assert channel.remainder_gain() == pytest.approx(1 + 10 + 0.625)
+    assert channel.offset_sigma() == pytest.approx(np.std(REMAINDERS, ddof=1) * 11.625, rel=1e-9)
+
+
+@pytest.mark.parametrize("factor", [1.0, 0.87])
+def test_offset_is_the_sample_sigma_of_every_draw_at_the_output(factor):
+    sigma, injection, correlation = remainder_statistics(REMAINDERS, GATE_CURRENTS, 1.25e6)
+    channel = replace(CHANNEL, ota_offset_sigma=sigma, gate_resistance=1.25e6, injection_sigma=injection,
+                      injection_correlation=correlation).with_resistance_factor(factor)
+    resistance = 12.5e6 * factor
+    outputs = REMAINDERS * (1 + resistance / 20e6) + resistance * GATE_CURRENTS
+    assert channel.offset_sigma() == pytest.approx(np.std(outputs, ddof=1), rel=1e-9)
+    reversed_current = REMAINDERS * (1 + resistance / 20e6) - resistance * GATE_CURRENTS
+    assert channel.offset_sigma() > 1.3 * np.std(reversed_current, ddof=1)
+
+
+def test_injection_is_the_gate_current_beyond_the_remainders():
+    _, injection, _ = remainder_statistics(REMAINDERS, GATE_CURRENTS, 1.25e6)
+    assert injection == pytest.approx(np.std(GATE_CURRENTS - REMAINDERS / 1.25e6, ddof=1), rel=1e-9)
+    _, doubled, _ = remainder_statistics(REMAINDERS, GATE_CURRENTS, 2.5e6)
+    assert doubled > 2 * injection
+
+
+@pytest.mark.parametrize("remainders, currents, resistance", [
+    (REMAINDERS[:2], GATE_CURRENTS[:2], 1.25e6),
+    (REMAINDERS, GATE_CURRENTS[:-1], 1.25e6),
+    (np.where(REMAINDERS > 60e-6, np.nan, REMAINDERS), GATE_CURRENTS, 1.25e6),
+    (np.full(8, 20e-6), GATE_CURRENTS, 1.25e6),
+    (REMAINDERS, GATE_CURRENTS, -1.25e6),
+])
+def test_remainder_statistics_refuse_bad_draws(remainders, currents, resistance):
+    with pytest.raises(ModelError):
+        remainder_statistics(remainders, currents, resistance)
+
+
+def test_gate_resistance_loads_the_equalized_transimpedance():
+    assert CHOPPED.equalized_transimpedance() == pytest.approx(12.5e6 / (1 + (1 + 10) / 480), rel=1e-12)
+    assert CHANNEL.equalized_transimpedance() == pytest.approx(12.5e6 * 480 / 481, rel=1e-12)
+
+
 def test_silicon_resistance_scales_full_scale_and_noise_gain():
     hot = CHANNEL.with_resistance_factor(0.87)
     assert hot.full_scale() == pytest.approx(0.87 * CHANNEL.full_scale(), rel=1e-9)
@@ -110,9 +161,9 @@ def test_silicon_resistance_scales_full_scale_and_noise_gain():
 
 
 def test_printed_parameters_give_back_the_channel():
-    again = channel_from_figures(parameter_figures(CHANNEL), 27.0)
-    for field in CHANNEL.__dataclass_fields__:
-        assert getattr(again, field) == pytest.approx(getattr(CHANNEL, field), rel=1e-12, abs=1e-30)
+    again = channel_from_figures(parameter_figures(CHOPPED), 27.0)
+    for field in CHOPPED.__dataclass_fields__:
+        assert getattr(again, field) == pytest.approx(getattr(CHOPPED, field), rel=1e-12, abs=1e-30)
 
 
 def test_printed_parameters_must_all_be_there():
@@ -223,7 +274,7 @@ def test_core_parameters_of_the_recorded_run():
 
 def test_averager_parameters_of_the_recorded_run():
     averager = bench.averager_parameters(log("model_averager"))
-    assert averager["frozen_gain"] == pytest.approx(0.646513 / 0.00119838, rel=1e-5)
+    assert averager["frozen_gain"] == pytest.approx(0.646389 / 0.00132274, rel=1e-5)
     assert averager["feedback_resistance"] == pytest.approx(0.647712 / 5.10798e-8, rel=1e-5)
     assert averager["ota_offset"] == pytest.approx(0, abs=1e-6)
 
@@ -241,10 +292,69 @@ def test_recorded_run_predicts_its_sweep():
     assert sweep_error_pct(doubled, measure.read_sweeps(text), full_scale) > 90
 
 
-def test_effective_gain_of_the_recorded_run():
+FULL_SCALE_CURRENT = 5.10798e-8
+LOADED_VSUM = np.array([-0.00138039, -0.00138046, -0.00138052, -0.00138057])
+LOADED_IGATE = np.array([-7.27655e-11, -7.27703e-11, -7.27741e-11, -7.27774e-11])
+
+
+def test_loaded_parameters_of_the_recorded_run():
     averager = bench.averager_parameters(log("model_averager"))
-    gain = bench.effective_gain(log("model_loaded"), averager)
-    assert gain == pytest.approx(0.6464535 / 0.0012366375, rel=1e-4)
+    loaded = bench.loaded_parameters(log("model_loaded"), averager, FULL_SCALE_CURRENT)
+    settled = LOADED_VSUM + 0.647712 / 5.10798e-8 * (FULL_SCALE_CURRENT + LOADED_IGATE)
+    assert loaded["effective_gain"] == pytest.approx(-settled.mean() / LOADED_VSUM.mean(), rel=1e-5)
+    assert loaded["gate_resistance"] == pytest.approx(LOADED_VSUM.mean() / LOADED_IGATE.mean(), rel=1e-6)
+    assert 18e6 < loaded["gate_resistance"] < 20e6
+
+
+def test_chopped_draw_of_the_recorded_run():
+    assert bench.chopped_draws(log("model_chopped_1")) == pytest.approx([1.01096e-05, 4.91507e-12, 0.0015824])
+
+
+class RecordedRuns:
+    """Stands in for a sign-off run, giving every draw the recorded one, with vcm off mid-supply or a failed
+    transient where asked."""
+
+    def __init__(self, false_names, failed_names=()):
+        self.false_names, self.failed_names, self.names = false_names, set(failed_names), []
+
+    def deck(self, deck, name=None, before=(), after=()):
+        self.names.append(name)
+        if name in self.failed_names:
+            raise measure.MeasureError("ngspice failed on model_chopped.sp")
+        text = log("model_chopped_1")
+        return text.replace("0.0015824", "0.31") if name in self.false_names else text
+
+
+def test_every_seed_is_a_draw_of_its_own():
+    run = RecordedRuns(set())
+    remainders, currents = bench.mismatch_draws(run)
+    assert run.names == [f"model_chopped_{seed}.sp" for seed in range(1, 31)]
+    assert remainders == pytest.approx(np.full(30, 1.01096e-05))
+    assert currents == pytest.approx(np.full(30, 4.91507e-12))
+
+
+def test_a_false_operating_point_is_solved_again():
+    run = RecordedRuns({"model_chopped_7.sp"})
+    bench.mismatch_draws(run)
+    assert run.names[6:8] == ["model_chopped_7.sp", "model_chopped_7_stepped.sp"]
+    assert len(run.names) == 31
+
+
+def test_a_failed_transient_is_solved_again():
+    run = RecordedRuns(set(), {"model_chopped_22.sp"})
+    remainders, _ = bench.mismatch_draws(run)
+    assert run.names[21:23] == ["model_chopped_22.sp", "model_chopped_22_stepped.sp"]
+    assert len(remainders) == 30
+
+
+def test_a_transient_that_fails_again_fails():
+    with pytest.raises(measure.MeasureError):
+        bench.mismatch_draws(RecordedRuns(set(), {"model_chopped_22.sp", "model_chopped_22_stepped.sp"}))
+
+
+def test_a_false_operating_point_that_stays_fails():
+    with pytest.raises(measure.MeasureError):
+        bench.mismatch_draws(RecordedRuns({"model_chopped_7.sp", "model_chopped_7_stepped.sp"}))
 
 
 def test_equalized_parameters_of_the_recorded_run():
@@ -258,12 +368,6 @@ def test_noise_parameters_of_the_recorded_run():
     assert noise["noise_simulated"] == pytest.approx(961.951e-6)
     assert 0.7 < noise["noise_exponent"] < 1.0
 
-
-def test_mismatch_sample_offset_is_the_mean_of_both_points():
-    averager = bench.averager_parameters(log("model_mismatch_1"))
-    plus, minus = [line.split() for line in log("model_mismatch_1").splitlines() if line.startswith("averager test")]
-    assert averager["ota_offset"] == pytest.approx((float(plus[3]) + float(minus[3])) / 2)
-    assert abs(averager["ota_offset"]) > 1e-5
 
 
 # missing and garbled block results
@@ -291,28 +395,50 @@ def test_averager_parameters_need_every_line(pattern):
 
 
 def test_an_open_loop_averager_fails():
-    text = log("model_averager").replace("-0.00119838", "0.00119838")
+    text = log("model_averager").replace("-0.00132274", "0.00132274")
     with pytest.raises(measure.MeasureError):
         bench.averager_parameters(text)
 
 
 def test_common_mode_off_by_more_than_20_mv_fails():
-    text = log("model_averager").replace("cmdev_averager_out_1 = -0.00355313", "cmdev_averager_out_1 = -0.0255313")
+    text = log("model_averager").replace("cmdev_averager_out_1 = -0.00420337", "cmdev_averager_out_1 = -0.0242034")
     with pytest.raises(measure.MeasureError):
         bench.averager_parameters(text)
 
 
 def test_loaded_averager_that_still_moves_fails():
     averager = bench.averager_parameters(log("model_averager"))
-    text = log("model_loaded").replace("period 4 0.646458", "period 4 0.656458")
+    text = log("model_loaded").replace("-0.00138057 -7.27774E-11", "-0.00138057 -1.27774E-11")
     with pytest.raises(measure.MeasureError):
-        bench.effective_gain(text, averager)
+        bench.loaded_parameters(text, averager, FULL_SCALE_CURRENT)
 
 
-def test_loaded_averager_needs_four_periods():
+@pytest.mark.parametrize("change", [("loaded period -0.00138052", "other -0.00138052"),
+                                    ("-7.27741E-11", "-7.27741E-1l"),
+                                    ("-0.00476532", "nan")])
+def test_loaded_averager_needs_four_whole_periods(change):
     averager = bench.averager_parameters(log("model_averager"))
     with pytest.raises(measure.MeasureError):
-        bench.effective_gain(without(log("model_loaded"), "period 3"), averager)
+        bench.loaded_parameters(log("model_loaded").replace(*change), averager, FULL_SCALE_CURRENT)
+
+
+def test_gate_current_of_the_wrong_sign_fails():
+    averager = bench.averager_parameters(log("model_averager"))
+    text = log("model_loaded").replace(" -7.27", " 7.27")
+    with pytest.raises(measure.MeasureError):
+        bench.loaded_parameters(text, averager, FULL_SCALE_CURRENT)
+
+
+@pytest.mark.parametrize("change", [("remainder draw", "remainder dram"), ("4.91507E-12", "4.91507E-1z"),
+                                    ("cmdev_chopped_sum_min = -0.00396219", "cmdev_chopped_sum_min = -0.0296219")])
+def test_chopped_draw_needs_its_line_and_common_mode(change):
+    with pytest.raises(measure.MeasureError):
+        bench.chopped_draws(log("model_chopped_1").replace(*change))
+
+
+def test_chopped_draw_without_common_mode_fails():
+    with pytest.raises(measure.MeasureError):
+        bench.chopped_draws(without(log("model_chopped_1"), "cmdev_chopped"))
 
 
 def test_equalized_parameters_need_every_value():
