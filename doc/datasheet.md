@@ -1,6 +1,6 @@
 # liege-square band-power detector channel
 
-The channel squares a band-passed sensor signal and delivers its average as a differential voltage. The same differential signal drives the X and Y inputs, each at its own common mode, and a weak-inversion MOS Gilbert cell multiplies them. Its differential output current passes an output exchange matrix into the virtual ground of a folded-cascode OTA, whose feedback resistors R_f set the gain and whose feedback capacitors C_f set an averaging time constant of about 80 us. Exchange matrices on X, Y and the output swap their inputs in four phases, so that the offsets and feedthrough of the cell and its loads change sign within every 10 us period and average out. A switched-capacitor loop with a DC path holds the output common mode. A synthesisable sequencer derives the phases from a 1.6 MHz clock and can freeze them for production test.
+The channel squares a band-passed sensor signal and delivers its average as a differential voltage. The same differential signal drives the X and Y inputs, each at its own common mode, and a weak-inversion MOS Gilbert cell multiplies them. Its differential output current passes an output exchange matrix into the virtual ground of a folded-cascode OTA, whose feedback resistors R_f set the gain and whose feedback capacitors C_f set an averaging time constant of about 80 us. Exchange matrices on X, Y and the output swap their inputs in four phases, so that the offsets and feedthrough of the cell and its loads change sign within every 10 us period and average out. Three more exchange matrices chop the OTA on so. A switched-capacitor loop with a DC path holds the output common mode. A synthesisable sequencer derives the phases from a 1.6 MHz clock and can freeze them for production test.
 
 The channel is built on SKY130 with 1.8 V devices. At the typical corner it draws about 29 uA and gives about 0.6 V full scale for +10 mV on both inputs, as the table of electrical characteristics gives in full.
 
@@ -10,7 +10,7 @@ The channel is built on SKY130 with 1.8 V devices. At the typical corner it draw
  ibias 1 uA --[bias]-- tail and cascode biases, load cascode bias, vcm, vxcm, vycm, iref
                                                   loadbias (input common-mode loop)
                                                        |
- xp,xn --[exchange X]--+--[gilbert: X pair, Y quad, cascodes, 4 uA tail, cascoded PMOS loads]--[exchange out]-- sum_p,sum_n --[averager: OTA, Rf || Cf]-- outp,outn
+ xp,xn --[exchange X]--+--[gilbert: X pair, Y quad, cascodes, 4 uA tail, cascoded PMOS loads]--[exchange out]-- sum_p,sum_n --[averager: chopped OTA, Rf || Cf]-- outp,outn
  yp,yn --[exchange Y]--+                                                                                                                  |
                                                                                                                         [cmfb: switched capacitors, DC path]
  clk 1.6 MHz, rst_n, test_en, test_phase --[sequencer]-- sx, sy, so, p1, p2
@@ -56,7 +56,7 @@ Full scale goes as 1/T² through U_T and with R_f. ngspice drops the temperature
 
 ## Electrical characteristics
 
-Each figure is the value at the corner of the column, from the run named above the table. tt is typical process at 1.8 V and 27 C. slow_cold is slow process at 1.71 V and -40 C with high resistors and capacitors, and fast_hot is fast process at 1.89 V and 85 C with low resistors and capacitors. "extracted core" means the core simulated from its layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Offset is taken over 30 mismatch samples a corner and test mode over 10. Noise is an estimate from .noise in the frozen phase 0, because ngspice has no periodic noise analysis, with the thermal noise of R_f added by the bench.
+Each figure is the value at the corner of the column, from the run named above the table. tt is typical process at 1.8 V and 27 C. slow_cold is slow process at 1.71 V and -40 C with high resistors and capacitors, and fast_hot is fast process at 1.89 V and 85 C with low resistors and capacitors. "extracted core" means the core simulated from its layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Offset is taken over 30 mismatch samples a corner and test mode over 10. The bench column names the bench that gives each figure and, for a statistic over mismatch samples, their number. At zero input the offset is the sum of three terms: R_f times the core's averaged current, R_f times the gate chopper's averaged current, and the chopped OTA remainder, which is the averaged differential voltage left between the summing nodes. The equalization ratio is the sigma of the raw offset over the test-mode samples divided by the sigma of the equalized offset over the offset samples at the same corner. Noise is an estimate from .noise in the frozen phase 0, because ngspice has no periodic noise analysis, with the thermal noise of R_f added by the bench.
 
 <!-- characteristics: written by scripts/datasheet.py -->
 From the fresh-clone CI run (make test, signoff run of signoff/detector.toml) on commit 90e831a.
@@ -109,11 +109,13 @@ The sequencer counts 16 clocks of 1.6 MHz for one 10 us period and holds each of
 | 2 | 0 | 0 | 1 |
 | 3 | 0 | 1 | 0 |
 
-The product keeps its sign in every phase, while the offsets of the X pair, the Y quad and the loads, and their products, each sum to zero over the four phases. The residue is averaged only over whole periods, so the output carries a ripple at the phase rate. The CMFB phases p1 and p2 pulse once in every phase, on the falling clock edge, half a clock away from every exchange edge, so that each phase sees the same CMFB disturbance. The OTA itself is not equalized, and its offset sets most of the residual offset in the table above.
+The product keeps its sign in every phase, while the offsets of the X pair, the Y quad and the loads, and their products, each sum to zero over the four phases. The residue is averaged only over whole periods, so the output carries a ripple at the phase rate. The CMFB phases p1 and p2 pulse once in every phase, on the falling clock edge, half a clock away from every exchange edge, so that each phase sees the same CMFB disturbance.
+
+The OTA is chopped by three exchange matrices of its own: one at the input pair's gates, one at the folding nodes and one at the sinks' drains. All three are switched by so, which takes each level in two of the four phases and changes at every phase edge, so the OTA's offset changes sign in every phase and the four frozen phases of test mode hold each chopper state twice. On sx or sy every chopper edge would follow phases of one so level, and the gate matrix would rectify the summing-node ripple that the core's raw phase current leaves. Every swap of the gate matrix moves the pair's gate capacitance from one summing node to the other, and the matrix draws a DC current from the summing nodes through R_f, from that switched capacitance and from its own charge injection. The benches read this current at zero-volt sources in series with the gate links and count R_f times it in every output-referred figure. The table gives the chopped OTA remainder and the gate chopper's current term beside the total offset.
 
 ## Test mode
 
-With test_en high the sequencer holds sx, sy and so in the phase given by test_phase, while p1 and p2 keep running, so the output settles to the product of that phase with its offsets. A production test measures the output in each of the four phases at zero input. Their mean, less the equalized output at zero input, lies within the test-mode figure of the table, so the mean of the four frozen phases stands in for the equalized offset. The sequencer leaves reset in phase 0, and the first clock after reset holds phase 0 whatever test_en says. rtl/sequencer.sv and doc/sequencer.md describe the logic and its testbenches.
+With test_en high the sequencer holds sx, sy and so in the phase given by test_phase, while p1 and p2 keep running, so the output settles to the product of that phase with its offsets. A production test measures the output in each of the four phases at zero input. Their mean, less the equalized output at zero input, lies within the test-mode figure of the table, so the mean of the four frozen phases stands in for the equalized offset. The output in the frozen phase 0 is the raw offset before equalization, and the table gives its sigma over the test-mode samples together with the equalization ratio. The sequencer leaves reset in phase 0, and the first clock after reset holds phase 0 whatever test_en says. rtl/sequencer.sv and doc/sequencer.md describe the logic and its testbenches.
 
 ## Input common modes
 
@@ -124,13 +126,13 @@ The stage in front must drive each input pair at the common mode that the channe
 The output is a differential voltage at VDD/2. The channel itself averages with one pole at 1/(2 pi R_f C_f), about 2 kHz. Two components of the output must be averaged further by the next stage.
 
 - The square of a sine of frequency f has a component at 2f, which the channel's pole attenuates to 1/sqrt(1 + (4 pi f R_f C_f)^2) of the mean. At 2.5 kHz this is about 0.37 of the mean. In the sine bench of the run named above the table (2.5 kHz, 10 mV peak on both inputs), the output's mean is half the DC full scale and its ripple is 42 to 50% of full scale peak to peak over the three corners, so the next stage must average over many signal periods or filter far below 2f.
-- The equalization leaves a triangular ripple at the phase rate (400 kHz) and its subharmonics down to the 100 kHz period. A hand estimate gives about 15 mV peak to peak for a raw offset current of 60 nA, and no bench measures it. The next stage must average over whole 10 us periods, in step with the sequencer, or filter well below 100 kHz.
+- The equalization leaves a triangular ripple at the phase rate (400 kHz) and its subharmonics down to the 100 kHz period, and the chopped OTA adds a square wave of its own at the chop rate (200 kHz, on so). Both ripples are measured as the output's peak to peak over one settled period, at +10/+10 mV in the function bench and at zero input over the 30 offset samples of each corner, and the table gives them in the rows "output ripple at +10/+10 mV" and "output ripple at zero input". The next stage must average over whole 10 us periods, in step with the sequencer, or filter well below 100 kHz.
 
 Band power is the mean of the output over the next stage's averaging time, less the channel's residual offset.
 
 ## Limits that stay open
 
-The stretch goal on offset (0.3% of full scale at 3 sigma) is not met. The goal lies below the offset of the OTA alone, which is not equalized and gives 0.61% of full scale at fast_hot in the model bench, so it cannot be met while the OTA is not equalized. The noise figures are estimates from a frozen phase and exclude the folding of noise by the exchange. The effect of R_f's temperature coefficient on silicon is not seen by the simulator and is covered by the headroom and offset rows at silicon values and by the model's records over temperature. The bias, averager, CMFB, input matrices and sequencer are simulated as schematics with estimated wire loads and are not drawn.
+The stretch goal on offset (0.3% of full scale at 3 sigma) gates nothing, and the offset row of the table shows where the channel stands against it at each corner. The OTA, whose own offset would otherwise set most of the residual offset, is now chopped by three exchange matrices at the pair's gates, at the folding nodes and at the sinks' drains, all on so, so that test mode's four frozen phases hold each chopper state twice. Its remainder and the gate chopper's current term stand beside the offset row, with the model's 3-sigma offset. The noise figures are estimates from a frozen phase and exclude the folding of noise by the exchange. The effect of R_f's temperature coefficient on silicon is not seen by the simulator and is covered by the headroom and offset rows at silicon values and by the model's records over temperature. The bias, averager, CMFB, input matrices and sequencer are simulated as schematics with estimated wire loads and are not drawn.
 
 ## Curves
 
