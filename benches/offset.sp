@@ -19,6 +19,11 @@ vrelease release 0 pwl(0 1 1n 0)
 sclampout outp outn release 0 initclamp
 sclampsum sum_p sum_n release 0 initclamp
 
+* One mismatch draw at fast_hot (sample 29) took its operating point with vcm at -15.5 kV, a false
+* solution of the divider's xhigh_po bodies that gmin stepping walks into. Starting vcm at mid-supply
+* avoids it.
+.nodeset v(vcm)={vdd/2}
+
 .control
 save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) i(vgatep) i(vgaten) v(rfcopy) i(vrfcopy) v(rfsheet)
 * Every clock and sequencer edge is a breakpoint, so the step needs no cap tighter

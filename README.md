@@ -1,14 +1,14 @@
 # liege-square: band-power detector channel
 
-liege-square is a band-power detector IP for a vibration-sensor chip on SKY130 with 1.8 V devices. It squares a band-passed sensor signal and averages the product, so that the chip can report the power in each band. A weak-inversion MOS Gilbert cell multiplies the signal by itself, CMOS exchange matrices on both inputs and on the output swap it in four phases so that offsets and feedthrough average out, and an RC averaging transimpedance stage (folded-cascode OTA, R_f and C_f, switched-capacitor CMFB) delivers the average as a differential voltage. A SystemVerilog sequencer derives the four phases from a 1.6 MHz clock and freezes them in a production test mode.
+liege-square is a band-power detector IP for a vibration-sensor chip on SKY130 with 1.8 V devices. It squares a band-passed sensor signal and averages the product, so that the chip can report the power in each band. A weak-inversion MOS Gilbert cell multiplies the signal by itself, CMOS exchange matrices on both inputs and on the output swap it in four phases so that offsets and feedthrough average out, and an RC averaging transimpedance stage (folded-cascode OTA, R_f and C_f, switched-capacitor CMFB) delivers the average as a differential voltage. The OTA, the one block outside that equalization, is chopped by three exchange matrices of its own on the output matrix's select. A SystemVerilog sequencer derives the four phases from a 1.6 MHz clock and freezes them in a production test mode.
 
 ```
  ibias 1 uA --[bias]-- tail and cascode biases, load cascode bias, vcm, vxcm, vycm, iref
                                                   loadbias (input common-mode loop)
                                                        |
- xp,xn --[exchange X]--+--[gilbert: X pair, Y quad, cascodes, 4 uA tail, cascoded PMOS loads]--[exchange out]-- sum_p,sum_n --[averager: OTA, Rf || Cf]-- outp,outn
- yp,yn --[exchange Y]--+                                                                                                                  |
-                                                                                                                        [cmfb: switched capacitors, DC path]
+ xp,xn --[exchange X]--+--[gilbert: X pair, Y quad, cascodes, 4 uA tail, cascoded PMOS loads]--[exchange out]-- sum_p,sum_n --[averager: OTA chopped on so, Rf || Cf]-- outp,outn
+ yp,yn --[exchange Y]--+                                                                                                                                |
+                                                                                                                                      [cmfb: switched capacitors, DC path]
  clk 1.6 MHz, rst_n, test_en, test_phase --[sequencer]-- sx, sy, so, p1, p2
 ```
 

@@ -11,8 +11,8 @@ The channel is built on SKY130 with 1.8 V devices. At the typical corner it draw
                                                   loadbias (input common-mode loop)
                                                        |
  xp,xn --[exchange X]--+--[gilbert: X pair, Y quad, cascodes, 4 uA tail, cascoded PMOS loads]--[exchange out]-- sum_p,sum_n --[averager: chopped OTA, Rf || Cf]-- outp,outn
- yp,yn --[exchange Y]--+                                                                                                                  |
-                                                                                                                        [cmfb: switched capacitors, DC path]
+ yp,yn --[exchange Y]--+                                                                                                                          |
+                                                                                                                                [cmfb: switched capacitors, DC path]
  clk 1.6 MHz, rst_n, test_en, test_phase --[sequencer]-- sx, sy, so, p1, p2
 ```
 

@@ -88,6 +88,12 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **CI used 189 processor-minutes on 8 cores.** The fresh-clone CI runs on commits 427b6ec and 90e831a took 177 and 189 processor-minutes, where the run on 31a6c1c had taken 110 and the benches added since need about 10. The offset bench's 90 samples took 96 and 115 of them. One offset sample at tt took 45 s of processor time alone and also with two samples at a time, and 77 s on average among the eight that sign-off runs side by side, so the simulations cost about 1.65 times their own time when all eight cores are busy, and the figure moves with the machine's load. A third run, on commit 381b1bb, gave the same figures in 2257 s and 222 processor-minutes (offset 119, startup 44). A machine of two cores is estimated at about 115 processor-minutes. Moving the startup bench's entry first in signoff/detector.toml did not start its three 5 to 12 minute runs earlier, because signoff starts the runs in the order of the specification's rows, so the spec check still ends on them (1758 s of the 1929 s run).
 
+**An offset sample landed on a false operating point.** In the fresh-clone CI run on commit 6f9b7e4, offset sample 29 at fast_hot took its operating point with vcm at -15.5 kV, the false solution of the mid-supply divider's xhigh_po bodies that the model's decks already meet, and its common-mode check stopped the run. The offset bench now starts the operating point with vcm at mid-supply (`.nodeset`), and that sample then solves with vcm at 0.940 V. Turning gmin stepping off solved it as well, but changes the path of every operating point.
+
+**The stability bench passed an inverted OTA loop.** With the folding chopper's select tied to vss, the OTA's loop is positive in phase 0, and the operating point still converged to the balanced solution of the symmetric circuit. The bench took the margin as 180 degrees plus the loop's phase at crossover, and the positive loop, whose phase starts near +180 degrees, read 264 degrees at every corner (`signoff sim` of the stability bench on a copy with that fault), which met the 55 degree row. The bench now also reads the loop's phase at 10 Hz and takes the margin a full turn lower where it starts above 90 degrees, so the inverted loop reads -96 degrees. The margins of the channel itself did not move (83.4 to 84.8 degrees).
+
+**The offset and test-mode samples were made cheaper.** Each change was kept only where the figures of the same seeds moved by less than 0.005% of full scale (offset and test mode) and 0.1% (full scale), at fast_hot and slow_cold. The transients cap their step at 50 ns instead of 20 ns, since every clock and sequencer edge is a breakpoint anyway: 14% fewer time points, 5.7 s of 67 s for one offset sample and 3.3 s of 30 s for one test-mode equalized deck at fast_hot (on a loaded machine), with offset_pct moved by at most 0.0037%, full scale by 0.0075% and testmode_error_pct by 0.0019% over 4 offset and 2 test-mode samples at each of the two corners. Saving fewer vectors gained nothing, because device evaluation is about 70% of a run. Once the runs start balanced (see the offset window above), half a period after phase 0 begins is enough to settle: the zero-input window from 7.8 us gave offset_pct within 0.0006% of the window from 12.8 us in 4 samples at each corner, and one from 2.8 us differed by up to 0.011%, so it was not used. Full scale is taken over two periods instead of four, within 0.032% (same samples). The offset transient is 77.9 us instead of 102.9 us and the test-mode equalized transient 47.9 us instead of 52.9 us. One offset sample at fast_hot now takes 12,024 time points and 58.8 s against 18,301 points and 68.5 s for the unchopped channel's deck before these changes, both run side by side on the same loaded machine, although the chopped averager costs 31% more time per point.
+
 **The noise spectrum came out one point long.** Writing the output spectrum for the datasheet from the plot named noise1 failed, because the operating points before the noise analysis had already taken that number, and with a summary count of 1000 in the noise line ngspice kept only every 1000th point of the spectrum. The deck now writes the spectrum from the plot before the integrated one (`setplot previous`) with a summary count of 1, which keeps every point and every generator's total. The noise figures did not move (0.188% at fast_hot before and after).
 
 **The datasheet check found no test-mode figure.** In the fresh-clone CI run on commit 427b6ec, `make datasheet-check` stopped with "the run printed no testmode_error_pct", although sign-off had judged that row. A command bench's figures are in the command.log of its run folder, not in run.log or post.log, which were the only files that the datasheet writer and the plot script read. Both now read command.log as well, through one reader in scripts/datasheet.py.
@@ -127,3 +133,5 @@ The sequencer goes through the kit's stock OpenROAD flow on sky130hd with `make 
 **A seed option after the models was ignored.** The header that signoff supplies sets `.option seed`, and ngspice keeps the first seed that it reads. The model's mismatch draws put `.option seed=N` ahead of the header, and `.param MC_MM_SWITCH=1` after it, where a later `.param` takes precedence.
 
 **Mismatch draws landed on false operating points at the ends of the range.** In the records runs, one of the 30 averager draws at tt and 85 C, at slow_cold and 0 C and at fast_hot and -40 C took its operating point with vcm at 15 to 16 kV, a false solution of the xhigh_po bodies that gmin stepping walks into, and the bench stopped on its common-mode check. The same draws solve correctly with gmin stepping off (`option gminsteps=0`, source stepping alone). The model's operating-point decks now solve again that way wherever vcm lies more than 0.1 V from mid-supply, and the averager is no longer solved at zero current, where two of the three false solutions were found. Its offset is the mean of its outputs at plus and minus the test current.
+
+**The loaded averager's gain check failed once the OTA was chopped.** The model bench stopped at tt with "the loaded averager's output still moves", because the gate chopper's current moves the loaded averager's output by about 1 mV from its phase-0 operating point with the time constant R_f C_f. The effective gain is now taken from the summing-node voltage and the currents into R_f, -(V_sum + R_f (I_test + I_gate))/V_sum, which needs no settled output (doc/model.md).
