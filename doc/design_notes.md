@@ -94,6 +94,8 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The offset and test-mode samples were made cheaper.** Each change was kept only where the figures of the same seeds moved by less than 0.005% of full scale (offset and test mode) and 0.1% (full scale), at fast_hot and slow_cold. The transients cap their step at 50 ns instead of 20 ns, since every clock and sequencer edge is a breakpoint anyway: 14% fewer time points, 5.7 s of 67 s for one offset sample and 3.3 s of 30 s for one test-mode equalized deck at fast_hot (on a loaded machine), with offset_pct moved by at most 0.0037%, full scale by 0.0075% and testmode_error_pct by 0.0019% over 4 offset and 2 test-mode samples at each of the two corners. Saving fewer vectors gained nothing, because device evaluation is about 70% of a run. Once the runs start balanced (see the offset window above), half a period after phase 0 begins is enough to settle: the zero-input window from 7.8 us gave offset_pct within 0.0006% of the window from 12.8 us in 4 samples at each corner, and one from 2.8 us differed by up to 0.011%, so it was not used. Full scale is taken over two periods instead of four, within 0.032% (same samples). The offset transient is 77.9 us instead of 102.9 us and the test-mode equalized transient 47.9 us instead of 52.9 us. One offset sample at fast_hot now takes 12,024 time points and 58.8 s against 18,301 points and 68.5 s for the unchopped channel's deck before these changes, both run side by side on the same loaded machine, although the chopped averager costs 31% more time per point.
 
+**CI's processor time with the chopped OTA.** The fresh-clone CI run on commit 135b918 took 1884 s on 8 cores and 159 processor-minutes as .ci/run prints them, against the budget of 190. The run on commit 8c3a070 had taken 147. The model bench's 30 clocked averager draws add about 3.5 processor-minutes a corner and run again at tt in its fault, the phase-margin fault adds about one, and the chopped averager costs about 31% more time per point in every bench of the channel. The cheaper offset and test-mode samples (above) win back part of that.
+
 **The noise spectrum came out one point long.** Writing the output spectrum for the datasheet from the plot named noise1 failed, because the operating points before the noise analysis had already taken that number, and with a summary count of 1000 in the noise line ngspice kept only every 1000th point of the spectrum. The deck now writes the spectrum from the plot before the integrated one (`setplot previous`) with a summary count of 1, which keeps every point and every generator's total. The noise figures did not move (0.188% at fast_hot before and after).
 
 **The datasheet check found no test-mode figure.** In the fresh-clone CI run on commit 427b6ec, `make datasheet-check` stopped with "the run printed no testmode_error_pct", although sign-off had judged that row. A command bench's figures are in the command.log of its run folder, not in run.log or post.log, which were the only files that the datasheet writer and the plot script read. Both now read command.log as well, through one reader in scripts/datasheet.py.

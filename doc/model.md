@@ -25,9 +25,9 @@ Z_0 = R_f A_0 / (1 + A_0) uses the OTA's gain in phase 0. Z_e = R_f / (1 + (1 + 
 
 ## Offset of the chopped OTA
 
-The OTA is chopped by three exchange matrices on the averager's port chop, so its own offset at the summing nodes is the remainder V_r that the choppers leave, the average of V_sum over whole periods. The gate matrix swaps the input pair's gate capacitance C_g between the summing nodes 200,000 times a second and injects charge at every swap. It therefore draws a DC current I_gate = V_r / R_g + I_inj from the summing nodes, which flows through R_f but not into the core. The swapped capacitance puts 1/(2 C_g f_swap) between the nodes, and R_g, referred to the differential current like R_e, is half of it (18 to 19 Mohm with the input pair of 25 um² a device). The core adds its own R_e, so the channel's offset is V_r (1 + R_f / R_g + R_f / R_e) + R_f I_inj.
+The OTA is chopped by three exchange matrices on the averager's port chop, so its own offset at the summing nodes is the remainder V_r that the choppers leave, the average of V_sum over whole periods. The gate matrix swaps the input pair's gate capacitance C_g between the summing nodes 400,000 times a second, on so, and injects charge at every swap. It therefore draws a DC current I_gate = V_r / R_g + I_inj from the summing nodes, which flows through R_f but not into the core. The swapped capacitance puts 1/(2 C_g f_swap) between the nodes, and R_g, referred to the differential current like R_e, is half of it (9.2 to 9.8 Mohm with the input pair of 25 um² a device). The core adds its own R_e, so the channel's offset is V_r (1 + R_f / R_g + R_f / R_e) + R_f I_inj.
 
-The clocked averager deck (model_chopped.sp) has no core and draws no test current, so its output settles to V_sum + R_f I_gate. The model takes V_sum and I_gate of each of the 30 mismatch draws and splits the gate current into V_r / R_g and the rest, I_inj, with R_g from the loaded averager. sigma_r, sigma_i and their correlation rho then give the sample sigma of V_r (1 + R_f / R_e) + R_f I_gate over the draws exactly, at the simulated R_f and at any other, which the records need. rho is 0.03 to 0.17 at the three corners, and is kept so that the offset does not rest on the two terms being independent.
+The clocked averager deck (model_chopped.sp) has no core and draws no test current, so its output settles to V_sum + R_f I_gate. The model takes V_sum and I_gate of each of the 30 mismatch draws and splits the gate current into V_r / R_g and the rest, I_inj, with R_g from the loaded averager. sigma_r, sigma_i and their correlation rho then give the sample sigma of V_r (1 + R_f / R_e) + R_f I_gate over the draws exactly, at the simulated R_f and at any other, which the records need. rho is -0.01 to 0.14 at the three corners, and is kept so that the offset does not rest on the two terms being independent.
 
 ## Parameters
 
@@ -65,31 +65,30 @@ The noise of the whole frozen channel is referred to the summing nodes as a curr
 
 ## Results
 
-`signoff sim signoff/detector.toml model --corner C -j 1 --samples 0` on the working tree of commit 8c3a070 with the chopped averager. Full scale, offset and noise are the model's. The transistors' full scale is the linearity bench's, with ngspice's R_f.
+The model bench of the fresh-clone CI run on commit 135b918 (`make test`, `signoff run` of signoff/detector.toml). Full scale, offset and noise are the model's. The transistors' full scale is the linearity bench's, with ngspice's R_f.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | model error on the linearity sweep (at most 2% of full scale) | 0.014% | 0.024% | 0.010% |
-| full scale, equalized (0.54 to 0.66 V at tt) | 0.597 V | 1.002 V | 0.366 V |
+| full scale, equalized (0.54 to 0.66 V at tt) | 0.596 V | 1.001 V | 0.365 V |
 | full scale, frozen: model / transistors | 0.6463 / 0.6463 V | 1.0794 / 1.0795 V | 0.4000 / 0.4000 V |
-| offset, 3 sigma | 0.052% | 0.026% | 0.101% |
+| offset, 3 sigma | 0.098% | 0.048% | 0.167% |
 | noise, 1 to 100 Hz, phase 0 | 0.149% | 0.113% | 0.189% |
 | I_T | 3.790 uA | 3.764 uA | 3.835 uA |
 | n_x / n_y | 1.601 / 1.717 | 1.666 / 1.863 | 1.608 / 1.671 |
 | equalized factor g | 0.9247 | 0.9296 | 0.9155 |
 | R_f | 12.68 Mohm | 14.58 Mohm | 10.78 Mohm |
-| OTA gain, frozen / effective | 489 / 468 | 643 / 609 | 356 / 342 |
+| OTA gain, frozen / effective | 489 / 462 | 643 / 603 | 356 / 336 |
 | R_0 / R_e | 317 / 17.2 Mohm | 232 / 16.4 Mohm | 315 / 17.2 Mohm |
-| R_g | 18.97 Mohm | 18.25 Mohm | 19.35 Mohm |
-| remainder gain G | 2.41 | 2.69 | 2.18 |
-| sigma_r | 20.3 uV | 14.7 uV | 40.7 uV |
-| sigma_i, rho | 7.1 pA, 0.03 | 4.8 pA, 0.17 | 7.3 pA, 0.08 |
+| R_g | 9.58 Mohm | 9.21 Mohm | 9.83 Mohm |
+| remainder gain G | 3.06 | 3.48 | 2.72 |
+| sigma_r | 23.2 uV | 16.6 uV | 46.1 uV |
+| sigma_i, rho | 14.3 pA, -0.01 | 9.7 pA, 0.14 | 14.4 pA, 0.04 |
 | noise current at 1 Hz, exponent | 29.2 pA/sqrt(Hz), 0.842 | 32.5 pA/sqrt(Hz), 0.847 | 26.9 pA/sqrt(Hz), 0.839 |
-| processor time of the bench | 317 s | 288 s | 289 s |
 
-A straight-line fit of I_gate against V_sum over the 30 draws gives 15.8, 9.1 and 15.3 Mohm at tt, slow_cold and fast_hot, below R_g of the loaded averager, because each draw's injected current moves I_gate as well as its remainder does. The model's split into V_r / R_g and I_inj holds for either. R_g also loads the OTA's input, which lowers the equalized full scale by under 0.2% at every corner.
+A straight-line fit of I_gate against V_sum over the 30 draws gives 10.1, 5.2 and 8.9 Mohm at tt, slow_cold and fast_hot, below R_g of the loaded averager, because each draw's injected current moves I_gate as well as its remainder does. The model's split into V_r / R_g and I_inj holds for either. R_g also loads the OTA's input, which lowers the equalized full scale by under 0.2% at every corner.
 
-The 30 clocked draws take 7 to 8 s of processor time each, against under 1 s for each static draw of the averager deck that the offset term used before the OTA was chopped, when the bench took 91, 93 and 87 s at the three corners (commit 7056a73). The bench exits non-zero when a simulation fails, when a block result is missing, garbled or off its common mode by more than 20 mV, or when a fit does not converge.
+The 30 clocked draws took 7 to 8 s of processor time each in `signoff sim` runs of the bench, which took 288 to 317 s a corner with the chopper on sx, against under 1 s for each static draw of the averager deck that the offset term used before the OTA was chopped, when the bench took 91, 93 and 87 s at the three corners (commit 7056a73). The bench exits non-zero when a simulation fails, when a block result is missing, garbled or off its common mode by more than 20 mV, or when a fit does not converge.
 
 ## Full-scale row and its fault
 
