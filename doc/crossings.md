@@ -37,58 +37,58 @@ A row that the specification holds at every corner is judged at each crossing as
 
 ## Results
 
-Every row that the specification holds at every corner is met at every crossing. The set below was made on the circuit of commit 0b97d9f by one `make -j2 crossing-runs`. Core-minutes are the processor time of each `signoff sim` and its simulations.
+Every row that the specification holds at every corner is met at every crossing. The set below was made on the circuit of commit 135b918, with the chopped OTA, by one `make -j8 crossing-runs` in a fresh clone. Core-minutes are the processor time of each `signoff sim` and its simulations.
 
 <!-- results: written by scripts/crossings.py -->
-The whole set took 82 core-minutes. In the overview, X marks a row held at every corner that is missed at the crossing, and -- a row that was not measured.
+The whole set took 111 core-minutes. In the overview, X marks a row held at every corner that is missed at the crossing, and -- a row that was not measured.
 
 | figure | ss_cold_1v71 | ss_cold_1v89 | ff_hot_1v71 | ss_cold_passives_low | ff_hot_passives_high | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|
-| full scale, V | 1.003 | 1.006 | 0.3646 | 0.7233 | 0.5147 | 0.8683 | 0.4387 |
-| quadrant error, % of full scale | 0.06208 | 0.05751 | 0.09805 | 0.1074 | 0.05408 | 0.07765 | 0.08534 |
-| supply current, uA | 27.6 | 28.27 | 29.03 | 27.76 | 29.42 | 28.12 | 28.9 |
-| nonlinearity at 10 mV, % of full scale | 0.1938 | 0.1933 | 0.09102 | 0.1906 | 0.09407 | 0.1925 | 0.09281 |
-| nonlinearity at 10.87 mV (headroom_cold), % of full scale | 0.2454 | 0.2294 | 0.1075 | 0.2252 | 0.1112 | 0.2274 | 0.1097 |
+| full scale, V | 0.9997 | 1.003 | 0.3632 | 0.721 | 0.5128 | 0.8655 | 0.437 |
+| quadrant error, % of full scale | 0.1595 | 0.1603 | 0.2978 | 0.2502 | 0.1923 | 0.2005 | 0.2512 |
+| supply current, uA | 27.67 | 28.32 | 29.12 | 27.82 | 29.62 | 28.16 | 28.95 |
+| nonlinearity at 10 mV, % of full scale | 0.1941 | 0.1934 | 0.09084 | 0.1905 | 0.09412 | 0.1925 | 0.09282 |
+| nonlinearity at 10.87 mV (headroom_cold), % of full scale | 0.2488 | 0.2293 | 0.1073 | 0.2251 | 0.1111 | 0.2276 | 0.1097 |
 | on-resistance, x matrix, kohm | 1.287 | 0.6744 | 0.9937 | 1.287 | 0.7136 | 0.7203 | 0.9508 |
 | on-resistance, y matrix, kohm | 1.052 | 0.6646 | 0.5902 | 1.052 | 0.4826 | 0.6059 | 0.615 |
 | on-resistance, output matrix, kohm | 22.22 | 12.95 | 10.16 | 22.22 | 8.121 | 10.46 | 11.98 |
 | on-resistance, CMFB switches, kohm | 37.94 | 24.03 | 16.49 | 37.94 | 13.66 | 19.21 | 18.92 |
-| OTA phase margin, degrees | 85.97 | 86.01 | 84.93 | 84.52 | 86.2 | 85.48 | 85.57 |
-| input common-mode loop margin, degrees | 53.81 | 52.7 | 53.74 | 53.38 | 51.86 | 52.34 | 52.71 |
-| output noise, frozen phase 0, % of full scale rms | 0.1132 | 0.1133 | 0.1884 | 0.113 | 0.1874 | 0.113 | 0.1881 |
-| CMFB overshoot after a common-mode step, % of the step | 3.618 | 4.079 | 3.582 | 4.102 | 3.149 | 3.718 | 3.041 |
-| common-mode error after start-up and a stopped clock, mV | -6.503 | -6.706 | 2.428 | -6.145 | -5.663 | -6.866 | -4.024 |
-| core-minutes | 12.0 | 12.2 | 12.5 | 11.7 | 11.8 | 10.8 | 11.4 |
+| OTA phase margin, degrees | 84.8 | 85.26 | 83.22 | 82.28 | 85.78 | 84.55 | 84.6 |
+| input common-mode loop margin, degrees | 61.02 | 56.9 | 56.13 | 59.82 | 54.74 | 56.96 | 55.65 |
+| output noise, frozen phase 0, % of full scale rms | 0.1132 | 0.1133 | 0.1885 | 0.113 | 0.1874 | 0.113 | 0.1882 |
+| CMFB overshoot after a common-mode step, % of the step | 5.058 | 5.206 | 5.153 | 6.453 | 3.866 | 4.786 | 3.738 |
+| common-mode error after start-up and a stopped clock, mV | -6.719 | -6.377 | -6.52 | -7.268 | -5.972 | -6.759 | -5.993 |
+| core-minutes | 15.4 | 15.6 | 16.2 | 15.2 | 16.2 | 15.4 | 16.5 |
 
 ### ss_cold_1v71
 
-ss, 1.71 V, -40 C, passives high (the slow_cold corner), 12.0 core-minutes.
+ss, 1.71 V, -40 C, passives high (the slow_cold corner), 15.4 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
-| full scale | at least 0.54, at most 0.66 at tt only | 1.003 | V | reported |
-| quadrant error | at most 3 | 0.06208 | % of full scale | met |
-| supply current | at most 40 at tt only | 27.6 | uA | reported |
-| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9663 | of the frozen gain | met |
-| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.147 | % of full scale | met |
-| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.08199 | % of full scale | met |
+| full scale | at least 0.54, at most 0.66 at tt only | 0.9997 | V | reported |
+| quadrant error | at most 3 | 0.1595 | % of full scale | met |
+| supply current | at most 40 at tt only | 27.67 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9459 | of the frozen gain | met |
+| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1557 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.1009 | % of full scale | met |
 | R_f, the bench's copy |  | 14.59 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.1938 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2454 | % of full scale | met |
+| nonlinearity at 10 mV | at most 3 | 0.1941 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2488 | % of full scale | met |
 | on-resistance, x matrix | at most 5 | 1.287 | kohm | met |
 | on-resistance, y matrix | at most 5 | 1.052 | kohm | met |
 | on-resistance, output matrix | at most 100 | 22.22 | kohm | met |
 | on-resistance, CMFB switches | at most 100 | 37.94 | kohm | met |
-| OTA phase margin | at least 55 | 85.97 | degrees | met |
-| input common-mode loop margin | at least 45 | 53.81 | degrees | met |
+| OTA phase margin | at least 55 | 84.8 | degrees | met |
+| input common-mode loop margin | at least 45 | 61.02 | degrees | met |
 | x input level vxcm |  | 0.7657 | V | reported |
 | y input level vycm |  | 1.082 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.1132 | % of full scale rms | met |
-| output noise, equalized estimate |  | 0.02049 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 3.618 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.503 | mV | met |
-| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 3.618 | % of the step | met |
-| common-mode excursion of the step |  | 13.95 | mV | reported |
+| output noise, equalized estimate |  | 0.02052 | % of full scale rms | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 5.058 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.719 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 5.058 | % of the step | met |
+| common-mode excursion of the step |  | 14.2 | mV | reported |
 | common-mode refresh ripple, peak to peak |  |  | mV | reported |
 
 ```
@@ -102,33 +102,33 @@ signoff sim signoff/detector.toml startup --corner slow_cold --at vdd=1.71 --at 
 
 ### ss_cold_1v89
 
-ss, 1.89 V, -40 C, passives high, 12.2 core-minutes.
+ss, 1.89 V, -40 C, passives high, 15.6 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
-| full scale | at least 0.54, at most 0.66 at tt only | 1.006 | V | reported |
-| quadrant error | at most 3 | 0.05751 | % of full scale | met |
-| supply current | at most 40 at tt only | 28.27 | uA | reported |
-| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9632 | of the frozen gain | met |
-| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1487 | % of full scale | met |
-| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.08296 | % of full scale | met |
+| full scale | at least 0.54, at most 0.66 at tt only | 1.003 | V | reported |
+| quadrant error | at most 3 | 0.1603 | % of full scale | met |
+| supply current | at most 40 at tt only | 28.32 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9468 | of the frozen gain | met |
+| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1577 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.1022 | % of full scale | met |
 | R_f, the bench's copy |  | 14.59 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.1933 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2294 | % of full scale | met |
+| nonlinearity at 10 mV | at most 3 | 0.1934 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2293 | % of full scale | met |
 | on-resistance, x matrix | at most 5 | 0.6744 | kohm | met |
 | on-resistance, y matrix | at most 5 | 0.6646 | kohm | met |
 | on-resistance, output matrix | at most 100 | 12.95 | kohm | met |
 | on-resistance, CMFB switches | at most 100 | 24.03 | kohm | met |
-| OTA phase margin | at least 55 | 86.01 | degrees | met |
-| input common-mode loop margin | at least 45 | 52.7 | degrees | met |
+| OTA phase margin | at least 55 | 85.26 | degrees | met |
+| input common-mode loop margin | at least 45 | 56.9 | degrees | met |
 | x input level vxcm |  | 0.7701 | V | reported |
 | y input level vycm |  | 1.092 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.1133 | % of full scale rms | met |
-| output noise, equalized estimate |  | 0.02048 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 4.079 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.706 | mV | met |
-| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 4.079 | % of the step | met |
-| common-mode excursion of the step |  | 13.6 | mV | reported |
+| output noise, equalized estimate |  | 0.02051 | % of full scale rms | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 5.206 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.377 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 5.206 | % of the step | met |
+| common-mode excursion of the step |  | 13.82 | mV | reported |
 | common-mode refresh ripple, peak to peak |  |  | mV | reported |
 
 ```
@@ -142,33 +142,33 @@ signoff sim signoff/detector.toml startup --corner slow_cold --at vdd=1.89 --at 
 
 ### ff_hot_1v71
 
-ff, 1.71 V, 85 C, passives low, 12.5 core-minutes.
+ff, 1.71 V, 85 C, passives low, 16.2 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
-| full scale | at least 0.54, at most 0.66 at tt only | 0.3646 | V | reported |
-| quadrant error | at most 3 | 0.09805 | % of full scale | met |
-| supply current | at most 40 at tt only | 29.03 | uA | reported |
-| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9858 | of the frozen gain | met |
-| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1227 | % of full scale | met |
-| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.06644 | % of full scale | met |
+| full scale | at least 0.54, at most 0.66 at tt only | 0.3632 | V | reported |
+| quadrant error | at most 3 | 0.2978 | % of full scale | met |
+| supply current | at most 40 at tt only | 29.12 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9434 | of the frozen gain | met |
+| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.131 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.08454 | % of full scale | met |
 | R_f, the bench's copy |  | 10.78 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.09102 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 at slow_cold only | 0.1075 | % of full scale | reported |
+| nonlinearity at 10 mV | at most 3 | 0.09084 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 at slow_cold only | 0.1073 | % of full scale | reported |
 | on-resistance, x matrix | at most 5 | 0.9937 | kohm | met |
 | on-resistance, y matrix | at most 5 | 0.5902 | kohm | met |
 | on-resistance, output matrix | at most 100 | 10.16 | kohm | met |
 | on-resistance, CMFB switches | at most 100 | 16.49 | kohm | met |
-| OTA phase margin | at least 55 | 84.93 | degrees | met |
-| input common-mode loop margin | at least 45 | 53.74 | degrees | met |
+| OTA phase margin | at least 55 | 83.22 | degrees | met |
+| input common-mode loop margin | at least 45 | 56.13 | degrees | met |
 | x input level vxcm |  | 0.5656 | V | reported |
 | y input level vycm |  | 0.8297 | V | reported |
-| output noise, frozen phase 0 | at most 0.2 | 0.1884 | % of full scale rms | met |
-| output noise, equalized estimate |  | 0.04442 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 3.582 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | 2.428 | mV | met |
-| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 3.582 | % of the step | met |
-| common-mode excursion of the step |  | 16.68 | mV | reported |
+| output noise, frozen phase 0 | at most 0.2 | 0.1885 | % of full scale rms | met |
+| output noise, equalized estimate |  | 0.04453 | % of full scale rms | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 5.153 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.52 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 5.153 | % of the step | met |
+| common-mode excursion of the step |  | 18.96 | mV | reported |
 | common-mode refresh ripple, peak to peak |  |  | mV | reported |
 
 ```
@@ -182,33 +182,33 @@ signoff sim signoff/detector.toml startup --corner fast_hot --at vdd=1.71 --at t
 
 ### ss_cold_passives_low
 
-ss, 1.71 V, -40 C, passives low, 11.7 core-minutes.
+ss, 1.71 V, -40 C, passives low, 15.2 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
-| full scale | at least 0.54, at most 0.66 at tt only | 0.7233 | V | reported |
-| quadrant error | at most 3 | 0.1074 | % of full scale | met |
-| supply current | at most 40 at tt only | 27.76 | uA | reported |
-| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9831 | of the frozen gain | met |
-| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1135 | % of full scale | met |
-| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.06066 | % of full scale | met |
+| full scale | at least 0.54, at most 0.66 at tt only | 0.721 | V | reported |
+| quadrant error | at most 3 | 0.2502 | % of full scale | met |
+| supply current | at most 40 at tt only | 27.82 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9516 | of the frozen gain | met |
+| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1214 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.07839 | % of full scale | met |
 | R_f, the bench's copy |  | 10.78 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.1906 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2252 | % of full scale | met |
+| nonlinearity at 10 mV | at most 3 | 0.1905 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2251 | % of full scale | met |
 | on-resistance, x matrix | at most 5 | 1.287 | kohm | met |
 | on-resistance, y matrix | at most 5 | 1.052 | kohm | met |
 | on-resistance, output matrix | at most 100 | 22.22 | kohm | met |
 | on-resistance, CMFB switches | at most 100 | 37.94 | kohm | met |
-| OTA phase margin | at least 55 | 84.52 | degrees | met |
-| input common-mode loop margin | at least 45 | 53.38 | degrees | met |
+| OTA phase margin | at least 55 | 82.28 | degrees | met |
+| input common-mode loop margin | at least 45 | 59.82 | degrees | met |
 | x input level vxcm |  | 0.7127 | V | reported |
 | y input level vycm |  | 0.9495 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.113 | % of full scale rms | met |
-| output noise, equalized estimate |  | 0.0206 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 4.102 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.145 | mV | met |
-| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 4.102 | % of the step | met |
-| common-mode excursion of the step |  | 14.19 | mV | reported |
+| output noise, equalized estimate |  | 0.02066 | % of full scale rms | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 6.453 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -7.268 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 6.453 | % of the step | met |
+| common-mode excursion of the step |  | 15.01 | mV | reported |
 | common-mode refresh ripple, peak to peak |  |  | mV | reported |
 
 ```
@@ -222,33 +222,33 @@ signoff sim benches/crossings.toml startup --corner slow_cold_passives_low --sam
 
 ### ff_hot_passives_high
 
-ff, 1.89 V, 85 C, passives high, 11.8 core-minutes.
+ff, 1.89 V, 85 C, passives high, 16.2 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
-| full scale | at least 0.54, at most 0.66 at tt only | 0.5147 | V | reported |
-| quadrant error | at most 3 | 0.05408 | % of full scale | met |
-| supply current | at most 40 at tt only | 29.42 | uA | reported |
-| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.965 | of the frozen gain | met |
-| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1567 | % of full scale | met |
-| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.08842 | % of full scale | met |
+| full scale | at least 0.54, at most 0.66 at tt only | 0.5128 | V | reported |
+| quadrant error | at most 3 | 0.1923 | % of full scale | met |
+| supply current | at most 40 at tt only | 29.62 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9431 | of the frozen gain | met |
+| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.166 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.1075 | % of full scale | met |
 | R_f, the bench's copy |  | 14.59 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.09407 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 at slow_cold only | 0.1112 | % of full scale | reported |
+| nonlinearity at 10 mV | at most 3 | 0.09412 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 at slow_cold only | 0.1111 | % of full scale | reported |
 | on-resistance, x matrix | at most 5 | 0.7136 | kohm | met |
 | on-resistance, y matrix | at most 5 | 0.4826 | kohm | met |
 | on-resistance, output matrix | at most 100 | 8.121 | kohm | met |
 | on-resistance, CMFB switches | at most 100 | 13.66 | kohm | met |
-| OTA phase margin | at least 55 | 86.2 | degrees | met |
-| input common-mode loop margin | at least 45 | 51.86 | degrees | met |
+| OTA phase margin | at least 55 | 85.78 | degrees | met |
+| input common-mode loop margin | at least 45 | 54.74 | degrees | met |
 | x input level vxcm |  | 0.624 | V | reported |
 | y input level vycm |  | 0.9748 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.1874 | % of full scale rms | met |
-| output noise, equalized estimate |  | 0.04394 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 3.149 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -5.663 | mV | met |
-| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 3.149 | % of the step | met |
-| common-mode excursion of the step |  | 16.9 | mV | reported |
+| output noise, equalized estimate |  | 0.044 | % of full scale rms | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 3.866 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -5.972 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 3.866 | % of the step | met |
+| common-mode excursion of the step |  | 17.38 | mV | reported |
 | common-mode refresh ripple, peak to peak |  |  | mV | reported |
 
 ```
@@ -262,33 +262,33 @@ signoff sim benches/crossings.toml startup --corner fast_hot_passives_high --sam
 
 ### tt_cold
 
-tt, 1.8 V, -40 C, passives typical, 10.8 core-minutes.
+tt, 1.8 V, -40 C, passives typical, 15.4 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
-| full scale | at least 0.54, at most 0.66 at tt only | 0.8683 | V | reported |
-| quadrant error | at most 3 | 0.07765 | % of full scale | met |
-| supply current | at most 40 at tt only | 28.12 | uA | reported |
-| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9742 | of the frozen gain | met |
-| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1325 | % of full scale | met |
-| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.07251 | % of full scale | met |
+| full scale | at least 0.54, at most 0.66 at tt only | 0.8655 | V | reported |
+| quadrant error | at most 3 | 0.2005 | % of full scale | met |
+| supply current | at most 40 at tt only | 28.16 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9535 | of the frozen gain | met |
+| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.141 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.09115 | % of full scale | met |
 | R_f, the bench's copy |  | 12.69 | Mohm | reported |
 | nonlinearity at 10 mV | at most 3 | 0.1925 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2274 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2276 | % of full scale | met |
 | on-resistance, x matrix | at most 5 | 0.7203 | kohm | met |
 | on-resistance, y matrix | at most 5 | 0.6059 | kohm | met |
 | on-resistance, output matrix | at most 100 | 10.46 | kohm | met |
 | on-resistance, CMFB switches | at most 100 | 19.21 | kohm | met |
-| OTA phase margin | at least 55 | 85.48 | degrees | met |
-| input common-mode loop margin | at least 45 | 52.34 | degrees | met |
+| OTA phase margin | at least 55 | 84.55 | degrees | met |
+| input common-mode loop margin | at least 45 | 56.96 | degrees | met |
 | x input level vxcm |  | 0.7269 | V | reported |
 | y input level vycm |  | 1.007 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.113 | % of full scale rms | met |
-| output noise, equalized estimate |  | 0.02051 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 3.718 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.866 | mV | met |
-| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 3.718 | % of the step | met |
-| common-mode excursion of the step |  | 13.84 | mV | reported |
+| output noise, equalized estimate |  | 0.02055 | % of full scale rms | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 4.786 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.759 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 4.786 | % of the step | met |
+| common-mode excursion of the step |  | 14.15 | mV | reported |
 | common-mode refresh ripple, peak to peak |  |  | mV | reported |
 
 ```
@@ -302,33 +302,33 @@ signoff sim signoff/detector.toml startup --corner tt --at temp=-40 --samples 0 
 
 ### tt_hot
 
-tt, 1.8 V, 85 C, passives typical, 11.4 core-minutes.
+tt, 1.8 V, 85 C, passives typical, 16.5 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
-| full scale | at least 0.54, at most 0.66 at tt only | 0.4387 | V | reported |
-| quadrant error | at most 3 | 0.08534 | % of full scale | met |
-| supply current | at most 40 at tt only | 28.9 | uA | reported |
-| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.976 | of the frozen gain | met |
-| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.138 | % of full scale | met |
-| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.07638 | % of full scale | met |
+| full scale | at least 0.54, at most 0.66 at tt only | 0.437 | V | reported |
+| quadrant error | at most 3 | 0.2512 | % of full scale | met |
+| supply current | at most 40 at tt only | 28.95 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9449 | of the frozen gain | met |
+| largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1467 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.09484 | % of full scale | met |
 | R_f, the bench's copy |  | 12.69 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.09281 | % of full scale | met |
+| nonlinearity at 10 mV | at most 3 | 0.09282 | % of full scale | met |
 | nonlinearity at 10.87 mV (headroom_cold) | at most 3 at slow_cold only | 0.1097 | % of full scale | reported |
 | on-resistance, x matrix | at most 5 | 0.9508 | kohm | met |
 | on-resistance, y matrix | at most 5 | 0.615 | kohm | met |
 | on-resistance, output matrix | at most 100 | 11.98 | kohm | met |
 | on-resistance, CMFB switches | at most 100 | 18.92 | kohm | met |
-| OTA phase margin | at least 55 | 85.57 | degrees | met |
-| input common-mode loop margin | at least 45 | 52.71 | degrees | met |
+| OTA phase margin | at least 55 | 84.6 | degrees | met |
+| input common-mode loop margin | at least 45 | 55.65 | degrees | met |
 | x input level vxcm |  | 0.6092 | V | reported |
 | y input level vycm |  | 0.9156 | V | reported |
-| output noise, frozen phase 0 | at most 0.2 | 0.1881 | % of full scale rms | met |
-| output noise, equalized estimate |  | 0.0442 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 3.041 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -4.024 | mV | met |
-| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 3.041 | % of the step | met |
-| common-mode excursion of the step |  | 16.97 | mV | reported |
+| output noise, frozen phase 0 | at most 0.2 | 0.1882 | % of full scale rms | met |
+| output noise, equalized estimate |  | 0.04429 | % of full scale rms | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 3.738 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -5.993 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 3.738 | % of the step | met |
+| common-mode excursion of the step |  | 18.05 | mV | reported |
 | common-mode refresh ripple, peak to peak |  |  | mV | reported |
 
 ```
@@ -343,11 +343,11 @@ signoff sim signoff/detector.toml startup --corner tt --at temp=85 --samples 0 -
 
 ## Findings
 
-The results above are from `make crossings` (run as `make -j2 crossing-runs`, then `python3 scripts/crossings.py build/crossings --doc doc/crossings.md`) on commit 0b97d9f, with the load cascodes, the CMFB with 10 fF refresh capacitors and a divider of two thirds, and the extracted core. Every row that the specification holds at every corner is met at all seven crossings. Full scale and supply current are reported only. The configurations have since gained `noopiter`, which changes how an operating point is started and not where it lands.
+The results above are from `make crossings` (run as `make -j8 crossing-runs`, then `python3 scripts/crossings.py build/crossings --doc doc/crossings.md`) on commit 135b918, with the OTA chopped by three exchange matrices on so, the load cascodes, the CMFB with 10 fF refresh capacitors and a divider of two thirds, and the extracted core. Every row that the specification holds at every corner is met at all seven crossings. Full scale and supply current are reported only. An earlier set on commit 0b97d9f, before the OTA was chopped and before the configurations gained `noopiter`, met the same rows.
 
 ### Common-mode step
 
-The first set of runs, on the circuit before the CMFB repair (1 pF refresh capacitors), missed cmfb_stability at ss_cold_passives_low with 26.65% against 25%, and came within 1.5% of the limit at the other cold crossings. With the repaired CMFB the figure is 3.0 to 4.1% at every crossing. The step bench takes the overshoot as the largest swing past the final value over the largest departure from it, as the design notes explain. The `cmstep` bench of `benches/crossings.toml` applies the startup bench's 200 nA step 200 us after the operating point instead of after the 1 ms supply ramp, in 1.5 core-minutes against 12, and was used to compare CMFB variants:
+The first set of runs, on the circuit before the CMFB repair (1 pF refresh capacitors), missed cmfb_stability at ss_cold_passives_low with 26.65% against 25%, and came within 1.5% of the limit at the other cold crossings. With the repaired CMFB the figure was 3.0 to 4.1% at every crossing on commit 0b97d9f, and it is 3.7 to 6.5% with the chopped OTA (results above). The step bench takes the overshoot as the largest swing past the final value over the largest departure from it, as the design notes explain. The `cmstep` bench of `benches/crossings.toml` applies the startup bench's 200 nA step 200 us after the operating point instead of after the 1 ms supply ramp, in 1.5 core-minutes against 12, and was used to compare CMFB variants:
 
 ```
 signoff sim benches/crossings.toml cmstep --corner slow_cold_passives_low --samples 0 -j 1 --out build/diagnosis/cmstep-passives_low
