@@ -18,11 +18,15 @@ SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")')
 
 
-def subcircuits(path):
+def read_text(path):
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise measure.MeasureError(f"{path}: {error}") from None
+
+
+def subcircuits(path):
+    text = read_text(path)
     if "\0" in text:
         raise measure.MeasureError(f"{path}: not a text file")
     return {name.lower() for name in SUBCIRCUIT.findall(text)}
@@ -42,12 +46,8 @@ def expand(path, seen=(), supplied=frozenset()):
     in supplied is left out, as signoff leaves out a deck's own copy of a listed cell, such as the drawn core."""
     if path in seen:
         raise measure.MeasureError(f"{path} includes itself")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise measure.MeasureError(f"{path}: {error}") from None
     lines = []
-    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+    for line in read_text(path).replace("$ROOT", str(ROOT)).splitlines():
         match = INCLUDE.match(line)
         if match:
             target = Path(match[1])
