@@ -20,7 +20,7 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 # both sequencer testbenches, failing on any nonzero count
 sequencer:
 	mkdir -p $(BUILD)/sequencer
-	$(PYTHON) benches/sequencer.py $(BUILD)/sequencer > $(BUILD)/sequencer/figures.txt
+	$(PYTHON) rtl/tb/sequencer.py $(BUILD)/sequencer > $(BUILD)/sequencer/figures.txt
 	cat $(BUILD)/sequencer/figures.txt
 	grep -qx 'failures = 0' $(BUILD)/sequencer/figures.txt
 	grep -qx 'unknown_outputs = 0' $(BUILD)/sequencer/figures.txt

@@ -111,7 +111,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - The gate chopper swaps the pair's gate capacitance between the summing nodes, a resistance R_g = 1/(2 C_g f) between them, so every part of the OTA's offset that no chopper covers reaches the output 1 + R_f/R_g + R_f/R_core times over. An unchopped sink offset alone would miss the stretch row.
      - serious
      - Three matrices chop the OTA, at the pair's gates, at the folding nodes and at the sinks' drains, all on so, so that test mode's four frozen phases hold each chopper state twice. On sx the chopper also rectified the summing-node ripple that the core's raw phase current leaves, because every sx edge follows a phase with so low. The pair is 25 um2, which raises R_g fourfold, and the folding sources, the CMFB's return mirror and the sinks are wide enough to stay saturated at their 0.2 V, so that the cascodes' mismatch moves little current at the folds and sinks. The design notes give the figures.
-     - offset and offset_stretch, 30 samples at every corner, with the chopped remainder and the chopper's term printed beside the total; test_mode; the fault with the folding chopper on a fixed level, caught by function_tt.
+     - offset and offset_stretch, 30 samples at every corner, with the chopped remainder and the chopper's term printed beside the total; test_mode; the fault with the folding chopper's select tied to vss, which inverts the OTA's loop in phase 0 and is caught by phase_margin (signoff/detector.toml).
    * - V2
      - The benches read the core's current at ammeters on the core side of the summing nodes, and the gate chopper draws its own current from the summing nodes through R_f, so that current went unseen.
      - serious

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "rtl/tb"))
 import sequencer  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases/sequencer"

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl/sequencer.sv"
 FROZEN_DECK = ROOT / "benches/testmode_frozen.sp"
 LEVEL_NETS = ("sx", "sy", "so")
@@ -162,8 +162,8 @@ def main(arguments):
         print(f"frozen phase {phase}: sx {sx}, sy {sy}, so {so}")
     plusargs = [f"+frozen{phase}={''.join(map(str, bits))}" for phase, bits in sorted(levels.items())]
 
-    bench_log = simulate(folder, ROOT / "benches/sequencer_tb.sv", plusargs)
-    reset_log = simulate(folder, ROOT / "benches/sequencer_reset_tb.sv")
+    bench_log = simulate(folder, ROOT / "rtl/tb/sequencer_tb.sv", plusargs)
+    reset_log = simulate(folder, ROOT / "rtl/tb/sequencer_reset_tb.sv")
     failures = count(bench_log, "failures")
     unknown_outputs = count(reset_log, "unknown_outputs")
 

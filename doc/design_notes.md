@@ -102,7 +102,7 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 ## Sequencer verification
 
-**vvp finished normally after a runtime error.** A `$display` of an unpacked array printed "ERROR: ... does not support argument type (vpiMemory)" and the simulation ran on to `$finish` with exit status 0. benches/sequencer.py therefore fails a run whose log holds an error or fatal line as well as one with a nonzero exit status.
+**vvp finished normally after a runtime error.** A `$display` of an unpacked array printed "ERROR: ... does not support argument type (vpiMemory)" and the simulation ran on to `$finish` with exit status 0. rtl/tb/sequencer.py therefore fails a run whose log holds an error or fatal line as well as one with a nonzero exit status.
 
 **Icarus refused an array element as the target of `$value$plusargs`.** The frozen levels are read into a plain variable and then copied into the array.
 

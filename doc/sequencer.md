@@ -29,12 +29,12 @@ Note that with rst_n low from time zero, as d_cosim gives it, the registers are 
 
 ## Testbenches
 
-`make sequencer` runs both testbenches in Icarus through benches/sequencer.py, and the `sequencer` bench of signoff/detector.toml runs the same script, which prints `failures` and `unknown_outputs`. The script fails when a compilation or simulation fails, when vvp reports an error, or when a testbench ends without printing its count.
+`make sequencer` runs both testbenches in Icarus through rtl/tb/sequencer.py, and the `sequencer` bench of signoff/detector.toml runs the same script, which prints `failures` and `unknown_outputs`. The script fails when a compilation or simulation fails, when vvp reports an error, or when a testbench ends without printing its count.
 
 | testbench | checks | figure |
 |---|---|---|
-| benches/sequencer_tb.sv | every output against a reference model on every clock edge, and the independent checks below | failures |
-| benches/sequencer_reset_tb.sv | every output is known from the first rising edge with rst_n low, through reset, after its release and in and out of test mode | unknown_outputs |
+| rtl/tb/sequencer_tb.sv | every output against a reference model on every clock edge, and the independent checks below | failures |
+| rtl/tb/sequencer_reset_tb.sv | every output is known from the first rising edge with rst_n low, through reset, after its release and in and out of test mode | unknown_outputs |
 
 The reference model counts cycles from the release of reset and takes the exchange levels from the phase table. Besides the comparison, the self-checking testbench checks the following on the outputs alone:
 
