@@ -81,9 +81,9 @@ The project needs ngspice 45 (with XSPICE d_cosim and KLU), Icarus Verilog, Pyth
 | path | content |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: gilbert, exchange, core, averager, cmfb, bias and the detector top level |
-| `rtl/sequencer.sv` | the phase sequencer and test-mode decoder |
+| `rtl/` | the phase sequencer and test-mode decoder (`sequencer.sv`), and under `rtl/tb/` its self-checking testbench, its reset test and the script that runs both |
 | `model/channel.py` | the channel's Python model, whose parameters come from block simulations |
-| `benches/` | ngspice testbenches, the model bench and its block decks, the sequencer's testbenches, the flow's script, their shared interface and the measurement script |
+| `benches/` | ngspice testbenches of the channel, the model bench and its block decks, the flow's script, their shared interface and the measurement script |
 | `flow/` | the sequencer's configuration and constraints for the stock OpenROAD flow |
 | `layout/` | the core's layout script and the script that draws its picture |
 | `scripts/` | gm/ID tables of the kit's devices (`make gmid`), from which the devices were sized, and the writers of the crossings, model records, datasheet table and plots |
