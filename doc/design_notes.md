@@ -50,6 +50,16 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The gate chopper drew ten times the offset that it took out.** The first chopped OTA had its three matrices on sx and kept the 400 um2 input pair. In the offset bench at fast_hot (`signoff sim` with 8 samples) the summing-node voltage term fell to 0.09% of full scale at 1 sigma, but R_f times the current in the gate links came to 1% at 1 sigma and 2% in one sample. A transient of one sample with the gate voltages saved showed two causes. Each swap moves the pair's gate charge, about 1.8 pF a gate, between the summing nodes, so the gate matrix puts 1/(4 C_g f) of about 1.4 Mohm between them, against 10.8 Mohm of R_f. On sx every chopper edge also follows a phase with so low, and the summing-node voltage at the end of those phases carries the core's raw phase current through the OTA's finite transconductance (about 0.55 mV in that sample), so the gate matrix rectified it. The matrices now run on so, which toggles at every phase edge, so the chopped offset and the core's phase term change sign together and drop out of the switched charge. The pair is now 25 um2 a side (w = 12.5, l = 2), which raises the switched resistance about fourfold. Its 1/f noise does not show in the noise figure (0.188% at fast_hot before and after).
 
+**The quadrant error rose from 0.10 to 0.29% of full scale at fast_hot with the chopper.** In the function bench at fast_hot (fresh-clone CI runs of commits 8c3a070 and 54ad0e0) the summing-node voltage at full scale is -1.07 mV at +/+ and +1.45 mV at +/-, and the gate chopper's current, which follows that voltage through the gate matrix's switched resistance, adds R_f times 1.2 and 1.7e-10 A. The two swings differ by a summing-node offset of about 0.19 mV that both share, so the OTA's gain over the two swings is 290 rather than 340 on one and 250 on the other. The OTA drives R_f into the summing node and the CMFB's DC path to cmctl (25 Mohm a side at tt) beside its own output resistance R_o, so its gain at full scale is gm1 (R_o || R_f || R_dc). A frozen operating point at +10/+10 mV that prints the pair's gm (a scratch deck run by `signoff sim` of a configuration that includes signoff/detector.toml, commit 54ad0e0) gives:
+
+| corner | pair gm | frozen gain | load | R_f parallel R_dc | R_o |
+|---|---|---|---|---|---|
+| tt | 60.7 uS | 489 | 8.1 Mohm | 8.4 Mohm | 188 Mohm |
+| slow_cold | 69.2 uS | 644 | 9.3 Mohm | 9.7 Mohm | 250 Mohm |
+| fast_hot | 54.5 uS | 356 | 6.5 Mohm | 7.1 Mohm | 76 Mohm |
+
+The folds', sinks' and cascodes' output resistance therefore costs 4% of the gain at tt and slow_cold and 9% at fast_hot, and even an infinite R_o would bring the quadrant error at fast_hot only to about 0.27%. The pair already works at gm/ID of 20 (18 at fast_hot), near the weak-inversion limit, so more gm needs more tail and folding current (about 6 uA of supply for 50% more gm), and a wider pair raises the gate matrix's switched capacitance and with it the multiplier on the unchopped remainder. The DC path's resistors at four times their length raised the frozen gain to 650 at tt and 471 at fast_hot in the same deck, but their ratio to the refresh capacitors' switched resistance sets the common-mode loop's DC gain and its step response. None of these raises the gain without a cost to supply current, offset or the common-mode loop, so the OTA is left as it is, with the quadrant error at a tenth of its 3% limit.
+
 **The cascodes' mismatch reached the summing nodes through the folds' conductance.** With the pair at 25 um2 the summing-node remainder still had a sigma of about 100 uV in operating points of the averager alone in both chopper states (8 seeds at fast_hot), although the pair, the folding sources and the sinks are chopped. The cascodes sit outside the choppers, and a cascode's threshold mismatch moves its source by as much, which drives current through whatever conductance the fold or the sink has. The folding sources worked at 0.14 to 0.16 V with a V_dsat of 0.12 V, the CMFB's return mirror at the folds was in triode, and the fold had 5 to 7 uS, the sink 2 uS. Longer cascodes alone (80 and 24 um2) lowered the fold's voltage further, because their replicas kept a length of 1 um, and made it worse. The vbp, return-mirror and vbn units now have twice the width (V_dsat 0.09 and 0.11 V), the replicas have the cascodes' length, and the fold has 2 uS and the sink 0.6 uS. The remainder's sigma over the same seeds is 33 uV.
 
 **The offset window saw the start-up transient through the gate chopper.** The offset bench started from the phase-0 operating point, which holds the core's raw phase current on C_f, about 95 mV on the output in the zero-input window at fast_hot in one sample. That puts V_out/A on the summing nodes, which the gate chopper turns into current. The window gave 0.148% of full scale for that sample, against 0.089% from a run that held zero input for 392 us and took the same average from 352.8 us on. The offset and test-mode benches now hold the outputs together, and the summing nodes together, through bench switches that are closed at the operating point and open 1 ns into the run, so C_f starts empty. The window then gives 0.087% and -0.115% for the two samples tried, against 0.089% and -0.117% after 392 us.
