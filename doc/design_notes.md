@@ -50,7 +50,7 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The gate chopper drew ten times the offset that it took out.** The first chopped OTA had its three matrices on sx and kept the 400 um2 input pair. In the offset bench at fast_hot (`signoff sim` with 8 samples) the summing-node voltage term fell to 0.09% of full scale at 1 sigma, but R_f times the current in the gate links came to 1% at 1 sigma and 2% in one sample. A transient of one sample with the gate voltages saved showed two causes. Each swap moves the pair's gate charge, about 1.8 pF a gate, between the summing nodes, so the gate matrix puts 1/(4 C_g f) of about 1.4 Mohm between them, against 10.8 Mohm of R_f. On sx every chopper edge also follows a phase with so low, and the summing-node voltage at the end of those phases carries the core's raw phase current through the OTA's finite transconductance (about 0.55 mV in that sample), so the gate matrix rectified it. The matrices now run on so, which toggles at every phase edge, so the chopped offset and the core's phase term change sign together and drop out of the switched charge. The pair is now 25 um2 a side (w = 12.5, l = 2), which raises the switched resistance about fourfold. Its 1/f noise does not show in the noise figure (0.188% at fast_hot before and after).
 
-**The quadrant error rose from 0.10 to 0.29% of full scale at fast_hot with the chopper.** In the function bench at fast_hot (fresh-clone CI runs of commits 8c3a070 and 54ad0e0) the summing-node voltage at full scale is -1.07 mV at +/+ and +1.45 mV at +/-, and the gate chopper's current, which follows that voltage through the gate matrix's switched resistance, adds R_f times 1.2 and 1.7e-10 A. The two swings differ by a summing-node offset of about 0.19 mV that both share, so the OTA's gain over the two swings is 290 rather than 340 on one and 250 on the other. The OTA drives R_f into the summing node and the CMFB's DC path to cmctl (25 Mohm a side at tt) beside its own output resistance R_o, so its gain at full scale is gm1 (R_o || R_f || R_dc). A frozen operating point at +10/+10 mV that prints the pair's gm (a scratch deck run by `signoff sim` of a configuration that includes signoff/detector.toml, commit 54ad0e0) gives:
+**The quadrant error rose from 0.10 to 0.29% of full scale at fast_hot with the chopper.** The unchopped channel gave 0.10% (README results of commit 8c3a070), and the fresh-clone CI run of commit 54ad0e0 gives 0.29%. In that run's function bench at fast_hot the summing-node voltage at full scale is -1.07 mV at +/+ and +1.45 mV at +/-, and the gate chopper's current, which follows that voltage through the gate matrix's switched resistance, adds R_f times 1.2 and 1.7e-10 A. The two swings differ by a summing-node offset of about 0.19 mV that both share, so the OTA's gain over the two swings is 290 rather than 340 on one and 250 on the other. The OTA drives R_f into the summing node and the CMFB's DC path to cmctl (25 Mohm a side at tt) beside its own output resistance R_o, so its gain at full scale is gm1 (R_o || R_f || R_dc). A frozen operating point at +10/+10 mV that prints the pair's gm (a scratch deck run by `signoff sim` of a configuration that includes signoff/detector.toml, commit 54ad0e0) gives:
 
 | corner | pair gm | frozen gain | load | R_f parallel R_dc | R_o |
 |---|---|---|---|---|---|
