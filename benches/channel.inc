@@ -1,6 +1,6 @@
 * The detector's own wiring, with zero-volt sources between the core and the
-* averager, where a bench reads the summing-node currents or opens the input
-* common-mode loop.
+* averager, on the averager's gate links and on its supply, where a bench reads the
+* summing-node currents, breaks the OTA's loops or reads the averager's current.
 .include ../cells/core.spice
 xbias ibias cascbias pcascbias vxcm vycm vcm iref vdd 0 bias
 xswapx xp xn xpi xni sx vdd 0 exchange wn=4 wp=4 lgn=0.35 lgp=0.35 wd=1
@@ -11,7 +11,8 @@ vsumn sum_n coren 0
 vloadbias loadbias coreload 0
 vgatep sum_p gate_p 0
 vgaten sum_n gate_n 0
-xaverager sum_p sum_n gate_p gate_n outp outn cmctl loadbias vcm iref vbcm vdc so vdd 0 averager
+vddaverager vdd vdd_averager 0
+xaverager sum_p sum_n gate_p gate_n outp outn cmctl loadbias vcm iref vbcm vdc so vdd_averager 0 averager
 xcmfb outp outn cmctl vcm vbcm vdc p1 p2 vdd 0 cmfb
 cwxpi xpi 0 10f
 cwxni xni 0 10f

@@ -1,4 +1,4 @@
-stability: differential loop and input common-mode loop in phase 0, with the OTA's operating point
+stability: differential loop and input common-mode loop in phase 0, with the channel's operating point
 .include channel.inc
 .include interface.inc
 vdd vdd 0 {vdd}
@@ -6,12 +6,9 @@ vdd vdd 0 {vdd}
 vxd xd 0 dc 0
 vyd yd 0 dc 0
 
-* differential injection at the OTA gates, behind the averager's metal links
-vinjp xaverager.inp sum_p dc 0 ac 0
-vinjn xaverager.inn sum_n dc 0 ac 0
-iinjp 0 xaverager.inp dc 0 ac 0
-iinjn 0 xaverager.inn dc 0 ac 0
-* current injection beside the loadbias break, for the common-mode loop
+* current injection at the gate links and beside the loadbias break
+iinjp 0 gate_p dc 0 ac 0
+iinjn 0 gate_n dc 0 ac 0
 iinj 0 coreload dc 0 ac 0
 
 .control
@@ -19,13 +16,11 @@ op
 let cmdev_out = (v(outp) + v(outn))/2 - v(vcm)
 let cmdev_sum = (v(sum_p) + v(sum_n))/2 - v(vcm)
 let cmdev_vcm = v(vcm) - v(vdd)/2
-let tail_vds = v(xaverager.tail)
-let pair_current_ua = 1e6*(@m.xaverager.xm1a.msky130_fd_pr__nfet_01v8[id] + @m.xaverager.xm1b.msky130_fd_pr__nfet_01v8[id])
+let averager_supply_ua = 1e6*i(vddaverager)
 echo "cmdev_out = $&cmdev_out"
 echo "cmdev_sum = $&cmdev_sum"
 echo "cmdev_vcm = $&cmdev_vcm"
-echo "ota_tail_vds = $&tail_vds"
-echo "ota_pair_current_ua = $&pair_current_ua"
+echo "averager_supply_ua = $&averager_supply_ua"
 
 * input levels, which the switches bench sweeps over 0.55 to 0.8 V (x) and 0.8 to 1.25 V (y)
 let vxcm_v = v(vxcm)
@@ -33,26 +28,26 @@ let vycm_v = v(vycm)
 echo "vxcm_v = $&vxcm_v"
 echo "vycm_v = $&vycm_v"
 
-* differential loop, opened at the gate links by voltage and then current injection
-* The pair's gates are not a high impedance beside the summing node, so voltage
-* injection alone reads the margin about 15 degrees high.
-alter @r.xaverager.rinp[resistance] = 1e15
-alter @r.xaverager.rinn[resistance] = 1e15
-alter vinjp acmag=0.5
-alter vinjn acmag=0.5
-alter vinjn acphase=180
+* differential loop, broken at vgatep and vgaten by voltage and then current injection
+* The gate chopper and the pair's gates are not a high impedance beside the summing
+* node, so voltage injection alone reads the margin high.
+alter vgatep acmag=0.5
+alter vgaten acmag=0.5
+alter vgaten acphase=180
 ac dec 20 10 100meg
-let dtv = -(v(sum_p) - v(sum_n))/(v(xaverager.inp) - v(xaverager.inn))
+let dtv = -(v(sum_p) - v(sum_n))/(v(gate_p) - v(gate_n))
 let dtvdb = db(dtv)
 let dtvphase = 180/pi*cph(dtv)
 meas ac diff_v_phase find dtvphase when dtvdb=0 fall=1
-alter vinjp acmag=0
-alter vinjn acmag=0
+alter vgatep acmag=0
+alter vgaten acmag=0
 alter iinjp acmag=0.5
 alter iinjn acmag=0.5
 alter iinjn acphase=180
 ac dec 20 10 100meg
-let idelivered = -(i(vinjp) - i(vinjn))
+* vgatep conducts from the summing node to the gate, so its current is what the
+* summing node delivers to the injected gate node
+let idelivered = i(vgatep) - i(vgaten)
 let dti = -idelivered/(1 + idelivered)
 let loop = (ac1.dtv*dti - 1)/(ac1.dtv + dti + 2)
 let loopdb = db(loop)
@@ -72,10 +67,6 @@ alter iinjp acmag=0
 alter iinjn acmag=0
 
 * common-mode loop, opened at loadbias by voltage and then current injection
-alter @r.xaverager.rinp[resistance] = 0.01
-alter @r.xaverager.rinn[resistance] = 0.01
-alter vinjp acmag=0
-alter vinjn acmag=0
 alter vloadbias acmag=1
 ac dec 20 10 100meg
 let tv = -v(loadbias)/v(coreload)

@@ -35,11 +35,12 @@ def test_probed_channel_is_the_detector():
     assert elements(probed_channel()) == elements(detector_body())
 
 
-def test_probed_channel_separates_only_the_summing_nodes_the_gate_links_and_loadbias():
+def test_probed_channel_separates_only_the_summing_nodes_the_gate_links_loadbias_and_the_averagers_supply():
     lines = (ROOT / "benches/channel.inc").read_text().splitlines()
     sources = [line.split() for line in lines if line[:1].lower() == "v"]
     assert sorted((words[1], words[2]) for words in sources) == [
-        ("loadbias", "coreload"), ("sum_n", "coren"), ("sum_n", "gate_n"), ("sum_p", "corep"), ("sum_p", "gate_p")]
+        ("loadbias", "coreload"), ("sum_n", "coren"), ("sum_n", "gate_n"), ("sum_p", "corep"), ("sum_p", "gate_p"),
+        ("vdd", "vdd_averager")]
     assert all(words[3] == "0" for words in sources)
 
 
