@@ -100,6 +100,26 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The datasheet check found no test-mode figure.** In the fresh-clone CI run on commit 427b6ec, `make datasheet-check` stopped with "the run printed no testmode_error_pct", although sign-off had judged that row. A command bench's figures are in the command.log of its run folder, not in run.log or post.log, which were the only files that the datasheet writer and the plot script read. Both now read command.log as well, through one reader in scripts/datasheet.py.
 
+**The stability bench reached inside the averager.** It opened the differential loop by altering the averager's metal links by device name, injected at the pair's side of those links, and printed the pair's current and tail voltage by device and node name. An extracted block is flat and its devices are renamed, so phase_margin and cm_stability would fail at every corner once the averager is drawn. The loop is now broken at the channel's own zero-volt sources on the gate links (vgatep and vgaten in channel.inc), by voltage injection through those sources and then by current injection into gate_p and gate_n, and the two are combined by Middlebrook's formula as before. The input common-mode loop is still opened at vloadbias. In place of the pair's operating point, the bench prints the averager's supply current, read at a zero-volt source on its vdd port (averager_supply_ua, 18.3 to 19.7 uA), beside the common-mode checks. `signoff sim` of the stability bench at tt, slow_cold and fast_hot on commit 54ad0e0 and on commit 5febbef printed the same figures to five digits.
+
+| corner | phase_margin_deg | voltage_only_margin_deg | cm_margin_deg |
+|---|---|---|---|
+| tt | 84.517 | 85.628 | 55.975 |
+| slow_cold | 84.795 | 85.834 | 61.025 |
+| fast_hot | 83.436 | 84.616 | 54.077 |
+
+Voltage injection alone reads 1.0 to 1.2 degrees above the combined figure with the 25 um2 pair, where it read 15 degrees above with the earlier 400 um2 pair, so the bench's comment no longer gives a figure. With the folding chopper on vss (the planted fault, applied to a copy of each commit) phase_margin_deg is -95.5, -95.2 and -96.6 degrees at tt, slow_cold and fast_hot, on both commits.
+
+**The switches bench read nodes inside the cells it measured.** It checked the exchange cells' drivers at their internal straight and cross nodes, and it forced the CMFB's refresh capacitor plate (refop) directly. Each exchange cell now has ap at the swept level, an 2 mV above it and both b ports 1 mV above it. A straight path then draws current out of bp and into bn and a crossed path does the reverse, so a cell whose select or drivers are wrong gives currents of the wrong sign and no figure. The off path of each b port now subtracts from the on path's current instead of adding to it, which can only raise the figure.
+
+The refresh capacitor's plates reach the CMFB's ports only through the capacitor, so no DC measurement at the ports isolates the output switch. The bench reads the transfer admittance from outp, and separately from outn, to cmctl in phase 2 and subtracts that of phase 1, which removes the sense capacitor and the 25 Mohm path. The real part of its inverse is R_out(1 + C_a/C_r) + R_cmctl(1 + C_b/C_r), where C_a and C_b are the plates' own capacitances. Multiplied by C_r it is the refresh path's settling time constant in phase 2, and it is never below the output switch's on-resistance. It is taken at 10 and 100 MHz, which differ by at most 0.2%, and it departs erratically above 1 GHz, beyond the path's corner. A scratch deck that probed refop and refcp of the schematic CMFB at slow_cold found the largest figure at an output of 1.00 V, made of 37.9 kohm in the output switch (the former figure), 28.3 kohm in the cmctl switch at vcm, and the plates' share, with C_r at 11.2 fF. The time constant is then 0.85 ns against the 625 ns phase. Wiring on the drawn CMFB's plates will raise C_a and C_b, and this figure with them. `signoff sim` of the switches bench at the three corners on commit 54ad0e0 (before) and on commit 6f62225 (after) gave these figures in kohm.
+
+| corner | ron_x_kohm | ron_y_kohm | ron_out_kohm | ron_cmfb_kohm |
+|---|---|---|---|---|
+| tt | 0.8476, 0.8493 | 0.6053, 0.6053 | 11.281, 11.307 | 19.00, 41.16 |
+| slow_cold | 1.2870, 1.2935 | 1.0524, 1.0524 | 22.224, 22.353 | 37.94, 75.83 |
+| fast_hot | 0.7136, 0.7145 | 0.4826, 0.4828 | 8.121, 8.133 | 13.66, 30.89 |
+
 ## Sequencer verification
 
 **vvp finished normally after a runtime error.** A `$display` of an unpacked array printed "ERROR: ... does not support argument type (vpiMemory)" and the simulation ran on to `$finish` with exit status 0. benches/sequencer.py therefore fails a run whose log holds an error or fatal line as well as one with a nonzero exit status.
