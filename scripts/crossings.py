@@ -47,7 +47,7 @@ LABELS = {
     "switch_x": ("ron x kohm", "on-resistance, x matrix"),
     "switch_y": ("ron y kohm", "on-resistance, y matrix"),
     "switch_out": ("ron out kohm", "on-resistance, output matrix"),
-    "switch_cmfb": ("ron cmfb kohm", "on-resistance, CMFB switches"),
+    "switch_cmfb": ("ron cmfb kohm", "resistance, CMFB refresh path"),
     "phase_margin": ("OTA margin deg", "OTA phase margin"),
     "cm_stability": ("icm margin deg", "input common-mode loop margin"),
     "noise": ("noise %", "output noise, frozen phase 0"),

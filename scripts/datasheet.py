@@ -63,7 +63,7 @@ CHARACTERISTICS = [
     ("on-resistance, X matrix", "kohm", "switches.ron_x_kohm", "value", "schematic", 2),
     ("on-resistance, Y matrix", "kohm", "switches.ron_y_kohm", "value", "schematic", 2),
     ("on-resistance, output matrix", "kohm", "switches.ron_out_kohm", "value", "schematic", 1),
-    ("on-resistance, CMFB switches", "kohm", "switches.ron_cmfb_kohm", "value", "schematic", 1),
+    ("resistance, CMFB refresh path", "kohm", "switches.ron_cmfb_kohm", "value", "schematic", 1),
     ("model against transistors, largest difference", "% of FS", "model.model_error_pct", "value", "model", 3),
     ("full scale predicted by the model", "V", "model.full_scale_v", "value", "model", 3),
 ]
