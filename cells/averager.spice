@@ -29,8 +29,8 @@ xtr trn vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.
 
 * input pair and tail
 * The gate links come in on ports of their own, so that a bench can read the current
-* that the gate chopper draws from the summing nodes, and the metal links give a
-* stability bench a place to open the loop.
+* that the gate chopper draws from the summing nodes and break the OTA's loop at
+* zero-volt sources of its own.
 * The chopper runs on so, which toggles at every phase edge. On sx or sy its edges
 * would all follow phases of one so level, and the gate chopper would rectify the
 * core's phase ripple at the summing nodes.
