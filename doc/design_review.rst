@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked from the specification and the plan alone. The findings R1 to R8 came from a first round of hand analysis, and S1 to S3 from a second reading of the plan and the specification. T1 to T7 came from a review of the simulated channel, and T8 from the model's block simulations, which read the netlists and simulated a few cases at the three corners. V1, V2 and V5 came from a review of the plan to chop the OTA, by hand analysis of the netlists, benches and results. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the bench and row that cover it. No limit of the specification was eased for any of them.
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked from the specification and the plan alone. The findings R1 to R8 came from a first round of hand analysis, and S1 to S3 from a second reading of the plan and the specification. T1 to T7 came from a review of the simulated channel, and T8 from the model's block simulations, which read the netlists and simulated a few cases at the three corners. V1, V2 and V5 came from a review of the plan to chop the OTA, by hand analysis of the netlists, benches and results. W1 and W5 came from a review of the plan for power-down and the drawing of every block, by hand analysis of the plan, the locked limits, the netlists and the benches. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the bench and row that cover it. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - A pfet OTA input pair at vcm starves at slow_cold, since pfet_01v8 reaches a threshold of about -1.18 V there and leaves no tail headroom at VDD/2.
      - serious
      - nfet_01v8 input pair folded onto pfet sources, the input common-mode sense on nfet gates, and every pfet bias set for a threshold of 1.18 V.
-     - stability bench at every corner, which prints the OTA tail V_DS and pair current; function at slow_cold.
+     - stability bench at every corner, which prints the averager's supply current and both common modes; function at slow_cold.
    * - R2
      - Standard CMOS switches around mid-rail conduct almost nothing at slow_cold, which leaves a dead zone near 10% of full scale and slow Y settling.
      - serious
@@ -122,3 +122,8 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - moderate
      - The budget is 190 processor-minutes as .ci/run prints them, about 100 minutes on two cores. The offset and test-mode samples were made cheaper without changing what they measure (design notes).
      - the processor time that .ci/run prints.
+   * - W1
+     - The stability bench opened the OTA's loop by altering the averager's internal metal links by device name and printed the pair's current by device name, and the switches bench drove a node inside the CMFB. Extraction renames every device and keeps only labelled nets, so phase_margin and cm_stability would fail at every corner once the averager is drawn.
+     - serious
+     - The differential loop is broken at the bench's own zero-volt sources on the gate links (vgatep, vgaten in benches/channel.inc), by voltage and then current injection, and the input common-mode loop at vloadbias as before. The stability bench prints the averager's supply current from a zero-volt source in the channel's wiring in place of the pair's current. The switches bench reads every on-resistance at ports, the CMFB's as the refresh path from the output to cmctl, which includes the cmctl switch and is therefore stricter. No bench reads a device or node inside a leaf block.
+     - phase_margin and cm_stability at every corner, equal to five digits before and after the change (`signoff sim signoff/detector.toml stability` on commits 54ad0e0 and 5febbef); the folding chopper's fault, which reads -95.5, -95.2 and -96.6 degrees; switch_x, switch_y, switch_out and switch_cmfb at every corner (design notes).
