@@ -12,9 +12,14 @@ vxd xd xm sin(0 10m 2.5k {t0+50u})
 vydc ym 0 pwl(0 10m {t0+50u} 10m {t0+50.001u} 0)
 vyd yd ym sin(0 10m 2.5k {t0+50u})
 
+* reltol of 1e-3 rather than signoff's 1e-4, since the squared sine's mean moved by
+* under 0.002% of full scale with it and the run took about 40% less time
+.options reltol=1e-3
+
 .control
 save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) i(vgatep) i(vgaten) v(rfcopy) i(vrfcopy)
-tran 20n 273u
+* step capped at 50 ns, as in the offset bench
+tran 20n 273u 0 50n
 let vout = v(outp) - v(outn)
 let vsum = v(sum_p) - v(sum_n)
 
