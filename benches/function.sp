@@ -12,7 +12,8 @@ vyd yd 0 pwl(0 10m {t0+50u} 10m {t0+50.001u} -10m {t0+100u} -10m {t0+100.001u} 1
 
 .control
 save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) i(vsump) i(vsumn) i(vgatep) i(vgaten) i(vdd) v(rfcopy) i(vrfcopy)
-tran 20n 202.9u
+* step capped at 50 ns, as in the offset bench
+tran 20n 202.9u 0 50n
 let vout = v(outp) - v(outn)
 let vsum = v(sum_p) - v(sum_n)
 
