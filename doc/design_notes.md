@@ -100,6 +100,32 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The datasheet check found no test-mode figure.** In the fresh-clone CI run on commit 427b6ec, `make datasheet-check` stopped with "the run printed no testmode_error_pct", although sign-off had judged that row. A command bench's figures are in the command.log of its run folder, not in run.log or post.log, which were the only files that the datasheet writer and the plot script read. Both now read command.log as well, through one reader in scripts/datasheet.py.
 
+**The start-up bench simulated edges that did nothing.** In the fresh-clone CI run of commit 54ad0e0 on the machine where every run below was made (1776 s, 147.5 processor-minutes as .ci/run prints them), the start-up bench's three runs took 743 to 833 s each, the longest runs of CI, and started last. The transient had no step cap of its own, so ngspice capped the step at tstep (20 ns) through all 2.09 ms, and the stopped millisecond alone took about 50,000 points. The clock was gated by multiplying it with an enable, which left the pulse source setting breakpoints at every edge after the gate closed. The clock is now a pulse source with a pulse count (the eighth argument of PULSE in ngspice 45), which sets no breakpoint after its last pulse, and the step cap is 1 us. On a deck with 192 us of clock at tt, the 1 us cap took 27,251 points and 104 processor-seconds against 82,509 points and 206 s with the 20 ns cap, and moved cm_error_mv by 0.019 mV and cmfb_overshoot_pct by 0.008 points.
+
+The old deck ran the clock for 1092 us, where its figures need only settled common modes. Once the loops lock, about 80 us into the run, the output common mode approaches its final value with a time constant near 23 us, and with the step placed 100 us after the ramp cm_error_mv read -7.22 mV at tt against -6.28 mV after 1 ms. The started window now ends 250.9 us after the ramp, the step follows at 280.9 us and the clock stops at 341.9 us, ahead of the same millisecond with the clock stopped. Against the CI run's figures at tt, slow_cold and fast_hot, cm_error_mv moved by at most 0.007 mV, cmfb_overshoot_pct by at most 0.015 points, and the step's peak and final level by at most 0.004 mV (`signoff sim` of the bench at each corner). At tt the new deck took 190 processor-seconds and 48,760 points against 785 s and 280,503 points for the old deck run beside it, and slow_cold and fast_hot took 162 and 241 s. Note that the startup row's text still names 1 ms after the supply ramp. The figure taken 250.9 us after the ramp agrees with the one taken after 1 ms to within 0.007 mV at the three corners.
+
+reltol = 1e-3 in the deck cut the run at tt to 109 s, but moved cm_error_mv by 0.12 mV at tt, 0.20 mV at slow_cold and 0.16 mV at fast_hot and cmfb_overshoot_pct by 0.14 points at fast_hot, because the common mode is itself held by switched charge. The bench keeps 1e-4.
+
+**The offset bench's full scale needs only one period.** Full scale is now averaged over one period after half a period of settling, as the zero-input window is, and the transient is 62.9 us instead of 77.9 us. Samples 1 to 4 at fast_hot took 133 processor-seconds against 180 s for the old deck, run side by side (`signoff sim` of a scratch configuration that includes signoff/detector.toml, `--samples 4`, one core a run), and sample 1 took 9,702 time points against 12,084. Over samples 1 to 4 at fast_hot and slow_cold, full scale moved by at most 0.047% (fast_hot, sample 2) and offset_pct by at most 0.00005% of full scale. The zero-input figures did not move at all, since the transient is the same up to the input step. The common-mode checks now end at 62.8 us instead of 77.8 us, which raised cmdev_out_min by up to 0.054 mV.
+
+**The simulator's options were loosened only where the figures held.** A deck's own `.options` line comes after the header's options in the composed deck, and the later line takes precedence (a small diode deck took 39 points with reltol 1e-2 in either place, against 739 with 1e-4 alone). Processor seconds are the user and system time of each `signoff sim` command, which includes a few seconds of signoff's own. Each lever was run beside the deck without it, one core a run, at fast_hot first and at slow_cold and tt where it was kept, and compared with the CI run's figures for the same seeds. Figures that are small errors in % of full scale (offset_pct, testmode_error_pct, quadrant_error_pct, sine_mean_error_pct) were held within 0.005% of full scale, and every other figure within 0.1% of its value.
+
+| Bench | Lever | Processor seconds, before and after | Largest move | Kept |
+|---|---|---|---|---|
+| sine | step cap of 50 ns | 170 and 151 at fast_hot | sine_mean_error_pct by 0.0004% | yes |
+| sine | reltol 1e-3 and the 50 ns cap | 170 and 92 at fast_hot; 107 at slow_cold and 100 at tt after | sine_mean_error_pct by 0.0016% | yes |
+| function | step cap of 50 ns | 117 and 104 at fast_hot; 101 at slow_cold and 107 at tt after | quadrant_error_pct by 0.0010%, p2_kick_out_pct by 0.03% of its value | yes |
+| function | reltol 1e-3 | 117 and 81 at fast_hot | p2_kick_out_mv by 1.0%, p2_kick_sum_mv by 1.3% | no |
+| testmode | reltol 1e-3 in the equalized deck | 110 and 79 at fast_hot (samples 1 to 4) | testmode_error_pct by 0.011% at fast_hot and 0.015% at slow_cold | no |
+| model | step cap of 50 ns in the clocked decks | 257 and 239 at tt | injection_sigma_pa by 8.7% at slow_cold | no |
+| model | chopped draws averaged after half a period | 257 at tt before, 228 after in a later run | injection_sigma_pa by 1.7%, remainder_sigma_uv by 0.28% | no |
+| offset | method=gear | 71 and 86 at fast_hot (samples 1 and 2) | offset_pct by 0.006%, full scale by 0.21% | no |
+| offset | trtol=14 | 71 and 71 at fast_hot (samples 1 and 2) | none | no |
+
+trtol changed neither a figure nor a time point, because the step in the offset bench is set by the breakpoints of the clock and sequencer edges and by the 50 ns cap, never by the truncation error. Gear took 18 to 19% more points. The model's clocked decks keep their 20 ns steps, since the gate chopper's current in each draw, about 10 pA, is a charge balance.
+
+**CI's processor time after the cheaper benches.** In the CI run of commit 54ad0e0 on this machine, the detector's runs took about 3456 s for the offset bench, 2321 s for start-up, 1072 s for the model (273 s of it in its fault), 863 s for test mode, 466 s for sine and 324 s for function, each run on one core. Scaled by the side-by-side ratios above, start-up falls to about 590 s, offset to about 2550 s, sine to about 250 s and function to about 290 s, which is about 48 processor-minutes less, or about 99.5 of the 147.5 processor-minutes, about 0.67 of that run. The offset bench's 90 samples now hold about 43% of CI's processor time, the model 18%, test mode 14% and start-up 10%. The start-up bench no longer sets the end of the run. No CI run has been made on these changes yet, so the estimate stands until one is.
+
 ## Sequencer verification
 
 **vvp finished normally after a runtime error.** A `$display` of an unpacked array printed "ERROR: ... does not support argument type (vpiMemory)" and the simulation ran on to `$finish` with exit status 0. benches/sequencer.py therefore fails a run whose log holds an error or fatal line as well as one with a nonzero exit status.
