@@ -119,10 +119,11 @@ reltol = 1e-3 in the deck cut the run at tt to 109 s, but moved cm_error_mv by 0
 | testmode | reltol 1e-3 in the equalized deck | 110 and 79 at fast_hot (samples 1 to 4) | testmode_error_pct by 0.011% at fast_hot and 0.015% at slow_cold | no |
 | model | step cap of 50 ns in the clocked decks | 257 and 239 at tt | injection_sigma_pa by 8.7% at slow_cold | no |
 | model | chopped draws averaged after half a period | 257 at tt before, 228 after in a later run | injection_sigma_pa by 1.7%, remainder_sigma_uv by 0.28% | no |
+| offset | step cap of 100 ns instead of 50 ns | 173 and 169 at fast_hot (samples 1 to 4) | offset_pct by 0.0065% (fast_hot, sample 4) | no |
 | offset | method=gear | 71 and 86 at fast_hot (samples 1 and 2) | offset_pct by 0.006%, full scale by 0.21% | no |
 | offset | trtol=14 | 71 and 71 at fast_hot (samples 1 and 2) | none | no |
 
-trtol changed neither a figure nor a time point, because the step in the offset bench is set by the breakpoints of the clock and sequencer edges and by the 50 ns cap, never by the truncation error. Gear took 18 to 19% more points. The model's clocked decks keep their 20 ns steps, since the gate chopper's current in each draw, about 10 pA, is a charge balance.
+trtol changed neither a figure nor a time point, because the step in the offset bench is set by the breakpoints of the clock and sequencer edges and by the 50 ns cap, never by the truncation error. The 100 ns cap saved only 4% of the points, since most steps fall between edges closer than that. Gear took 18 to 19% more points. The model's clocked decks keep their 20 ns steps, since the gate chopper's current in each draw, about 10 pA, is a charge balance.
 
 **CI's processor time after the cheaper benches.** In the CI run of commit 54ad0e0 on this machine, the detector's runs took about 3456 s for the offset bench, 2321 s for start-up, 1072 s for the model (273 s of it in its fault), 863 s for test mode, 466 s for sine and 324 s for function, each run on one core. Scaled by the side-by-side ratios above, start-up falls to about 590 s, offset to about 2550 s, sine to about 250 s and function to about 290 s, which is about 48 processor-minutes less, or about 99.5 of the 147.5 processor-minutes, about 0.67 of that run. The offset bench's 90 samples now hold about 43% of CI's processor time, the model 18%, test mode 14% and start-up 10%. The start-up bench no longer sets the end of the run. No CI run has been made on these changes yet, so the estimate stands until one is.
 
