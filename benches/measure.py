@@ -176,6 +176,14 @@ def offset_pct(values, resistance):
     return zero / full_scale * 100, full_scale
 
 
+def output_common_mode(values):
+    """Output common mode from vcm in mV, the middle of its lowest and highest values over the bench's windows."""
+    low, high = require(values, "cmdev_out_min", "cmdev_out_max")
+    if low > high:
+        raise MeasureError(f"cmdev_out_min {low:.4g} V is above cmdev_out_max {high:.4g} V")
+    return (low + high) / 2 * 1000
+
+
 def offset(values, celsius):
     resistance = feedback_resistance(values)
     simulated, full_scale = offset_pct(values, resistance)
@@ -186,7 +194,7 @@ def offset(values, celsius):
     return {"offset_pct": simulated, "ota_remainder_pct": remainder / full_scale * 100,
             "chopper_current_pct": resistance * chopper / full_scale * 100, "full_scale_v": full_scale,
             "offset_silicon_pct": silicon, "full_scale_silicon_v": silicon_full_scale,
-            "ripple_zero_mv": ripple_mv, "ripple_zero_pct": ripple_pct}
+            "ripple_zero_mv": ripple_mv, "ripple_zero_pct": ripple_pct, "cm_out_mv": output_common_mode(values)}
 
 
 def testmode(values):

@@ -158,7 +158,8 @@ def test_function_needs_its_gain_and_kicks():
 
 def offset_values(**changes):
     values = {"rf_ohms": 10e6, "rf_sheet_kohm": 1.7, "isum_zero": 0.0, "igate_zero": 0.0, "vsum_zero": 0.001,
-              "isum_full": 50e-9, "igate_full": 0.0, "vsum_full": 0.001, "ripple_zero": 0.002}
+              "isum_full": 50e-9, "igate_full": 0.0, "vsum_full": 0.001, "ripple_zero": 0.002,
+              "cmdev_out_min": -0.004, "cmdev_out_max": -0.001}
     return values | changes
 
 
@@ -174,6 +175,28 @@ def test_offset_adds_the_summing_node_voltage():
     assert figures["ripple_zero_pct"] == pytest.approx(0.4)
     values["vsum_zero"] = values["vsum_full"] = -0.001
     assert measure.offset(values, 25)["offset_pct"] == pytest.approx((0.2e-9 * rf - 0.001) / 0.5 * 100)
+
+
+@pytest.mark.parametrize("low, high, middle", [(-0.009, -0.003, -6.0), (0.002, 0.011, 6.5), (-0.004, 0.001, -1.5)])
+def test_output_common_mode_is_the_middle_of_its_range(low, high, middle):
+    figures = measure.offset(offset_values(cmdev_out_min=low, cmdev_out_max=high), 25)
+    assert figures["cm_out_mv"] == pytest.approx(middle)
+
+
+@pytest.mark.parametrize("name", ["cmdev_out_min", "cmdev_out_max"])
+def test_output_common_mode_needs_both_ends(name):
+    values = offset_values()
+    del values[name]
+    with pytest.raises(measure.MeasureError, match=name):
+        measure.offset(values, 25)
+    values[name] = math.nan
+    with pytest.raises(measure.MeasureError, match=name):
+        measure.offset(values, 25)
+
+
+def test_output_common_mode_refuses_swapped_ends():
+    with pytest.raises(measure.MeasureError):
+        measure.offset(offset_values(cmdev_out_min=-0.001, cmdev_out_max=-0.004), 25)
 
 
 def test_silicon_resistance_at_the_ends_of_the_range():
