@@ -23,7 +23,8 @@ xpcd vbpc vbpc pw vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.
 xrp vdd pw vss sky130_fd_pr__res_xhigh_po w=0.35 l=54 $ 400 kohm, 0.2 V across each source
 
 * tail bias from a replica of the pair's source node
-xpb3 vtb iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 uA
+xpt vtq vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one folding source unit, so the tail scales with the folds and the sink bias errors cancel at the outputs
+xptc vtb vbpc vtq vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of a pfet cascode, holds xpt at the folds' V_SD
 xrpr vtb vcm trn vss sky130_fd_pr__nfet_01v8 w=2.08 l=2 nf=1 ad=0.6032 as=0.6032 pd=4.74 ps=4.74 $ pair density at 0.5 uA, places trn at the tail's drain voltage
 xtr trn vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one tail unit
 
@@ -91,8 +92,10 @@ xchopfold fa fb ca cb chop vdd vss exchange wn=0.42 wp=2 lgn=0.35 lgp=0.35 wd=0.
 xchopsink sa sb ya yb chop vdd vss exchange wn=1 wp=0.42 lgn=0.35 lgp=0.35 wd=0.42 $ nfet carries the sinks near 0.2 V, 1.7 kohm at fast_hot against the cascodes' 26 kohm
 
 * common-mode control pair
-xc1a fa cmctl cmsrc vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 80 um2 and long for low CLM, its mismatch is scaled by gm_c/gm_1 near 0.2
-xc1b fb cmctl cmsrc vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 80 um2 and long for low CLM, its mismatch is scaled by gm_c/gm_1 near 0.2
+xrca fa da vss sky130_fd_pr__res_xhigh_po w=0.35 l=130 $ 0.9 Mohm, drops the drain to cmret's level so that xc1a and xc2a see the same V_DS
+xc1a da cmctl cmsrc vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 80 um2 and long for low CLM, its mismatch is scaled by gm_c/gm_1 near 0.2
+xrcb fb db vss sky130_fd_pr__res_xhigh_po w=0.35 l=130 $ 0.9 Mohm, drops the drain to cmret's level so that xc1b and xc2b see the same V_DS
+xc1b db cmctl cmsrc vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 80 um2 and long for low CLM, its mismatch is scaled by gm_c/gm_1 near 0.2
 xc2a cmret vbcm cmsrc vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xc1a
 xc2b cmret vbcm cmsrc vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xc1b
 xct1 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 uA in sink units, twice the gain against fold-current mismatch
