@@ -92,13 +92,13 @@ xchopfold fa fb ca cb chop vdd vss exchange wn=0.42 wp=2 lgn=0.35 lgp=0.35 wd=0.
 xchopsink sa sb ya yb chop vdd vss exchange wn=1 wp=0.42 lgn=0.35 lgp=0.35 wd=0.42 $ nfet carries the sinks near 0.2 V, 1.7 kohm at fast_hot against the cascodes' 26 kohm
 
 * common-mode control pair
-xrca fa da vss sky130_fd_pr__res_xhigh_po w=0.35 l=130 $ 0.9 Mohm, drops the drain to cmret's level so that xc1a and xc2a see the same V_DS
-xc1a da cmctl cmsrc vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 80 um2 and long for low CLM, its mismatch is scaled by gm_c/gm_1 near 0.2
-xrcb fb db vss sky130_fd_pr__res_xhigh_po w=0.35 l=130 $ 0.9 Mohm, drops the drain to cmret's level so that xc1b and xc2b see the same V_DS
-xc1b db cmctl cmsrc vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 80 um2 and long for low CLM, its mismatch is scaled by gm_c/gm_1 near 0.2
-xc2a cmret vbcm cmsrc vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xc1a
-xc2b cmret vbcm cmsrc vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xc1b
-xct1 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 uA in sink units, twice the gain against fold-current mismatch
+xrca fa da vss sky130_fd_pr__res_xhigh_po w=0.35 l=81 $ 0.6 Mohm, drops the drain to cmret's level at 1.5 uA so that xc1a and xc2a see the same V_DS
+xc1a da cmctl cmsrc vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 80 um2 at W/L of 5 for gm/ID near 22, since the drain resistors take away the V_DS offset of the shorter L
+xrcb fb db vss sky130_fd_pr__res_xhigh_po w=0.35 l=81 $ 0.6 Mohm, drops the drain to cmret's level at 1.5 uA so that xc1b and xc2b see the same V_DS
+xc1b db cmctl cmsrc vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 80 um2 at W/L of 5 for gm/ID near 22, since the drain resistors take away the V_DS offset of the shorter L
+xc2a cmret vbcm cmsrc vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xc1a
+xc2b cmret vbcm cmsrc vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xc1b
+xct1 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 6 uA in sink units, for the loop's DC gain against fold and tail current mismatch
 xct2 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xct1
 xct3 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xct1
 xct4 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xct1
@@ -106,15 +106,23 @@ xct5 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=2
 xct6 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xct1
 xct7 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xct1
 xct8 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xct1
+xct9 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xct1
+xct10 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xct1
+xct11 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xct1
+xct12 cmsrc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xct1
 xpd1 cmq cmret vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ returns the reference side to the folds, doubling the control gain
 xpd2 cmq cmret vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xpd1
 xpd3 cmq cmret vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xpd1
 xpd4 cmq cmret vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xpd1
-xpdc cmret vbpc cmq vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ holds the return diode at the folds' V_SD
-xpma1 fa cmret vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA in two units, wide enough to stay saturated at the folds' 0.2 V
+xpd5 cmq cmret vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xpd1
+xpd6 cmq cmret vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xpd1
+xpdc cmret vbpc cmq vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ holds the return diode at the folds' V_SD, at the folding cascodes' density for 3 uA
+xpma1 fa cmret vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.5 uA in three units, wide enough to stay saturated at the folds' 0.2 V
 xpma2 fa cmret vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xpma1
-xpmb1 fb cmret vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA in two units, wide enough to stay saturated at the folds' 0.2 V
+xpma3 fa cmret vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xpma1
+xpmb1 fb cmret vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.5 uA in three units, wide enough to stay saturated at the folds' 0.2 V
 xpmb2 fb cmret vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xpmb1
+xpmb3 fb cmret vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xpmb1
 
 * the control pair balances with its gate at vcm, so vbcm and vdc both equal vcm
 rbcm vcm vbcm sky130_fd_pr__res_generic_m1 w=0.5 l=2 $ metal link

@@ -33,8 +33,9 @@ xs15 refcn p2 cmctl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218
 xd15 cmctl p2b cmctl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xd11
 
 * dc path
-xrdp outp cmctl vss sky130_fd_pr__res_xhigh_po w=0.35 l=3390 $ 25 Mohm, with xrdn alone so that cmctl takes the whole output common mode at DC
+xrdp outp cmctl vss sky130_fd_pr__res_xhigh_po w=0.35 l=3390 $ 25 Mohm
 xrdn outn cmctl vss sky130_fd_pr__res_xhigh_po w=0.35 l=3390 $ 25 Mohm
+xrd1 cmctl vdc vss sky130_fd_pr__res_xhigh_po w=0.35 l=3390 $ the conductance of xrdp, so cmctl follows the output common mode by two thirds, as the sense capacitors do against the control gates
 
 * estimated wiring
 cwp1 p1b vss 2f
