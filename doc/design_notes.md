@@ -54,6 +54,45 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The offset window saw the start-up transient through the gate chopper.** The offset bench started from the phase-0 operating point, which holds the core's raw phase current on C_f, about 95 mV on the output in the zero-input window at fast_hot in one sample. That puts V_out/A on the summing nodes, which the gate chopper turns into current. The window gave 0.148% of full scale for that sample, against 0.089% from a run that held zero input for 392 us and took the same average from 352.8 us on. The offset and test-mode benches now hold the outputs together, and the summing nodes together, through bench switches that are closed at the operating point and open 1 ns into the run, so C_f starts empty. The window then gives 0.087% and -0.115% for the two samples tried, against 0.089% and -0.117% after 392 us.
 
+**The output common mode sat 5 mV below vcm, with a spread of 3.5 mV.** In the fresh-clone CI run on commit 54ad0e0, the output common mode of the offset bench's 30 samples (cm_out_mv, the middle of cmdev_out_min and cmdev_out_max) had a mean of -4.7, -5.5 and -4.6 mV and a sigma of 3.4, 3.6 and 3.3 mV at tt, slow_cold and fast_hot, so mean minus 3 sigma reached -16.3 mV against the benches' 20 mV check. A scratch operating-point deck of the channel with phase 0 frozen and p1 high, run with ngspice on the offset bench's netlist order and seeds, put each of the first ten samples at tt 1.0 to 1.2 mV above the bench's figure at a small fraction of its cost. With nominal devices it gave -4.3, -5.6 and -4.0 mV, and a common-mode current of 20 nA into the outputs moved them by 0.82, 0.73 and 0.92 mV, so the loop held the outputs with 22 to 27 uS.
+
+Most of the systematic part came from the control pair. xc1a and xc1b had their drains on the folds at 1.36 V and xc2a and xc2b on cmret at 0.46 V (tt), and channel-length modulation made the cmctl side draw about 5% more at equal gates, which is 2.6 mV at cmctl and 3.9 mV at the outputs. Small V_SD differences between the replicas and the units that they set (xpr at 0.200 V against the folds' 0.191 V, for example) made up the rest. The xhigh_po DC path's voltage coefficient moved the common mode at +10/+10 mV by less than 0.03 mV with nominal devices.
+
+The spread was taken from the change of the output common mode for a 1 mV threshold shift of each MOS in the bias, averager and CMFB, weighted by the kit's threshold mismatch (3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8, over the square root of W L), which is the only MOS mismatch that the kit draws. The weighted sum predicted a sigma of 5.0, 5.3 and 4.9 mV, and gave the operating points of the first three samples at tt within 0.2 mV. The 30 CI seeds happen to fall below that prediction. The largest terms were the replicas that set many units from one, each weighted by the current that it sets. The tail replica and the sink replica took their 0.5 uA from separate iref mirror outputs (xpb3 and xpb1), whose mismatch reached the outputs through 12 units, and xpr with its feed xnb3 set all 20 folding units.
+
+| Sigma at the outputs, slow_cold | Commit 54ad0e0 | Commit 50bb83b |
+|---|---|---|
+| folding-source replica xpr | 3.2 mV | 0.75 mV |
+| tail replica's feed (xpb3, now the folding unit xpt) | 2.3 mV | 1.1 mV |
+| sink replica's feed xpb1 | 2.3 mV | 0.08 mV |
+| feed of xpr, xnb3 | 1.7 mV | 0.40 mV |
+| tail replica xtr | 1.2 mV | 0.68 mV |
+| sink replica xnr | 1.0 mV | 0.04 mV |
+| control pair, four devices | 0.56 mV | 0.56 mV |
+| every MOS | 5.3 mV | 1.8 mV |
+
+**The control pair and the replicas now hold the output common mode.** Three changes were made to the averager. The tail replica takes its 0.5 uA from one folding-source unit at vbp with its own cascode (xpt, xptc), so the tail, the folds and the sinks all scale with the sink replica's current. The errors of xpb1 and xnr then cancel at the outputs, and those of xpr and xnb3 count against 4 uA instead of 10 uA. Resistors of 0.6 Mohm (xrca, xrcb) bring the drains of xc1a and xc1b to within 0.03 V of cmret at the three corners, because the resistance and the pfet thresholds move together (res high at slow_cold, res low at fast_hot). The control pair runs at 6 uA in twelve tail units with W/L of 5 at the same 80 um2 a device, which raises its transconductance from 18 to 33 uS a device at tt, and the return mirror has six diode units and three return units a side. The loop now holds the outputs with 42, 47 and 37 uS at tt, slow_cold and fast_hot, the operating point with nominal devices sits at -0.45, -0.74 and -0.90 mV, and the sensitivities predict a sigma of 1.7, 1.8 and 1.6 mV.
+
+A divider of one in the DC path (no resistor to vdc) was tried first, on commit ef61d52. It gave a sigma of 1.5 to 1.7 mV over the 30 seeds in the operating-point deck, but the startup bench's step then read 24.8% overshoot at tt, because the sense capacitors cannot follow to one against the control gates and the resistors' own capacitance on cmctl. The divider stays at two thirds.
+
+What is left of the mean is switch charge. The p2 switches on cmctl (xs11 and xs15 with their dummies) leave net charge on cmctl at every cycle, and the clocked output common mode settles about 1.9 mV below the operating point. In offset sample 1 at tt on commit 54ad0e0 (window -5.4 to -8.5 mV), removing the refresh capacitors left the window at -5.3 to -7.9 mV, while removing those switches as well, or holding p1 and p2, brought it to -5.2 to -6.6 mV. The offset bench's window now sits about 1.3 to 1.6 mV below the operating point.
+
+The offset's spread grew at every corner, mostly in the gate chopper's current (a sigma of 0.034% of full scale before and 0.051% after at fast_hot) and the core's summing-node current (0.050% and 0.062%), and the stretch row is now met with 0.29% at fast_hot. The samples are new draws, because every instance after xpt takes its mismatch in a new order, and the share of the stronger control pair in this was not isolated.
+
+| Offset bench, 30 samples | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| cm_out_mv mean, commit 54ad0e0 | -4.74 | -5.47 | -4.64 |
+| cm_out_mv sigma, commit 54ad0e0 | 3.42 | 3.61 | 3.29 |
+| cm_out_mv mean - 3 sigma, commit 54ad0e0 | -14.99 | -16.31 | -14.52 |
+| cm_out_mv mean, commit 50bb83b | -1.81 | -1.61 | -2.35 |
+| cm_out_mv sigma, commit 50bb83b | 1.42 | 1.51 | 1.38 |
+| cm_out_mv mean - 3 sigma, commit 50bb83b | -6.06 | -6.14 | -6.51 |
+| cm_out_mv mean + 3 sigma, commit 50bb83b | +2.45 | +2.91 | +1.80 |
+| offset_pct 3 sigma, commit 54ad0e0 | 0.164 | 0.111 | 0.231 |
+| offset_pct 3 sigma, commit 50bb83b | 0.197 | 0.124 | 0.290 |
+
+The figures for commit 54ad0e0 come from its fresh-clone CI run, and those for commit 50bb83b from `signoff sim signoff/detector.toml offset --samples 30` at each corner. The other benches were run once at the three corners (`signoff sim` of function, stability, startup, noise, switches and linearity, and testmode with 10 samples). Supply current at tt rose from 28.6 to 30.7 uA. The startup bench's cm_error went from -6.3, -6.7 and -6.2 mV to -2.6, -2.1 and -3.2 mV and its step overshoot from 4.2, 5.1 and 4.4% to 6.7, 7.8 and 6.0% at tt, slow_cold and fast_hot. The input common-mode loop's margin went from 56.0, 61.0 and 54.1 degrees to 59.0, 60.3 and 59.3 degrees, and the OTA's phase margin moved by less than 0.4 degrees. Noise (0.188% at fast_hot), full scale, the quadrant error, the effective gain, the p2 kicks, the switches' resistance and the nonlinearity (0.253% at slow_cold with the silicon swing, against 0.249%) moved by less than 2% of their values.
+
 ## Layout
 
 **The generators drew every device at the origin.** `sky130::sky130_fd_pr__nfet_01v8_draw` resets the box before it draws, so a device cannot be placed by the box. Each unit device is drawn into a cell of its own and placed as an instance, and the layout script reads its stripes and gate contacts back from the saved cell.
