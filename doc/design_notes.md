@@ -91,7 +91,7 @@ The offset's spread grew at every corner, mostly in the gate chopper's current (
 | offset_pct 3 sigma, commit 54ad0e0 | 0.164 | 0.111 | 0.231 |
 | offset_pct 3 sigma, commit 50bb83b | 0.197 | 0.124 | 0.290 |
 
-The figures for commit 54ad0e0 come from its fresh-clone CI run, and those for commit 50bb83b from `signoff sim signoff/detector.toml offset --samples 30` at each corner. The other benches were run once at the three corners (`signoff sim` of function, stability, startup, noise, switches, linearity, sine and model, and testmode with 10 samples), and testmode_clocked at tt. Supply current at tt rose from 28.6 to 30.7 uA. The startup bench's cm_error went from -6.3, -6.7 and -6.2 mV to -2.6, -2.1 and -3.2 mV and its step overshoot from 4.2, 5.1 and 4.4% to 6.7, 7.8 and 6.0% at tt, slow_cold and fast_hot. The input common-mode loop's margin went from 56.0, 61.0 and 54.1 degrees to 59.0, 60.3 and 59.3 degrees, and the OTA's phase margin moved by less than 0.4 degrees. Noise (0.188% at fast_hot), full scale, the quadrant error, the effective gain, the p2 kicks, the switches' resistance and the nonlinearity (0.253% at slow_cold with the silicon swing, against 0.249%) moved by less than 2% of their values, and so did the sine mean and the model's error. The test-mode error's worst sample grew from 0.09, 0.06 and 0.11% to 0.16, 0.10 and 0.23% of full scale at tt, slow_cold and fast_hot, against 0.6%.
+The figures for commit 54ad0e0 come from its fresh-clone CI run, and those for commit 50bb83b from `signoff sim signoff/detector.toml offset --samples 30` at each corner. The other benches were run once at the three corners (`signoff sim` of function, stability, startup, noise, switches, linearity, sine and model, and testmode with 10 samples), and testmode_clocked at tt. Supply current at tt rose from 28.6 to 30.7 uA. The startup bench's cm_error went from -6.3, -6.7 and -6.2 mV to -2.6, -2.1 and -3.2 mV and its step overshoot from 4.2, 5.1 and 4.4% to 6.7, 7.8 and 6.0% at tt, slow_cold and fast_hot. The input common-mode loop's margin went from 56.0, 61.0 and 54.1 degrees to 59.0, 60.3 and 59.3 degrees, and the OTA's phase margin moved by less than 0.4 degrees. Noise (0.188% at fast_hot), full scale, the quadrant error, the effective gain, the p2 kicks, the switches' resistance and the nonlinearity (0.253% at slow_cold with the silicon swing, against 0.249%) moved by less than 2% of their values, and the sine mean and the model's error (0.024% of full scale at slow_cold) by less than 3%. The test-mode error's worst sample grew from 0.09, 0.06 and 0.11% to 0.16, 0.10 and 0.23% of full scale at tt, slow_cold and fast_hot, against 0.6%.
 
 ## Layout
 
