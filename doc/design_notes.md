@@ -87,7 +87,7 @@ A divider of one in the DC path (no resistor to vdc) was tried first, on commit 
 
 What is left of the mean is switch charge. The p2 switches on cmctl (xs11 and xs15 with their dummies) leave net charge on cmctl at every cycle, and the clocked output common mode settles about 1.9 mV below the operating point. In offset sample 1 at tt on commit 54ad0e0 (window -5.4 to -8.5 mV), removing the refresh capacitors left the window at -5.3 to -7.9 mV, while removing those switches as well, or holding p1 and p2, brought it to -5.2 to -6.6 mV. The offset bench's window now sits about 1.3 to 1.6 mV below the operating point.
 
-The offset's spread grew at every corner, mostly in the gate chopper's current (a sigma of 0.034% of full scale before and 0.051% after at fast_hot) and the core's summing-node current (0.050% and 0.062%), and the stretch row is now met with 0.29% at fast_hot. The samples are new draws, because every instance after xpt takes its mismatch in a new order, and the share of the stronger control pair in this was not isolated.
+The offset's 3-sigma figure at fast_hot came out at 0.290% of full scale in these samples, against 0.231% on commit 54ad0e0, with the gate chopper's term at a sigma of 0.051% against 0.034%. The devices added to the averager change every sample's draw, because every instance after xpt takes its mismatch in a new order, so the two runs compare different draws rather than the same devices. A second draw of 30 samples at fast_hot (`signoff sim signoff/detector.toml offset --corner fast_hot --samples 30 --seed 2`, on commit 54ad0e0 and on the merged circuit of commit 25ed19b) gave an offset sigma of 0.075% of full scale before and 0.078% after, the gate chopper's term 0.039% and 0.040%, and 3-sigma figures of 0.243% and 0.280%. In that draw commit 54ad0e0 also lost one sample, which the bench refused with its output common mode at -20.2 mV. The model bench's 30 clocked averager draws give the gate chopper's current a sigma of 11.0 pA at fast_hot, against 14.4 pA before. No change of the spread was found beyond the sampling error of a sigma from 30 draws (about 13%), and the stretch row at fast_hot is met with 0.01% of full scale to spare in CI's draw and 0.02% in the second.
 
 | Offset bench, 30 samples | tt | slow_cold | fast_hot |
 |---|---|---|---|
