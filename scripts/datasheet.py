@@ -27,6 +27,7 @@ CHARACTERISTICS = [
     ("offset with R_f at its silicon value, 3 sigma", "% of FS", "offset.offset_silicon_pct", "3sigma",
      "extracted core", 2),
     ("offset predicted by the model, 3 sigma", "% of FS", "model.offset_3sigma_pct", "value", "model", 2),
+    ("output common mode from vcm, 3 sigma", "mV", "offset.cm_out_mv", "3sigma", "extracted core", 1),
     ("raw offset, frozen phase 0 at zero input, sigma", "% of FS", "testmode.raw_offset_pct", "sigma",
      "extracted core", 2),
     ("equalization ratio, raw sigma over equalized sigma", "ratio", ("testmode.raw_offset_pct", "offset.offset_pct"),

@@ -17,6 +17,7 @@ SAMPLES = {
     "offset.offset_silicon_pct": {corner: (0.1, 0.2, 0.3) for corner in datasheet.CORNERS},
     "offset.ota_remainder_pct": {corner: (-0.1, -0.3, -0.2) for corner in datasheet.CORNERS},
     "offset.chopper_current_pct": {corner: (0.0, 0.2, 0.1) for corner in datasheet.CORNERS},
+    "offset.cm_out_mv": {corner: (-2.0, -1.0, -3.0) for corner in datasheet.CORNERS},
     "offset.ripple_zero_mv": {"tt": (9.0, 4.0, 3.0), "slow_cold": (3.0, 4.0, 9.0), "fast_hot": (4.0, 9.0, 3.0)},
     "offset.ripple_zero_pct": {"tt": (3.0, 1.0, 0.5), "slow_cold": (0.5, 1.0, 3.0), "fast_hot": (1.0, 3.0, 0.5)},
     "testmode.testmode_error_pct": {corner: (-0.1, -0.2, -0.3) for corner in datasheet.CORNERS},
@@ -166,3 +167,8 @@ def test_recorded_samples_at_tt(tmp_path):
     assert figure("median", "offset.ripple_zero_mv") == pytest.approx(13.4346)
     assert figure("sigma", "testmode.raw_offset_pct") == pytest.approx(28.942, abs=1e-3)
     assert figure("sigma ratio", "testmode.raw_offset_pct", "offset.offset_pct") == pytest.approx(34.716, abs=1e-3)
+
+
+def test_output_common_mode_keeps_the_side_farther_from_vcm(spec):
+    lines = datasheet.characteristics(spec)
+    assert "| -5.0 | -5.0 | -5.0 |" in row(lines, "output common mode from vcm, 3 sigma", "mV")
