@@ -127,3 +127,8 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - serious
      - The differential loop is broken at the bench's own zero-volt sources on the gate links (vgatep, vgaten in benches/channel.inc), by voltage and then current injection, and the input common-mode loop at vloadbias as before. The stability bench prints the averager's supply current from a zero-volt source in the channel's wiring in place of the pair's current. The switches bench reads every on-resistance at ports, the CMFB's as the refresh path from the output to cmctl, which includes the cmctl switch and is therefore stricter. No bench reads a device or node inside a leaf block.
      - phase_margin and cm_stability at every corner, equal to five digits before and after the change (`signoff sim signoff/detector.toml stability` on commits 54ad0e0 and 5febbef); the folding chopper's fault, which reads -95.5, -95.2 and -96.6 degrees; switch_x, switch_y, switch_out and switch_cmfb at every corner (design notes).
+   * - W5
+     - The CI budget did not close on the plan's own costs. From 159 processor-minutes, the wake-up bench, the power-down rows, four block configurations, the macro, a layout fault and the extracted blocks' parasitics add 60 to 100, against 190, and processor-minutes differ about threefold between machines (159 and 458 for commit 54ad0e0).
+     - serious
+     - The budget is a ratio against commit 54ad0e0 measured on one machine, and the saving is banked before power-down: the start-up bench clocks for 342 us instead of 1092 us and stops its clock by a pulse count, the offset bench takes full scale over one period, and the sine and function benches loosen their step or tolerance where their figures held (design notes). The measured ratio is 0.94, not 0.7, because the centred output common mode made every simulation of the averager about 14% dearer, and it stands in signoff/pending.
+     - the processor time that .ci/run prints, in fresh-clone runs of commits 54ad0e0 and 78264c7 on one machine (147.5 and 138.7 processor-minutes).

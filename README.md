@@ -14,7 +14,7 @@ liege-square is a band-power detector IP for a vibration-sensor chip on SKY130 w
 
 ## Results
 
-Every figure below is the worst over the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), from one fresh-clone run of `.ci/run` with an empty HOME (`make test`, which runs `signoff run` on signoff/detector.toml and signoff/core.toml) on commit 135b918. The core is simulated as extracted from its layout (Magic, capacitance only), and the bias, averager, CMFB and input matrices as schematics with junction areas and estimated wire loads. Offset uses 30 mismatch samples a corner and test mode 10. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice. That run took 1884 s on 8 cores and 159 processor-minutes, as .ci/run prints them, against a budget of 190, which keeps a machine of two cores near 100 minutes.
+Every figure below is the worst over the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), from one fresh-clone run of `.ci/run` with an empty HOME (`make test`, which runs `signoff run` on signoff/detector.toml and signoff/core.toml) on commit 78264c7. The core is simulated as extracted from its layout (Magic, capacitance only), and the bias, averager, CMFB and input matrices as schematics with junction areas and estimated wire loads. Offset uses 30 mismatch samples a corner and test mode 10. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice. That run took 1536 s on 8 cores and 138.7 processor-minutes, as .ci/run prints them, where a fresh-clone run of commit 54ad0e0 took 1776 s and 147.5 processor-minutes on the same machine. The ratio of 0.94 misses the target of 0.7, which stands in `signoff/pending` (doc/design_notes.md).
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
@@ -23,23 +23,24 @@ Every figure below is the worst over the three corners of the specification (tt:
 | nonlinearity, each input over +/-10 mV | at most 3% | 0.19% | slow_cold | extracted core |
 | nonlinearity, core alone in signoff/core.toml | at most 3% | 0.19% | slow_cold | extracted core |
 | nonlinearity with silicon's R_f at -40 C (headroom_cold) | at most 3% | 0.25% | slow_cold | extracted core |
-| offset plus feedthrough, 3 sigma of 30 samples | within 1% | -0.23% | fast_hot | extracted core |
-| offset, stretch row | within 0.3% | -0.23%, met | fast_hot | extracted core |
-| offset with R_f at its silicon value, 85 C | within 1% | -0.23% | fast_hot | extracted core |
-| chopped OTA remainder and gate chopper's current, 3 sigma | part of the offset | 0.04% and -0.11% | fast_hot | extracted core |
-| offset predicted by the model, 3 sigma (the chopped OTA alone) | | 0.17% | fast_hot | model, from block simulations |
-| equalization ratio, raw frozen sigma over equalized sigma | | 340 to 449 | fast_hot to slow_cold | extracted core |
+| offset plus feedthrough, 3 sigma of 30 samples | within 1% | -0.29% | fast_hot | extracted core |
+| offset, stretch row | within 0.3% | -0.29%, met | fast_hot | extracted core |
+| offset with R_f at its silicon value, 85 C | within 1% | -0.29% | fast_hot | extracted core |
+| chopped OTA remainder and gate chopper's current, 3 sigma | part of the offset | 0.04% and 0.16% | fast_hot | extracted core |
+| offset predicted by the model, 3 sigma (the chopped OTA alone) | | 0.14% | fast_hot | model, from block simulations |
+| output common mode from vcm, 3 sigma of 30 samples (project row) | within 10 mV | -6.5 mV | fast_hot | extracted core |
+| equalization ratio, raw frozen sigma over equalized sigma | | 261 to 393 | fast_hot to slow_cold | extracted core |
 | output noise 1 to 100 Hz, frozen phase 0 | at most 0.2% rms | 0.188% | fast_hot | extracted core |
-| test mode, four frozen phases less equalized | within 0.6% | 0.11% | fast_hot | extracted core |
-| OTA phase margin, voltage and current injection, choppers in the loop | at least 55 degrees | 83.4 | fast_hot | extracted core |
-| input common-mode loop margin | at least 45 degrees | 54.1 | fast_hot | extracted core |
-| OTA gain with equalization running, of its frozen gain | at least 0.909 | 0.946 | slow_cold | extracted core |
+| test mode, four frozen phases less equalized | within 0.6% | 0.23% | fast_hot | extracted core |
+| OTA phase margin, voltage and current injection at the gate links, choppers in the loop | at least 55 degrees | 83.1 | fast_hot | extracted core |
+| input common-mode loop margin | at least 45 degrees | 59.0 | tt | extracted core |
+| OTA gain with equalization running, of its frozen gain | at least 0.909 | 0.944 | fast_hot | extracted core |
 | output kick at a p2 edge, at the output / at the summing nodes | at most 0.21% / 0.12% | 0.156% / 0.101% | slow_cold | extracted core |
-| output ripple peak to peak over one period, +10/+10 mV / zero input (largest of 30) | | 1.03% / 2.25% of full scale (3.7 / 8.3 mV) | fast_hot | extracted core |
-| CMFB overshoot after a common-mode step | at most 25% (20% project row) | 5.1% | slow_cold | extracted core |
-| common-mode error after start-up and a stopped clock | within 20 mV | -6.7 mV | slow_cold | extracted core |
-| supply current, equalization running | at most 40 uA | 28.6 uA | tt | extracted core |
-| switch on-resistance X / Y / output matrix / CMFB | 5 / 5 / 100 / 100 kohm | 1.29 / 1.05 / 22.2 / 37.9 | slow_cold | schematic |
+| output ripple peak to peak over one period, +10/+10 mV / zero input (largest of 30) | | 1.03% / 2.52% of full scale (3.7 / 9.2 mV) | fast_hot | extracted core |
+| CMFB overshoot after a common-mode step | at most 25% (20% project row) | 7.8% | slow_cold | extracted core |
+| common-mode error after start-up and a stopped clock | within 20 mV | -3.2 mV | fast_hot | extracted core |
+| supply current, equalization running | at most 40 uA | 30.7 uA | tt | extracted core |
+| switch on-resistance X / Y / output matrix, CMFB refresh path resistance | 5 / 5 / 100 / 100 kohm | 1.29 / 1.05 / 22.4 / 75.8 | slow_cold | schematic |
 | sine mean against half the DC full scale | within 3% | 0.35% | slow_cold | extracted core |
 | Python model against the transistors on the linearity sweep | at most 2% | 0.024% | slow_cold | model, from block simulations |
 | full scale predicted by the model (project row) | 0.54 to 0.66 V at tt | 0.596 V | tt | model, from block simulations |
@@ -49,9 +50,9 @@ Every figure below is the worst over the three corners of the specification (tt:
 | sequencer through the stock OpenROAD flow on sky130hd: route violations | none | 0 | | OpenROAD |
 | worst setup and hold slack at the slow and fast corners, 5% derate | at least 0 | 9.985 and 0.137 ns | fast | OpenROAD |
 
-Each block's shortest bench was also run at the crossings of the supply and temperature ranges (`make crossings`, on the circuit of commit 135b918), where every row held at every corner is met (doc/crossings.md).
+Each block's shortest bench was also run at the crossings of the supply and temperature ranges (`make crossings`, on the circuit of commit 135b918), where every row held at every corner is met (doc/crossings.md). The crossings were not rerun on the averager of commit 78264c7.
 
-Both configurations end in `SIGNOFF PASS` in that run. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints. It holds the averager, CMFB, bias and input matrices, which are schematics with estimated wire loads until they are drawn.
+Both configurations end in `SIGNOFF PASS` in that run. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints. It holds the averager, CMFB, bias and input matrices, which are schematics with estimated wire loads until they are drawn, and CI's processor time, which is above its target.
 
 The datasheet (doc/datasheet.md) gives every figure at each corner, with its curves in doc/plots/, written by `make datasheet` from the same run.
 

@@ -2,7 +2,7 @@
 
 The channel squares a band-passed sensor signal and delivers its average as a differential voltage. The same differential signal drives the X and Y inputs, each at its own common mode, and a weak-inversion MOS Gilbert cell multiplies them. Its differential output current passes an output exchange matrix into the virtual ground of a folded-cascode OTA, whose feedback resistors R_f set the gain and whose feedback capacitors C_f set an averaging time constant of about 80 us. Exchange matrices on X, Y and the output swap their inputs in four phases, so that the offsets and feedthrough of the cell and its loads change sign within every 10 us period and average out. Three more exchange matrices chop the OTA on so. A switched-capacitor loop with a DC path holds the output common mode. A synthesisable sequencer derives the phases from a 1.6 MHz clock and can freeze them for production test.
 
-The channel is built on SKY130 with 1.8 V devices. At the typical corner it draws about 29 uA and gives about 0.6 V full scale for +10 mV on both inputs, as the table of electrical characteristics gives in full.
+The channel is built on SKY130 with 1.8 V devices. At the typical corner it draws about 31 uA and gives about 0.6 V full scale for +10 mV on both inputs, as the table of electrical characteristics gives in full.
 
 ## Block diagram
 
@@ -59,45 +59,46 @@ Full scale goes as 1/T² through U_T and with R_f. ngspice drops the temperature
 Each figure is the value at the corner of the column, from the run named above the table. tt is typical process at 1.8 V and 27 C. slow_cold is slow process at 1.71 V and -40 C with high resistors and capacitors, and fast_hot is fast process at 1.89 V and 85 C with low resistors and capacitors. "extracted core" means the core simulated from its layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Offset is taken over 30 mismatch samples a corner and test mode over 10. The bench column names the bench that gives each figure and, for a statistic over mismatch samples, their number. At zero input the offset is the sum of three terms: R_f times the core's averaged current, R_f times the gate chopper's averaged current, and the chopped OTA remainder, which is the averaged differential voltage left between the summing nodes. The equalization ratio is the sigma of the raw offset over the test-mode samples divided by the sigma of the equalized offset over the offset samples at the same corner. Noise is an estimate from .noise in the frozen phase 0, because ngspice has no periodic noise analysis, with the thermal noise of R_f added by the bench.
 
 <!-- characteristics: written by scripts/datasheet.py -->
-From fresh-clone CI run (make test, signoff run of signoff/detector.toml) on commit 135b918.
+From fresh-clone CI run (make test, signoff run of signoff/detector.toml) on commit 78264c7.
 
 | characteristic | unit | tt | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
 | full scale, +10/+10 mV, equalized | V | 0.595 | 1.000 | 0.364 | extracted core | function |
 | quadrant error at +/-10 mV | % of FS | 0.23 | 0.16 | 0.29 | extracted core | function |
 | nonlinearity, each input over +/-10 mV | % of FS | 0.13 | 0.19 | 0.09 | extracted core | linearity |
-| offset plus feedthrough, 3 sigma | % of FS | -0.16 | -0.11 | -0.23 | extracted core | offset, 30 samples |
-| chopped OTA remainder, 3 sigma | % of FS | 0.01 | 0.00 | 0.04 | extracted core | offset, 30 samples |
-| gate chopper current times R_f, 3 sigma | % of FS | -0.07 | -0.04 | -0.11 | extracted core | offset, 30 samples |
-| offset with R_f at its silicon value, 3 sigma | % of FS | -0.16 | -0.11 | -0.23 | extracted core | offset, 30 samples |
-| offset predicted by the model, 3 sigma | % of FS | 0.10 | 0.05 | 0.17 | model | model |
-| raw offset, frozen phase 0 at zero input, sigma | % of FS | 19.11 | 15.36 | 23.26 | extracted core | testmode, 10 samples |
-| equalization ratio, raw sigma over equalized sigma | ratio | 393.0 | 449.2 | 340.4 | extracted core | testmode over offset, 10 and 30 samples |
-| test mode, four frozen phases less equalized, worst sample | % of FS | 0.09 | 0.06 | 0.11 | extracted core | testmode, 10 samples |
+| offset plus feedthrough, 3 sigma | % of FS | -0.20 | -0.12 | -0.29 | extracted core | offset, 30 samples |
+| chopped OTA remainder, 3 sigma | % of FS | -0.01 | -0.01 | 0.04 | extracted core | offset, 30 samples |
+| gate chopper current times R_f, 3 sigma | % of FS | 0.10 | 0.05 | 0.16 | extracted core | offset, 30 samples |
+| offset with R_f at its silicon value, 3 sigma | % of FS | -0.20 | -0.12 | -0.29 | extracted core | offset, 30 samples |
+| offset predicted by the model, 3 sigma | % of FS | 0.09 | 0.04 | 0.14 | model | model |
+| output common mode from vcm, 3 sigma | mV | -6.0 | -6.1 | -6.5 | extracted core | offset, 30 samples |
+| raw offset, frozen phase 0 at zero input, sigma | % of FS | 19.12 | 15.37 | 23.27 | extracted core | testmode, 10 samples |
+| equalization ratio, raw sigma over equalized sigma | ratio | 313.1 | 393.0 | 260.6 | extracted core | testmode over offset, 10 and 30 samples |
+| test mode, four frozen phases less equalized, worst sample | % of FS | 0.16 | 0.10 | 0.23 | extracted core | testmode, 10 samples |
 | output noise 1 to 100 Hz, frozen phase 0 | % of FS rms | 0.149 | 0.113 | 0.188 | extracted core | noise |
 | output noise 1 to 100 Hz, equalized estimate | % of FS rms | 0.032 | 0.021 | 0.045 | extracted core | noise |
 | output ripple at +10/+10 mV, peak to peak | mV | 4.93 | 6.98 | 3.74 | extracted core | function |
 | output ripple at +10/+10 mV, peak to peak | % of FS | 0.83 | 0.70 | 1.03 | extracted core | function |
-| output ripple at zero input, peak to peak, largest sample | mV | 8.41 | 8.76 | 8.30 | extracted core | offset, 30 samples |
-| output ripple at zero input, peak to peak, largest sample | % of FS | 1.40 | 0.86 | 2.25 | extracted core | offset, 30 samples |
-| output ripple at zero input, peak to peak, median sample | mV | 4.00 | 4.02 | 4.01 | extracted core | offset, 30 samples |
-| output ripple at zero input, peak to peak, median sample | % of FS | 0.66 | 0.40 | 1.09 | extracted core | offset, 30 samples |
-| OTA phase margin | degrees | 84.5 | 84.8 | 83.4 | extracted core | stability |
-| input common-mode loop phase margin | degrees | 56.0 | 61.0 | 54.1 | extracted core | stability |
-| OTA gain, equalized over frozen | ratio | 0.949 | 0.946 | 0.946 | extracted core | function |
+| output ripple at zero input, peak to peak, largest sample | mV | 9.27 | 9.62 | 9.20 | extracted core | offset, 30 samples |
+| output ripple at zero input, peak to peak, largest sample | % of FS | 1.57 | 0.97 | 2.52 | extracted core | offset, 30 samples |
+| output ripple at zero input, peak to peak, median sample | mV | 4.29 | 4.36 | 4.25 | extracted core | offset, 30 samples |
+| output ripple at zero input, peak to peak, median sample | % of FS | 0.72 | 0.44 | 1.17 | extracted core | offset, 30 samples |
+| OTA phase margin | degrees | 84.3 | 84.6 | 83.1 | extracted core | stability |
+| input common-mode loop phase margin | degrees | 59.0 | 60.3 | 59.3 | extracted core | stability |
+| OTA gain, equalized over frozen | ratio | 0.948 | 0.946 | 0.944 | extracted core | function |
 | output step at a p2 edge | % of FS | 0.145 | 0.156 | 0.132 | extracted core | function |
-| CMFB overshoot after a common-mode step | % of step | 4.2 | 5.1 | 4.4 | extracted core | startup |
-| common-mode error after start-up and a stopped clock | mV | -6.3 | -6.7 | -6.2 | extracted core | startup |
-| supply current, equalization running | uA | 28.6 | 27.7 | 29.8 | extracted core | function |
+| CMFB overshoot after a common-mode step | % of step | 6.7 | 7.8 | 6.0 | extracted core | startup |
+| common-mode error after start-up and a stopped clock | mV | -2.6 | -2.1 | -3.2 | extracted core | startup |
+| supply current, equalization running | uA | 30.7 | 29.6 | 31.9 | extracted core | function |
 | sine mean against half the DC full scale | % | 0.25 | 0.35 | 0.19 | extracted core | sine |
 | R_f as simulated (no temperature coefficient) | Mohm | 12.69 | 14.59 | 10.78 | extracted core | function |
 | X input common mode, vxcm | V | 0.663 | 0.766 | 0.568 | extracted core | stability |
 | Y input common mode, vycm | V | 0.958 | 1.082 | 0.835 | extracted core | stability |
 | on-resistance, X matrix | kohm | 0.85 | 1.29 | 0.71 | schematic | switches |
 | on-resistance, Y matrix | kohm | 0.61 | 1.05 | 0.48 | schematic | switches |
-| on-resistance, output matrix | kohm | 11.3 | 22.2 | 8.1 | schematic | switches |
-| on-resistance, CMFB switches | kohm | 19.0 | 37.9 | 13.7 | schematic | switches |
-| model against transistors, largest difference | % of FS | 0.014 | 0.024 | 0.010 | model | model |
+| on-resistance, output matrix | kohm | 11.3 | 22.4 | 8.1 | schematic | switches |
+| resistance, CMFB refresh path | kohm | 41.2 | 75.8 | 30.9 | schematic | switches |
+| model against transistors, largest difference | % of FS | 0.014 | 0.024 | 0.011 | model | model |
 | full scale predicted by the model | V | 0.596 | 1.001 | 0.365 | model | model |
 
 | logic and flow | value |

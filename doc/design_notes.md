@@ -87,7 +87,7 @@ A divider of one in the DC path (no resistor to vdc) was tried first, on commit 
 
 What is left of the mean is switch charge. The p2 switches on cmctl (xs11 and xs15 with their dummies) leave net charge on cmctl at every cycle, and the clocked output common mode settles about 1.9 mV below the operating point. In offset sample 1 at tt on commit 54ad0e0 (window -5.4 to -8.5 mV), removing the refresh capacitors left the window at -5.3 to -7.9 mV, while removing those switches as well, or holding p1 and p2, brought it to -5.2 to -6.6 mV. The offset bench's window now sits about 1.3 to 1.6 mV below the operating point.
 
-The offset's 3-sigma figure at fast_hot came out at 0.290% of full scale in these samples, against 0.231% on commit 54ad0e0, with the gate chopper's term at a sigma of 0.051% against 0.034%. The devices added to the averager change every sample's draw, because every instance after xpt takes its mismatch in a new order, so the two runs compare different draws rather than the same devices. A second draw of 30 samples at fast_hot (`signoff sim signoff/detector.toml offset --corner fast_hot --samples 30 --seed 2`, on commit 54ad0e0 and on the merged circuit of commit 25ed19b) gave an offset sigma of 0.075% of full scale before and 0.078% after, the gate chopper's term 0.039% and 0.040%, and 3-sigma figures of 0.243% and 0.280%. In that draw commit 54ad0e0 also lost one sample, which the bench refused with its output common mode at -20.2 mV. The model bench's 30 clocked averager draws give the gate chopper's current a sigma of 11.0 pA at fast_hot, against 14.4 pA before. No change of the spread was found beyond the sampling error of a sigma from 30 draws (about 13%), and the stretch row at fast_hot is met with 0.01% of full scale to spare in CI's draw and 0.02% in the second.
+The offset's 3-sigma figure at fast_hot came out at 0.290% of full scale in these samples, against 0.231% on commit 54ad0e0, with the gate chopper's term at a sigma of 0.051% against 0.034%. The devices added to the averager change every sample's draw, because every instance after xpt takes its mismatch in a new order, so the two runs compare different draws rather than the same devices. A second draw of 30 samples at fast_hot (`signoff sim signoff/detector.toml offset --corner fast_hot --samples 30 --seed 2`, on commit 54ad0e0 and on the merged circuit of commit 25ed19b) gave an offset sigma of 0.075% of full scale before and 0.078% after, the gate chopper's term 0.039% and 0.040%, and 3-sigma figures of 0.243% and 0.280%. In that draw commit 54ad0e0 also lost one sample, which the bench refused with its output common mode at -20.2 mV. The model bench's 30 clocked averager draws give the gate chopper's current a sigma of 11.0 pA at fast_hot, against 14.4 pA before. No change of the spread was found beyond the sampling error of a sigma from 30 draws (about 13%), and the stretch row at fast_hot is met with 0.01% of full scale to spare in CI's draw and 0.02% in the second. Test mode moved the same way in the fresh-clone CI runs of commits 54ad0e0 and 78264c7: over its 10 samples at fast_hot the sigma of testmode_error_pct went from 0.065 to 0.094% of full scale and the worst sample from 0.11 to 0.23% (limit 0.6%), and at tt from 0.049 to 0.066%. These are new draws as well, and no second draw of test mode was run, so a share of the stronger control pair in the spread is neither shown nor ruled out.
 
 | Offset bench, 30 samples | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -194,7 +194,23 @@ reltol = 1e-3 in the deck cut the run at tt to 109 s, but moved cm_error_mv by 0
 
 trtol changed neither a figure nor a time point, because the step in the offset bench is set by the breakpoints of the clock and sequencer edges and by the 50 ns cap, never by the truncation error. The 100 ns cap saved only 4% of the points, since most steps fall between edges closer than that. Gear took 18 to 19% more points. The model's clocked decks keep their 20 ns steps, since the gate chopper's current in each draw, about 10 pA, is a charge balance.
 
-**CI's processor time after the cheaper benches.** In the CI run of commit 54ad0e0 on this machine, the detector's runs took about 3456 s for the offset bench, 2321 s for start-up, 1072 s for the model (273 s of it in its fault), 863 s for test mode, 466 s for sine and 324 s for function, each run on one core. Scaled by the side-by-side ratios above, start-up falls to about 590 s, offset to about 2550 s, sine to about 250 s and function to about 290 s, which is about 48 processor-minutes less, or about 99.5 of the 147.5 processor-minutes, about 0.67 of that run. The offset bench's 90 samples now hold about 43% of CI's processor time, the model 18%, test mode 14% and start-up 10%. The start-up bench no longer sets the end of the run. No CI run has been made on these changes yet, so the estimate stands until one is.
+**CI's processor time fell to 0.94 of commit 54ad0e0's, not to 0.7.** The estimate below was made before the output common mode was centred. In the CI run of commit 54ad0e0 on this machine, the detector's runs took about 3456 s for the offset bench, 2321 s for start-up, 1072 s for the model (273 s of it in its fault), 863 s for test mode, 466 s for sine and 324 s for function, each run on one core. Scaled by the side-by-side ratios above, start-up falls to about 590 s, offset to about 2550 s, sine to about 250 s and function to about 290 s, which is about 48 processor-minutes less, or about 99.5 of the 147.5 processor-minutes, about 0.67 of that run. The offset bench's 90 samples now hold about 43% of CI's processor time, the model 18%, test mode 14% and start-up 10%. The start-up bench no longer sets the end of the run.
+
+Two fresh-clone runs of .ci/run with an empty HOME were then made on this machine one after the other, with nothing else running. Commit 54ad0e0 took 1776 s and 147.5 processor-minutes as .ci/run prints them. Its spec group took 1416 s and ended on the start-up bench's three runs, which ran alone for the last 8 minutes, and its faults took 275 s. Commit 78264c7, with the cheaper benches, the stability bench read at ports and the centred output common mode, took 1536 s and 138.7 processor-minutes, or 0.94 of the first. Its spec group took 1053 s and ended on the model bench's three runs (about 6 minutes each), and its faults took 358 s, most of it the model bench's rerun at tt under the three-tail-units fault. The wall times of each bench's runs, added up, were:
+
+| bench | runs | commit 54ad0e0 | commit 78264c7 |
+|---|---|---|---|
+| offset | 90 | 57.6 min | 65.3 min |
+| startup | 3 | 38.7 min | 12.1 min |
+| model | 3 | 13.3 min | 18.3 min |
+| testmode | 30 | 14.4 min | 16.4 min |
+| sine | 3 | 7.8 min | 5.7 min |
+| function | 3 | 5.3 min | 6.5 min |
+| every other bench | 16 | 3.9 min | 4.9 min |
+
+The estimate missed for two reasons. The centred common mode made every simulation of the averager dearer. Two offset samples at fast_hot, run as four commands side by side on two cores each, took 109 processor-seconds on commit 54ad0e0, 100 s on commit e3fcda7, 88 s with the benches of e3fcda7 and the averager of 54ad0e0, and 89 s with the averager of e3fcda7 but its drain resistors xrca and xrcb taken as metal links. The new averager therefore costs about 14% in every channel simulation, and most of that is its two xhigh_po drain resistors, which the model bench's averager decks feel most. The rest is the machine's own spread, which reached 25% between fresh-clone runs of one tree (177 to 222 processor-minutes, above). With the start-up bench short, all eight cores stay busy to the end of the spec group, where the earlier run had three of them busy for its last 8 minutes.
+
+The offset bench's 90 samples now hold about half of CI's processor time, the model bench 14% and the test-mode bench 13%. Their time points are set by the breakpoints of the clock and sequencer edges, since the 50 ns cap and trtol moved neither their count nor a figure. The target of 0.7 is not reached, and it stands in signoff/pending. Levers not yet tried are a kit resistor cheaper to simulate than xhigh_po for the control pair's drains, or a level shift that matches its drain voltages without one, and fewer breakpoints from edges that no analog device sees.
 
 ## Sequencer verification
 
