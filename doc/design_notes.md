@@ -210,7 +210,7 @@ Two fresh-clone runs of .ci/run with an empty HOME were then made on this machin
 
 The estimate missed for two reasons. The centred common mode made every simulation of the averager dearer. Two offset samples at fast_hot, run as four commands side by side on two cores each, took 109 processor-seconds on commit 54ad0e0, 100 s on commit e3fcda7, 88 s with the benches of e3fcda7 and the averager of 54ad0e0, and 89 s with the averager of e3fcda7 but its drain resistors xrca and xrcb taken as metal links. The new averager therefore costs about 14% in every channel simulation, and most of that is its two xhigh_po drain resistors, which the model bench's averager decks feel most. The rest is the machine's own spread, which reached 25% between fresh-clone runs of one tree (177 to 222 processor-minutes, above). With the start-up bench short, all eight cores stay busy to the end of the spec group, where the earlier run had three of them busy for its last 8 minutes.
 
-The offset bench's 90 samples now hold about half of CI's processor time, the model bench 14% and the test-mode bench 13%. The 50 ns cap and trtol moved neither their time points nor a figure, and the clock's own edges are not what costs. Two offset samples at fast_hot, side by side on commit 31cdef4, took 91.4 processor-seconds as they stand, 91.2 s with the clock's edges at 20 ns instead of 1 ns, and 87.7 s with the clock taken from a sine source, which sets no breakpoint at all (a diagnostic that moves the figures, not a change). The time goes into the switching that the sequencer's edges set off in the channel. The target of 0.7 is not reached, and it stands in signoff/pending. The lever left is the control pair's drain resistors, which could give way to a level shift that matches the drain voltages without an xhigh_po body.
+The offset bench's 90 samples now hold about half of CI's processor time, the model bench 14% and the test-mode bench 13%. The 50 ns cap and trtol moved neither their time points nor a figure, and the clock's own edges are not what costs. Two offset samples at fast_hot on commit 31cdef4 took 91.4 processor-seconds as they stand and 91.2 s with the clock's edges at 20 ns instead of 1 ns, run side by side, and 87.7 s with the clock taken from a sine source, which sets no breakpoint at all (a diagnostic that moves the figures, not a change). The last ran afterwards with fewer runs beside it, so its 4% is an upper bound. The time goes into the switching that the sequencer's edges set off in the channel. The target of 0.7 is not reached, and it stands in signoff/pending. The lever left is the control pair's drain resistors, which could give way to a level shift that matches the drain voltages without an xhigh_po body.
 
 ## Sequencer verification
 
