@@ -14,7 +14,7 @@ liege-square is a band-power detector IP for a vibration-sensor chip on SKY130 w
 
 ## Results
 
-Every figure below is the worst over the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), from one fresh-clone run of `.ci/run` with an empty HOME (`make test`, which runs `signoff run` on signoff/detector.toml and signoff/core.toml) on commit 78264c7. The core is simulated as extracted from its layout (Magic, capacitance only), and the bias, averager, CMFB and input matrices as schematics with junction areas and estimated wire loads. Offset uses 30 mismatch samples a corner and test mode 10. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice. That run took 1536 s on 8 cores and 138.7 processor-minutes, as .ci/run prints them, where a fresh-clone run of commit 54ad0e0 took 1776 s and 147.5 processor-minutes on the same machine. The ratio of 0.94 misses the target of 0.7, which stands in `signoff/pending` (doc/design_notes.md).
+Every figure below is the worst over the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), from one fresh-clone run of `.ci/run` with an empty HOME (`make test`, which runs `signoff run` on signoff/detector.toml and signoff/core.toml) on commit 78264c7. The core is simulated as extracted from its layout (Magic, capacitance only), and the bias, averager, CMFB and input matrices as schematics with junction areas and estimated wire loads. Offset uses 30 mismatch samples a corner and test mode 10. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice. That run took 1536 s on 8 cores and 138.7 processor-minutes, as .ci/run prints them. Since then every ngspice run takes one thread, and a fresh-clone run of commit 1621312 took 1386 s and 116.8 processor-minutes, 0.69 of a run of commit 54ad0e0 made beside it on the same machine (2143 s, 169.8 processor-minutes) and 0.79 of an earlier quiet run of 54ad0e0. The target of 0.7 stands in `signoff/pending` until it is shown beyond the machine's spread (doc/design_notes.md).
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ Every figure below is the worst over the three corners of the specification (tt:
 
 Each block's shortest bench was also run at the crossings of the supply and temperature ranges (`make crossings`, on the circuit of commit 135b918), where every row held at every corner is met (doc/crossings.md). The crossings were not rerun on the averager of commit 78264c7.
 
-Both configurations end in `SIGNOFF PASS` in that run. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints. It holds the averager, CMFB, bias and input matrices, which are schematics with estimated wire loads until they are drawn, and CI's processor time, which is above its target.
+Both configurations end in `SIGNOFF PASS` in that run. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints. It holds the averager, CMFB, bias and input matrices, which are schematics with estimated wire loads until they are drawn, and CI's processor time, whose target is not yet shown.
 
 The datasheet (doc/datasheet.md) gives every figure at each corner, with its curves in doc/plots/, written by `make datasheet` from the same run.
 

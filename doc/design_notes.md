@@ -214,7 +214,7 @@ The offset bench's 90 samples now hold about half of CI's processor time, the mo
 
 **ngspice ran two threads a simulation.** The ngspice here is built with OpenMP and starts two threads unless `num_threads` is set, and neither configuration set it. With one offset sample at fast_hot alone on the machine, the run took 31.1 s of wall time and 59.4 s of processor time, and the second thread sat at 100% in libgomp while the main thread loaded the matrix (ngspice's `rusage`: 18.9 s of the 29.2 s analysis in matrix load). The same sample with `.option num_threads=1`, beside the first, took 33.6 s of wall time on one thread and printed the same figures to the last digit. Both configurations now put `num_threads=1` in their ngspice options, which every deck and command bench takes from the run's header. In CI the saving is smaller than on a quiet machine, because eight simulations with two threads each already shared eight cores, and the wall times of each bench's runs, added up, barely moved (offset 59.9 against 61.0 minutes, model 16.5 against 16.2).
 
-Two fresh-clone runs of .ci/run with an empty HOME were made one after the other on this machine. Commit 54ad0e0 took 2143 s and 169.8 processor-minutes as .ci/run prints them, and its spec group took 1756 s and ended on the start-up bench's three runs (870 to 951 s each). Commit 1621312, the first with one thread a simulation, took 1386 s and 116.8 processor-minutes, 0.69 of the first, and its spec group took 989 s and ended on the model bench's three runs (about 325 s each). Both passed with both configurations in SIGNOFF PASS. Other work used one or two cores beside both runs for part of their time. The fresh-clone run of 54ad0e0 in the previous note, on a quiet machine, took 147.5 processor-minutes, against which 116.8 is 0.79. This machine's spread between runs of one tree is large (177 to 222 processor-minutes above), so the ratio is read from runs made side by side.
+Two fresh-clone runs of .ci/run with an empty HOME were made one after the other on this machine. Commit 54ad0e0 took 2143 s and 169.8 processor-minutes as .ci/run prints them, and its spec group took 1756 s and ended on the start-up bench's three runs (870 to 951 s each). Commit 1621312, the first with one thread a simulation, took 1386 s and 116.8 processor-minutes, 0.69 of the first, and its spec group took 989 s and ended on the model bench's three runs (about 325 s each). Both passed with both configurations in SIGNOFF PASS. Other work used one or two cores beside both runs for part of their time. The fresh-clone run of 54ad0e0 in the previous note, on a quiet machine, took 147.5 processor-minutes, against which 116.8 is 0.79. This machine's spread between runs of one tree is large (177 to 222 processor-minutes above), and the two runs of 54ad0e0 differ by 15%, more than the margin to 0.7, so the target stays in signoff/pending until a quiet side-by-side pair shows it.
 
 ## Sequencer verification
 
