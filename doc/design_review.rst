@@ -130,5 +130,5 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - W5
      - The CI budget did not close on the plan's own costs. From 159 processor-minutes, the wake-up bench, the power-down rows, four block configurations, the macro, a layout fault and the extracted blocks' parasitics add 60 to 100, against 190, and processor-minutes differ about threefold between machines (159 and 458 for commit 54ad0e0).
      - serious
-     - The budget is a ratio against commit 54ad0e0 measured on one machine, and the saving is banked before power-down: the start-up bench clocks for 342 us instead of 1092 us and stops its clock by a pulse count, the offset bench takes full scale over one period, and the sine and function benches loosen their step or tolerance where their figures held (design notes). The measured ratio is 0.94, not 0.7, because the centred output common mode made every simulation of the averager about 14% dearer, and it stands in signoff/pending.
-     - the processor time that .ci/run prints, in fresh-clone runs of commits 54ad0e0 and 78264c7 on one machine (147.5 and 138.7 processor-minutes).
+     - The budget is a ratio against commit 54ad0e0 measured on one machine, and the saving is banked before power-down: the start-up bench clocks for 342 us instead of 1092 us and stops its clock by a pulse count, the offset bench takes full scale over one period, and the sine and function benches loosen their step or tolerance where their figures held (design notes). Every ngspice run also takes one thread (num_threads=1), where the build's default of two had a spinning OpenMP worker beside each simulation. The ratio measured side by side is 0.69, and 0.79 against an earlier quiet run of 54ad0e0, so the target stands in signoff/pending until a quiet pair shows it.
+     - the processor time that .ci/run prints, in fresh-clone runs of commits 54ad0e0 and 78264c7 on one machine (147.5 and 138.7 processor-minutes), and of 54ad0e0 and 1621312 side by side (169.8 and 116.8).
