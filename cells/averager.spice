@@ -92,9 +92,11 @@ xchopfold fa fb ca cb chop vdd vss exchange wn=0.42 wp=2 lgn=0.35 lgp=0.35 wd=0.
 xchopsink sa sb ya yb chop vdd vss exchange wn=1 wp=0.42 lgn=0.35 lgp=0.35 wd=0.42 $ nfet carries the sinks near 0.2 V, 1.7 kohm at fast_hot against the cascodes' 26 kohm
 
 * common-mode control pair
-xrca fa da vss sky130_fd_pr__res_xhigh_po w=0.35 l=81 $ 0.6 Mohm, drops the drain to cmret's level at 1.5 uA so that xc1a and xc2a see the same V_DS
+* The drain resistors are high_po, a linear model, because the xhigh_po body's voltage
+* coefficient made them a noticeable share of every channel simulation's time.
+xrca fa da vss sky130_fd_pr__res_high_po w=0.69 l=1290 $ 0.61 Mohm, drops the drain to cmret's level at 1.5 uA so that xc1a and xc2a see the same V_DS; 0.69 wide, where poly CD barely moves it against the res corners
 xc1a da cmctl cmsrc vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 80 um2 at W/L of 5 for gm/ID near 22, since the drain resistors take away the V_DS offset of the shorter L
-xrcb fb db vss sky130_fd_pr__res_xhigh_po w=0.35 l=81 $ 0.6 Mohm, drops the drain to cmret's level at 1.5 uA so that xc1b and xc2b see the same V_DS
+xrcb fb db vss sky130_fd_pr__res_high_po w=0.69 l=1290 $ 0.61 Mohm, drops the drain to cmret's level at 1.5 uA so that xc1b and xc2b see the same V_DS; 0.69 wide, where poly CD barely moves it against the res corners
 xc1b db cmctl cmsrc vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 80 um2 at W/L of 5 for gm/ID near 22, since the drain resistors take away the V_DS offset of the shorter L
 xc2a cmret vbcm cmsrc vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xc1a
 xc2b cmret vbcm cmsrc vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xc1b
