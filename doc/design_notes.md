@@ -212,6 +212,53 @@ The estimate missed for two reasons. The centred common mode made every simulati
 
 The offset bench's 90 samples now hold about half of CI's processor time, the model bench 14% and the test-mode bench 13%. The 50 ns cap and trtol moved neither their time points nor a figure, and the clock's own edges are not what costs. Two offset samples at fast_hot on commit 31cdef4 took 91.4 processor-seconds as they stand and 91.2 s with the clock's edges at 20 ns instead of 1 ns, run side by side, and 87.7 s with the clock taken from a sine source, which sets no breakpoint at all (a diagnostic that moves the figures, not a change). The last ran afterwards with fewer runs beside it, so its 4% is an upper bound. The time goes into the switching that the sequencer's edges set off in the channel. The target of 0.7 is not reached, and it stands in signoff/pending. The lever left is the control pair's drain resistors, which could give way to a level shift that matches the drain voltages without an xhigh_po body.
 
+**The control pair's drain resistors are high_po.** xrca and xrcb are now res_high_po bodies of w = 0.69 and l = 1290, 0.608 Mohm at tt, in place of xhigh_po bodies of w = 0.35 and l = 81. The kit models high_po as plain linear resistors with a temperature coefficient, while the xhigh_po body is a behavioural element whose voltage coefficient is evaluated at every iteration. A high_po body is 890 um2 against 28 um2. At w = 0.35 the poly CD of the ss and ff corners moves the body by about 3% against its res corner, and the drains parted from cmret by up to 0.050 V (l = 610), so the wider body was taken. Note that ngspice applies the high_po's coefficient (0.591, 0.608 and 0.628 Mohm at -40, 27 and 85 C in `signoff sim` at tt), so the match below needs no correction for silicon, unlike that of the xhigh_po bodies, whose coefficient ngspice drops (0.597 Mohm at all three).
+
+The drain levels come from a scratch operating-point deck with the stability bench's frozen phase 0 and nominal devices, run by `signoff sim` of a configuration that includes signoff/detector.toml, on commit 4cb05de (xhigh_po) and commit 0bd978c (high_po).
+
+| Operating point | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| V(da) - V(cmret), xhigh_po | -0.009 V | -0.002 V | +0.025 V |
+| V(da) - V(cmret), high_po | -0.025 V | +0.034 V | -0.033 V |
+| output common mode, xhigh_po | -0.45 mV | -0.74 mV | -0.90 mV |
+| output common mode, high_po | -0.35 mV | -0.99 mV | -0.56 mV |
+
+The cost was measured by running both commits at the same time, each as `signoff sim signoff/detector.toml offset --corner fast_hot --samples 2 --seed 1 -j 1` on one core, with the user time taken by `/usr/bin/time -f %U`. Four pairs gave 97.6 and 91.1 s, 86.3 and 83.2 s, 73.1 and 70.3 s, and 66.5 and 67.8 s, or 323.5 s against 312.4 s in all (3.4% less). ngspice's own count for sample 10001, with both decks and a copy with xrca and xrcb as metal links run side by side, gave the same 36,560 to 36,680 iterations and 11,661 to 11,699 time points, and analysis times of 33.3 s (xhigh_po), 32.1 s (high_po) and 31.8 s (metal links). The high_po bodies therefore cost about as little as metal links. On this machine, with one command a core, the xhigh_po bodies cost 4 to 7% of an offset sample side by side (70.8 against 67.4 s and 79.0 against 73.5 s with metal links) and 4.4% of ngspice's analysis time, not the 11% measured with four commands on two cores each (see above).
+
+Three other replacements were tried:
+
+- Cascodes on both sides of the pair (lvt nfets of w = 40 and l = 4 on xc1a, xc1b and on xc2a with xc2b, gates on vbcm) matched the drains to within 6 mV, but the 0.32 V from cmsrc to cmret at slow_cold left the pair only 0.13 V of V_DS. That circuit took 1.9% and 1.3% more processor time than commit 4cb05de side by side, so four BSIM4 devices cost more than the two xhigh_po bodies.
+- A diode-connected pfet from the fold needs a V_SG of 0.895, 0.987 and 0.821 V at 1.5 uA (tt, slow_cold, fast_hot). A pfet_01v8 of w = 20 and l = 8 gives 1.21 V at tt, and bringing it 0.3 V lower in weak inversion would take a width ratio in the thousands. An lvt pfet of the same size gives 0.670, 0.853 and 0.504 V, whose spread over the corners is twice the 0.17 V needed. Neither was timed.
+- A high_po body of w = 0.35 saved 2.9% and 5.2% side by side (l = 646), but matched the drains only to within 0.050 V (above).
+
+In the offset runs below, sample 25 at tt on commit 4cb05de was refused by the bench with its output common mode at -877 mV. The deck of that sample solves its operating point with da, between xrca and xc1a, at 1.23e5 V and fa at -0.86 V, the false solution of xhigh_po bodies seen elsewhere in these notes, and the transient starts from it. The same sample on commit 0bd978c solves normally. The figures for commit 4cb05de at tt are therefore taken over 29 samples.
+
+Replacing the xhigh_po bodies changes the mismatch draws of every device that follows them in the netlist. Single samples of cm_out_mv moved by up to 1.8 mV either way between the two commits, and the runs compare two draws of the same distribution more than the same devices. The rows were run on both commits with `signoff sim signoff/detector.toml offset --corner C -j 3` at each corner (30 samples), `signoff sim signoff/detector.toml startup stability function --corner tt,slow_cold,fast_hot -j 3` and `signoff sim signoff/detector.toml testmode --corner tt,slow_cold,fast_hot -j 3`.
+
+| Row (figure) | Corner | Commit 4cb05de | Commit 0bd978c |
+|---|---|---|---|
+| output_cm, cm_out_mv 3 sigma | tt | -6.11 mV (29 samples) | -6.06 mV |
+| | slow_cold | -6.12 mV | -6.47 mV |
+| | fast_hot | -6.48 mV | -6.29 mV |
+| cm_out_mv mean | tt, slow_cold, fast_hot | -1.77, -1.58, -2.32 mV | -1.54, -1.72, -1.86 mV |
+| cm_out_mv sigma | tt, slow_cold, fast_hot | 1.45, 1.51, 1.39 mV | 1.51, 1.58, 1.48 mV |
+| offset and offset_stretch, offset_pct 3 sigma | tt | -0.197% (29 samples) | -0.199% |
+| | slow_cold | -0.124% | -0.127% |
+| | fast_hot | -0.290% | -0.289% |
+| offset_silicon_hot | fast_hot | -0.293% | -0.292% |
+| startup, cm_error_mv | tt, slow_cold, fast_hot | -2.60, -2.13, -3.21 mV | -2.50, -2.36, -2.87 mV |
+| cmfb_stability, cmfb_overshoot_pct | tt, slow_cold, fast_hot | 6.74, 7.76, 6.00% | 6.73, 7.59, 6.00% |
+| phase_margin, phase_margin_deg | tt, slow_cold, fast_hot | 84.25, 84.58, 83.09 | 83.73, 84.01, 82.69 |
+| cm_stability, cm_margin_deg | tt, slow_cold, fast_hot | 58.98, 60.26, 59.27 | 59.48, 60.52, 59.65 |
+| function_tt, full_scale_v | tt | 0.5951 V | 0.5951 V |
+| function, quadrant_error_pct | tt, slow_cold, fast_hot | 0.228, 0.157, 0.291% | 0.229, 0.157, 0.290% |
+| ota_effective_gain, ota_gain_ratio | tt, slow_cold, fast_hot | 0.9485, 0.9460, 0.9448 | 0.9464, 0.9430, 0.9427 |
+| p2_kick_out and p2_kick_sum | slow_cold | 0.1557 and 0.1009% | 0.1557 and 0.1009% |
+| supply_current | tt | 30.66 uA | 30.66 uA |
+| test_mode, worst of 10 samples | tt, slow_cold, fast_hot | 0.157, 0.096, 0.233% | 0.170, 0.104, 0.242% |
+
+output_cm at slow_cold moved by 0.35 mV, against 0.39 mV for a tenth of its margin, with its mean 0.14 mV lower, in the direction that the operating point gives (0.25 mV lower, with the drains 0.034 V above cmret) and its sigma 5% higher, well inside the sampling error of 30 draws. The other two corners moved the other way. The offset rows moved by at most 0.003% of full scale. The phase margin fell by 0.4 to 0.6 degrees and the effective gain by 0.2 to 0.3%. Each high_po body puts about 47 fF from each end to the substrate, one of them on a folding node, against 1.3 fF for the xhigh_po body, and the w = 0.35 body, with a quarter of the area, gave a phase margin of 84.14 and 83.01 degrees at tt and fast_hot (`signoff sim signoff/detector.toml stability`).
+
 ## Sequencer verification
 
 **vvp finished normally after a runtime error.** A `$display` of an unpacked array printed "ERROR: ... does not support argument type (vpiMemory)" and the simulation ran on to `$finish` with exit status 0. rtl/tb/sequencer.py therefore fails a run whose log holds an error or fatal line as well as one with a nonzero exit status.
