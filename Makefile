@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/detector.toml
 
-.PHONY: all gmid rtl sequencer layout layout-png unit channel flow test signoff datasheet datasheet-check clean crossings crossing-runs records record-runs
+.PHONY: all gmid rtl sequencer layout layout-png unit channel flow test signoff datasheet datasheet-check clean crossings crossing-runs records record-runs wakeup-corners
 
 all: gmid rtl
 
@@ -73,7 +73,7 @@ test: unit signoff datasheet-check
 # crossings of the supply and temperature ranges, outside CI
 CROSSINGS := $(BUILD)/crossings
 CROSSING_CONFIG := benches/crossings.toml
-CROSSING_BENCHES := startup function noise stability linearity switches
+CROSSING_BENCHES := startup function noise stability linearity switches powerdown wakeup
 CROSSING_NAMES := ss_cold_1v71 ss_cold_1v89 ff_hot_1v71 ss_cold_passives_low ff_hot_passives_high tt_cold tt_hot
 
 crossing_ss_cold_1v71 := --corner slow_cold --at vdd=1.71 --at temp=-40
@@ -107,6 +107,27 @@ $(CROSSINGS)/%.txt: $(BUILD)/rtl/sequencer.vvp
 	@mkdir -p $(CROSSINGS)
 	@echo '$$ $(crossing_command)' > $@.part
 	/usr/bin/time -f 'cpu_seconds = %U + %S' -o $(CROSSINGS)/$*.time $(crossing_command) >> $@.part 2>&1; \
+	  echo "exit = $$?" >> $@.part
+	mv $@.part $@
+
+# the wake-up at the corners that CI leaves out
+WAKEUP := $(BUILD)/wakeup
+WAKEUP_CORNERS := tt fast_hot
+
+wakeup-corners:
+	rm -rf $(WAKEUP)
+	$(MAKE) -j2 $(foreach corner,$(WAKEUP_CORNERS),$(WAKEUP)/$(corner).txt)
+	grep -H -E '^(wakeup_us|wakeup_silicon_us|wake_full_scale_v|exit) = ' $(foreach corner,$(WAKEUP_CORNERS),$(WAKEUP)/$(corner).txt)
+	@for corner in $(WAKEUP_CORNERS); do \
+	  grep -qx 'exit = 0' $(WAKEUP)/$$corner.txt || { echo "wakeup: the run at $$corner failed"; exit 1; }; done
+
+wakeup_command = signoff sim $(CONFIG) wakeup --corner $* --samples 0 -j 1 --out $(WAKEUP)/$*
+
+$(WAKEUP)/%.txt: $(BUILD)/rtl/sequencer.vvp
+	@mkdir -p $(WAKEUP)
+	@echo '$$ $(wakeup_command)' > $@.part
+	@echo "commit $$(git rev-parse --short HEAD)" >> $@.part
+	/usr/bin/time -f 'cpu_seconds = %U + %S' -o $(WAKEUP)/$*.time $(wakeup_command) >> $@.part 2>&1; \
 	  echo "exit = $$?" >> $@.part
 	mv $@.part $@
 

@@ -15,6 +15,9 @@ VALUE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 NOT_A_NUMBER_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:nan|inf(?:inity)?))\s*$", re.IGNORECASE)
 QUADRANTS = {"pp": +1, "pn": -1, "np": -1, "nn": +1}
 PERIOD_S = 10e-6
+WAKE_BAND = 0.01
+WAKE_DRIFT = 0.001
+WAKE_SETTLED_SPAN_S = 200e-6
 
 
 class MeasureError(Exception):
@@ -197,6 +200,45 @@ def offset(values, celsius):
             "ripple_zero_mv": ripple_mv, "ripple_zero_pct": ripple_pct, "cm_out_mv": output_common_mode(values)}
 
 
+def read_wake(text):
+    """Lines 'wake K START END VOUT' of a log: the output's average over each period after pd falls, in time order."""
+    rows = np.array([row for _, row in tagged_rows(text, "wake", numbers=3)]).reshape(-1, 3)
+    if len(rows) < 2:
+        raise MeasureError("the run printed fewer than two wake periods")
+    starts, ends = rows[:, 0], rows[:, 1]
+    if np.any(ends <= starts) or np.any(np.abs(starts[1:] - ends[:-1]) > 1e-9):
+        raise MeasureError("the wake periods do not follow one another without a gap")
+    return rows
+
+
+def wake_time(rows, pd_fall_s, band=WAKE_BAND, drift=WAKE_DRIFT, settled_span_s=WAKE_SETTLED_SPAN_S):
+    """Time from pd's fall to the end of the last period whose average output lies farther than band times the
+    settled value from it, and the settled value, which is the last period's average. The output must move by less
+    than drift times the settled value over the last settled_span_s, or the run was too short to give it."""
+    starts, ends, outputs = np.asarray(rows, float).T
+    settled = positive(outputs[-1])
+    late = outputs[ends >= ends[-1] - settled_span_s - 1e-12]
+    if ends[-1] - starts[0] < settled_span_s or np.ptp(late) > drift * settled:
+        raise MeasureError(f"the output moved by {np.ptp(late) * 1000:.3g} mV over the last "
+                           f"{settled_span_s * 1e6:.0f} us, so it had not settled by the end of the run")
+    outside = np.flatnonzero(np.abs(outputs - settled) > band * settled)
+    if len(outside) == 0:
+        raise MeasureError("no period lies outside the settled band, so the run shows no wake-up")
+    if starts[0] < pd_fall_s - 1e-9:
+        raise MeasureError("the wake periods start before pd falls")
+    return ends[outside[-1]] - pd_fall_s, settled
+
+
+def wakeup(values, text, celsius):
+    """Wake-up time as simulated, and scaled by silicon's R_f over ngspice's. Most of the wake-up is the output
+    settling with R_f C_f once the bias is up, and scaling all of it errs long where R_f rises on silicon (cold)."""
+    fall = require(values, "pd_fall_s")[0]
+    seconds, settled = wake_time(read_wake(text), fall)
+    factor = silicon_resistance_factor(require(values, "rf_sheet_kohm")[0], celsius)
+    return {"wakeup_us": seconds * 1e6, "wakeup_silicon_us": seconds * factor * 1e6,
+            "wake_full_scale_v": settled}
+
+
 def testmode(values):
     resistance = feedback_resistance(values)
     frozen = require(values, *(f"frozen{phase}_vout" for phase in range(4)))
@@ -343,6 +385,7 @@ def main(arguments):
         "sine": lambda: sine(values),
         "startup": lambda: startup(values),
         "cmstep": lambda: step_response(values),
+        "wakeup": lambda: wakeup(values, text, corner_temperature()),
     }
     if bench not in figures:
         raise MeasureError(f"no figures for bench {bench}")

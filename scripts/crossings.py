@@ -12,7 +12,7 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff/detector.toml"
-BENCHES = ["function", "linearity", "switches", "stability", "noise", "startup"]
+BENCHES = ["function", "linearity", "switches", "stability", "noise", "startup", "powerdown", "wakeup"]
 CROSSINGS = {
     "ss_cold_1v71": "ss, 1.71 V, -40 C, passives high (the slow_cold corner)",
     "ss_cold_1v89": "ss, 1.89 V, -40 C, passives high",
@@ -22,8 +22,10 @@ CROSSINGS = {
     "tt_cold": "tt, 1.8 V, -40 C, passives typical",
     "tt_hot": "tt, 1.8 V, 85 C, passives typical",
 }
-# rows held at one corner that a crossing judges all the same: R_f's missing coefficient matters wherever it is cold
-ALSO_JUDGED = {"headroom_cold": [name for name in CROSSINGS if "cold" in name]}
+# rows held at one corner that a crossing judges all the same: R_f's missing coefficient matters wherever it is cold,
+# and power-down and wake-up must hold over the whole range
+ALSO_JUDGED = {"headroom_cold": [name for name in CROSSINGS if "cold" in name],
+               "powerdown_current": list(CROSSINGS), "wakeup": list(CROSSINGS)}
 BEGIN = "<!-- results: written by scripts/crossings.py -->"
 END = "<!-- end of results -->"
 
@@ -35,7 +37,8 @@ EXTRA = {"function": [("rf_mohm", "R_f, the bench's copy", "Mohm")],
          "stability": [("vxcm_v", "x input level vxcm", "V"), ("vycm_v", "y input level vycm", "V")],
          "noise": [("noise_equalized_pct", "output noise, equalized estimate", "% of full scale rms")],
          "startup": [("cm_step_peak_mv", "common-mode excursion of the step", "mV"),
-                     ("cm_ripple_mv", "common-mode refresh ripple, peak to peak", "mV")]}
+                     ("cm_ripple_mv", "common-mode refresh ripple, peak to peak", "mV")],
+         "wakeup": [("wakeup_us", "wake-up time, simulated R_f", "us")]}
 
 # names in the tables: short for the terminal, long for the document
 LABELS = {
@@ -53,6 +56,8 @@ LABELS = {
     "noise": ("noise %", "output noise, frozen phase 0"),
     "cmfb_stability": ("CMFB overshoot %", "CMFB overshoot after a common-mode step"),
     "startup": ("cm error mV", "common-mode error after start-up and a stopped clock"),
+    "powerdown_current": ("pd current nA", "supply current in power-down"),
+    "wakeup": ("wake-up us", "wake-up time, silicon R_f"),
 }
 
 

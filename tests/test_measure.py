@@ -497,3 +497,71 @@ def test_processor_seconds_from_a_time_file(tmp_path):
     path.write_text("Command exited with non-zero status 1\ncpu_seconds = 78.80 + 0.84\n")
     assert measure.processor_seconds(path) == pytest.approx(79.64)
     assert measure.processor_seconds(tmp_path / "missing.time") is None
+
+
+def wake_log(outputs, fall=5e-6, period=10e-6):
+    lines = [f"wake {k} {fall + period * k:.9g} {fall + period * (k + 1):.9g} {value:.9g}"
+             for k, value in enumerate(outputs)]
+    return "\n".join(lines) + "\n"
+
+
+def settling(tau_s, final=0.6, periods=120, period=10e-6):
+    ends = period * np.arange(1, periods + 1)
+    return final * (1 - np.exp(-ends / tau_s))
+
+
+def test_wake_time_of_an_exponential():
+    # 1% of the final value is reached at tau ln(100), 368 us for tau = 80 us, so the last period outside the band
+    # ends at 360 us
+    rows = measure.read_wake(wake_log(settling(80e-6)))
+    seconds, settled = measure.wake_time(rows, 5e-6)
+    assert seconds == pytest.approx(360e-6)
+    assert settled == pytest.approx(0.6, rel=1e-4)
+
+
+def test_wake_time_doubles_with_the_time_constant():
+    rows = measure.read_wake(wake_log(settling(40e-6)))
+    assert measure.wake_time(rows, 5e-6)[0] == pytest.approx(180e-6)
+
+
+def test_wake_time_counts_an_overshoot_from_above():
+    outputs = settling(80e-6)
+    outputs[50] = 0.62
+    assert measure.wake_time(measure.read_wake(wake_log(outputs)), 5e-6)[0] == pytest.approx(510e-6)
+
+
+def test_wake_time_refuses_an_output_still_moving():
+    with pytest.raises(measure.MeasureError, match="had not settled"):
+        measure.wake_time(measure.read_wake(wake_log(settling(300e-6))), 5e-6)
+
+
+def test_wake_time_refuses_a_negative_full_scale_and_no_wake_up():
+    with pytest.raises(measure.MeasureError):
+        measure.wake_time(measure.read_wake(wake_log(-settling(80e-6))), 5e-6)
+    with pytest.raises(measure.MeasureError, match="no wake-up"):
+        measure.wake_time(measure.read_wake(wake_log(np.full(120, 0.6))), 5e-6)
+
+
+def test_wake_periods_must_follow_one_another():
+    text = wake_log(settling(80e-6)).replace("wake 7 ", "wake 7 1e-3 ", 1)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wake(text)
+    lines = wake_log(settling(80e-6)).splitlines()
+    del lines[30]
+    with pytest.raises(measure.MeasureError, match="gap"):
+        measure.read_wake("\n".join(lines))
+    with pytest.raises(measure.MeasureError):
+        measure.read_wake("wake 0 5e-06 1.5e-05 nan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wake("")
+
+
+def test_wakeup_scales_with_silicon_r_f_at_cold():
+    text = wake_log(settling(80e-6))
+    values = measure.read_values("pd_fall_s = 5e-06\nrf_sheet_kohm = 2.3\n")
+    figures = measure.wakeup(values, text, -40)
+    assert figures["wakeup_us"] == pytest.approx(360)
+    assert figures["wakeup_silicon_us"] == pytest.approx(360 * measure.silicon_resistance_factor(2.3, -40))
+    assert figures["wakeup_silicon_us"] > figures["wakeup_us"]
+    with pytest.raises(measure.MeasureError):
+        measure.wakeup(measure.read_values("rf_sheet_kohm = 2.3\n"), text, -40)
