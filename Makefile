@@ -23,6 +23,7 @@ sequencer:
 	$(PYTHON) rtl/tb/sequencer.py $(BUILD)/sequencer > $(BUILD)/sequencer/figures.txt
 	cat $(BUILD)/sequencer/figures.txt
 	grep -qx 'failures = 0' $(BUILD)/sequencer/figures.txt
+	grep -qx 'power_down_clock_edges = 0' $(BUILD)/sequencer/figures.txt
 	grep -qx 'unknown_outputs = 0' $(BUILD)/sequencer/figures.txt
 
 layout: $(BUILD)/layout/core.gds
@@ -45,7 +46,7 @@ unit:
 channel: rtl layout
 	signoff sim $(CONFIG) function --corner tt
 
-# the sequencer through the stock OpenROAD flow, printing its routing and slack figures
+# the sequencer through the stock OpenROAD flow, printing its routing, slack and power-down figures
 flow:
 	$(PYTHON) benches/flow.py $(BUILD)/flow
 

@@ -8,4 +8,4 @@ vrst rst_n 0 pwl(0 0 2u 0 2.001u {vdd})
 vten test_en 0 {test_enable*vdd}
 vtp1 test_phase1 0 {floor(frozen_phase/2)*vdd}
 vtp0 test_phase0 0 {(frozen_phase - 2*floor(frozen_phase/2))*vdd}
-xseq clk rst_n test_en test_phase1 test_phase0 sx sy so p1 p2 sequencer_drive
+xseq clk rst_n pd test_en test_phase1 test_phase0 sx sy so p1 p2 sequencer_drive

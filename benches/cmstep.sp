@@ -12,7 +12,7 @@ vrst rst_n 0 pwl(0 0 2u 0 2.001u {vdd})
 vten test_en 0 0
 vtp1 test_phase1 0 0
 vtp0 test_phase0 0 0
-xseq clk rst_n test_en test_phase1 test_phase0 sx sy so p1 p2 sequencer_drive
+xseq clk rst_n pd test_en test_phase1 test_phase0 sx sy so p1 p2 sequencer_drive
 
 * the startup bench's step of 200 nA a side, here after 20 periods
 istepp 0 outp pwl(0 0 202.8125u 0 202.8135u 200n 232.8125u 200n 232.8135u 0)

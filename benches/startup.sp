@@ -13,7 +13,7 @@ vrst rst_n 0 pwl(0 0 30.1u 0 30.101u {vdd})
 vten test_en 0 0
 vtp1 test_phase1 0 0
 vtp0 test_phase0 0 0
-xseq clk rst_n test_en test_phase1 test_phase0 sx sy so p1 p2 sequencer_drive
+xseq clk rst_n pd test_en test_phase1 test_phase0 sx sy so p1 p2 sequencer_drive
 
 * common-mode current step of 200 nA a side from 280.9375 to 310.9375 us; periods start at 30.9375 + 10k us
 istepp 0 outp pwl(0 0 280.9375u 0 280.9385u 200n 310.9375u 200n 310.9385u 0)

@@ -15,6 +15,12 @@ export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# Only the gated clock gets a tree. The stock settings also buffered clk, which runs through power-down, and
+# balanced it against the gate with delay buffers: eight clkbuf_8 that put the logic at 903 nA in power-down at
+# the fast corner, against 104 nA with clk left to its four loads (the synchronizer, the latch and the gate).
+export CTS_ARGS = -clk_nets clock_gated -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1 \
+  -no_insertion_delay
+
 # room for two met4 and two met5 straps of the power grid, which has a pitch of 27 um
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5 5 55 55

@@ -25,7 +25,8 @@ set_input_delay -clock clk -min 1 $inputs
 set_output_delay -clock clk -max 125 $outputs
 set_output_delay -clock clk -min 0 $outputs
 
-# rst_n is asynchronous and released through reset_sync, so its path keeps a bound and no hold check
-set_input_delay -clock clk 0 [get_ports rst_n]
-set_max_delay -ignore_clock_latency -from [get_ports rst_n] 10
-set_false_path -hold -from [get_ports rst_n]
+# rst_n and pd are asynchronous and released through reset_sync, so their paths keep a bound and no hold check
+set resets [get_ports {rst_n pd}]
+set_input_delay -clock clk 0 $resets
+set_max_delay -ignore_clock_latency -from $resets 10
+set_false_path -hold -from $resets

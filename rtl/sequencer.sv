@@ -3,6 +3,7 @@
 module sequencer (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       pd,
     input  logic       test_en,
     input  logic [1:0] test_phase,
     output logic       sx,
@@ -12,28 +13,46 @@ module sequencer (
     output logic       p2
 );
 
+    logic       reset_async_n;
     logic [1:0] reset_sync;
+    logic       reset_early_n;
     logic       reset_n;
+    logic       clock_enable;
+    logic       clock_gated;
     logic [3:0] count;
     logic [3:0] count_next;
     logic [1:0] phase_next;
 
-    // reset synchronizer
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    // reset synchronizer, with power-down as a second reset
+    assign reset_async_n = rst_n & ~pd;
+
+    always_ff @(posedge clk or negedge reset_async_n) begin
+        if (!reset_async_n)
             reset_sync <= 2'b00;
         else
             reset_sync <= {reset_sync[0], 1'b1};
     end
 
+    assign reset_early_n = reset_sync[0];
     assign reset_n = reset_sync[1];
+
+    // clock gate
+    // The enable is the first synchronizer stage, a clock ahead of reset_n, so that the gated clock carries the
+    // edge that releases the registers and the falling edge after it, which starts p1. The latch gives that stage
+    // half a clock to settle.
+    always_latch begin
+        if (!clk)
+            clock_enable <= reset_early_n;
+    end
+
+    assign clock_gated = clk & clock_enable;
 
     // phase decode
     assign count_next = count + 4'd1;
     assign phase_next = test_en ? test_phase : count_next[3:2];
 
     // exchange matrices, rising edge
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge clock_gated or negedge reset_n) begin
         if (!reset_n) begin
             count <= 4'd0;
             sx <= 1'b1;
@@ -49,7 +68,7 @@ module sequencer (
 
     // The CMFB phases switch on the falling edge, so that every edge of p1
     // and p2 lies half a clock away from the nearest exchange edge.
-    always_ff @(negedge clk or negedge reset_n) begin
+    always_ff @(negedge clock_gated or negedge reset_n) begin
         if (!reset_n) begin
             p1 <= 1'b0;
             p2 <= 1'b0;

@@ -75,6 +75,7 @@ LOGIC = [
     ("detailed-route violations", "flow", "route_violations"),
     ("worst setup slack, slow and fast corners, 5% derate (ns)", "flow", "setup_slack_ns"),
     ("worst hold slack, slow and fast corners, 5% derate (ns)", "flow", "hold_slack_ns"),
+    ("logic supply current in power-down, clock running, fast corner (nA)", "flow", "pd_current_na"),
 ]
 
 

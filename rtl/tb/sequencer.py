@@ -165,12 +165,14 @@ def main(arguments):
     bench_log = simulate(folder, ROOT / "rtl/tb/sequencer_tb.sv", plusargs)
     reset_log = simulate(folder, ROOT / "rtl/tb/sequencer_reset_tb.sv")
     failures = count(bench_log, "failures")
+    power_down_clock_edges = count(bench_log, "power_down_clock_edges")
     unknown_outputs = count(reset_log, "unknown_outputs")
 
     for line in (bench_log + reset_log).splitlines():
         if line.startswith(("fail at", "unknown ")):
             print(line, file=sys.stderr)
     print(f"failures = {failures}")
+    print(f"power_down_clock_edges = {power_down_clock_edges}")
     print(f"unknown_outputs = {unknown_outputs}")
 
 

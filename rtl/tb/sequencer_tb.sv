@@ -7,13 +7,22 @@ module sequencer_tb;
 
     logic       clk = 0;
     logic       rst_n = 1;
+    logic       pd = 0;
     logic       test_en = 0;
     logic [1:0] test_phase = 0;
     logic       sx, sy, so, p1, p2;
 
-    sequencer dut (.clk, .rst_n, .test_en, .test_phase, .sx, .sy, .so, .p1, .p2);
+    sequencer dut (.clk, .rst_n, .pd, .test_en, .test_phase, .sx, .sy, .so, .p1, .p2);
 
-    always #(CLOCK / 2) clk = ~clk;
+    // The clock keeps its grid while stopped, at whichever level it had.
+    logic clock_stopped = 0;
+
+    always #(CLOCK / 2)
+        if (!clock_stopped)
+            clk = ~clk;
+
+    // pd is a second reset
+    wire awake = rst_n && !pd;
 
     // failures
     int failures = 0;
@@ -63,7 +72,7 @@ module sequencer_tb;
     // resets in the middle of a period are counted here, before the model forgets its cycle
     int mid_period_resets = 0;
 
-    always @(negedge rst_n) begin
+    always @(negedge awake) begin
         if (cycle > 0 && cycle % 16 != 0)
             mid_period_resets++;
         released = 0;
@@ -73,10 +82,10 @@ module sequencer_tb;
         model_p2 = 0;
     end
 
-    // The sequencer leaves reset on the second rising edge after rst_n rises, since rst_n passes a two-stage
-    // synchronizer, and holds phase 0 over that first cycle whatever test_en says.
+    // The sequencer leaves reset or power-down on the second rising edge after rst_n rises or pd falls, since both
+    // pass a two-stage synchronizer, and holds phase 0 over that first cycle whatever test_en says.
     always @(posedge clk) begin
-        if (rst_n) begin
+        if (awake) begin
             released++;
             if (released >= 2)
                 cycle++;
@@ -108,10 +117,36 @@ module sequencer_tb;
             compare();
         end
 
-    always @(negedge rst_n)
+    always @(negedge awake or pd)
         if (checking) begin
             #1;
             compare();
+        end
+
+    // The gated clock must follow clk from the edge that releases reset or power-down and must not rise at all
+    // in reset or power-down. Its rises are counted at the next rising edge of clk, so a glitch between edges or
+    // while the clock is stopped is caught too.
+    int gated_rises = 0;
+    int power_down_clock_edges = 0;
+    int power_down_clocks = 0;
+
+    always @(posedge dut.clock_gated) begin
+        gated_rises++;
+        if (pd !== 1'b0) begin
+            power_down_clock_edges++;
+            fail("the gated clock rises in power-down");
+        end
+    end
+
+    always @(posedge clk)
+        if (checking) begin
+            if (pd === 1'b1)
+                power_down_clocks++;
+            #1;
+            if (gated_rises != (awake && released >= 2))
+                fail($sformatf("the gated clock rises %0d times where the model gives %0d",
+                               gated_rises, awake && released >= 2));
+            gated_rises = 0;
         end
 
     // Rising edges are counted, and an interval between two output edges is judged only when it starts after the
@@ -124,9 +159,9 @@ module sequencer_tb;
         clocks++;
 
     always @* begin
-        if (!rst_n || test_en)
+        if (!awake || test_en)
             disturbed = clocks;
-        if (!rst_n)
+        if (!awake)
             last_reset = clocks;
     end
 
@@ -139,7 +174,7 @@ module sequencer_tb;
     real last_cmfb_edge = -1e9;
 
     always @(sx or sy or so)
-        if (rst_n === 1'b1) begin
+        if (awake === 1'b1) begin
             if ($realtime - last_cmfb_edge < QUARTER)
                 fail($sformatf("an exchange edge lies %0.1f ns after a p1 or p2 edge", $realtime - last_cmfb_edge));
             last_exchange_edge = $realtime;
@@ -148,7 +183,7 @@ module sequencer_tb;
     always @(p1 or p2) begin
         if (p1 === 1'b1 && p2 === 1'b1)
             fail("p1 and p2 are high together");
-        if (rst_n === 1'b1) begin
+        if (awake === 1'b1) begin
             if ($realtime - last_exchange_edge < QUARTER)
                 fail($sformatf("a p1 or p2 edge lies %0.1f ns after an exchange edge", $realtime - last_exchange_edge));
             last_cmfb_edge = $realtime;
@@ -161,7 +196,7 @@ module sequencer_tb;
     int test_pulses [4] = '{0, 0, 0, 0};
 
     always @(posedge p1)
-        if (rst_n === 1'b1) begin
+        if (awake === 1'b1) begin
             if (last_p1_rise > last_reset && clocks - last_p1_rise != 4)
                 fail($sformatf("p1 rises %0d clocks after its last pulse", clocks - last_p1_rise));
             last_p1_rise = clocks;
@@ -170,7 +205,7 @@ module sequencer_tb;
         end
 
     always @(posedge p2)
-        if (rst_n === 1'b1) begin
+        if (awake === 1'b1) begin
             if (last_p2_rise > last_reset && clocks - last_p2_rise != 4)
                 fail($sformatf("p2 rises %0d clocks after its last pulse", clocks - last_p2_rise));
             last_p2_rise = clocks;
@@ -187,7 +222,7 @@ module sequencer_tb;
     always @(negedge p2) p2_falls++;
 
     always @(so)
-        if (rst_n === 1'b1) begin
+        if (awake === 1'b1) begin
             if (settled(last_so_edge)) begin
                 checked_phases++;
                 if (clocks - last_so_edge != 4)
@@ -210,7 +245,7 @@ module sequencer_tb;
     int checked_periods = 0;
 
     always @(posedge sx)
-        if (rst_n === 1'b1) begin
+        if (awake === 1'b1) begin
             if (settled(last_sx_rise)) begin
                 checked_periods++;
                 if (clocks - last_sx_rise != 16)
@@ -220,7 +255,7 @@ module sequencer_tb;
         end
 
     always @(posedge sy)
-        if (rst_n === 1'b1) begin
+        if (awake === 1'b1) begin
             if (settled(last_sy_rise) && clocks - last_sy_rise != 16)
                 fail($sformatf("sy repeats after %0d clocks", clocks - last_sy_rise));
             last_sy_rise = clocks;
@@ -232,7 +267,7 @@ module sequencer_tb;
     int checked_quadrature = 0;
 
     always @(sx)
-        if (rst_n === 1'b1) begin
+        if (awake === 1'b1) begin
             if (settled(last_sy_edge)) begin
                 checked_quadrature++;
                 if (clocks - last_sy_edge != 4)
@@ -242,7 +277,7 @@ module sequencer_tb;
         end
 
     always @(sy)
-        if (rst_n === 1'b1) begin
+        if (awake === 1'b1) begin
             if (settled(last_sx_edge) && clocks - last_sx_edge != 4)
                 fail($sformatf("sy moves %0d clocks after sx", clocks - last_sx_edge));
             last_sy_edge = clocks;
@@ -261,7 +296,7 @@ module sequencer_tb;
             if (so !== ~(sx ^ sy))
                 fail($sformatf("so is %b with sx %b and sy %b", so, sx, sy));
 
-            if (rst_n && !test_en && settled(clocks - 1)) begin
+            if (awake && !test_en && settled(clocks - 1)) begin
                 phase = table_index({sx, sy, so});
                 if (phase < 0)
                     fail($sformatf("sx sy so %b is no phase of the table", {sx, sy, so}));
@@ -274,7 +309,7 @@ module sequencer_tb;
                 end
             end
 
-            if (rst_n && test_en && clocks - last_reset >= 3) begin
+            if (awake && test_en && clocks - last_reset >= 3) begin
                 frozen_checks[test_phase]++;
                 if ({sx, sy, so} !== frozen[test_phase])
                     fail($sformatf("test phase %0d gives sx sy so %b where the frozen benches use %b",
@@ -290,12 +325,37 @@ module sequencer_tb;
             entries[index] = 0;
 
     always @(posedge test_en)
-        if (rst_n && cycle >= 0)
+        if (awake && cycle >= 0)
             entries[4 * test_phase + cycle / 4 % 4]++;
 
     always @(negedge test_en)
-        if (rst_n && cycle >= 0)
+        if (awake && cycle >= 0)
             exits[test_phase]++;
+
+    int power_downs_running = 0;
+    int power_downs_stopped = 0;
+    int wakes_stopped = 0;
+    int wakes_normal = 0;
+    int power_downs_test [4] = '{0, 0, 0, 0};
+    int wakes_test [4] = '{0, 0, 0, 0};
+
+    always @(posedge pd) begin
+        if (clock_stopped)
+            power_downs_stopped++;
+        else
+            power_downs_running++;
+        if (rst_n && test_en)
+            power_downs_test[test_phase]++;
+    end
+
+    always @(negedge pd) begin
+        if (clock_stopped)
+            wakes_stopped++;
+        if (rst_n && test_en)
+            wakes_test[test_phase]++;
+        else if (rst_n)
+            wakes_normal++;
+    end
 
     task automatic require(input logic met, input string what);
         if (!met)
@@ -308,6 +368,8 @@ module sequencer_tb;
             require(frozen_checks[phase] >= 16, $sformatf("test phase %0d", phase));
             require(exits[phase] >= 4, $sformatf("leaving test phase %0d", phase));
             require(test_pulses[phase] >= 4, $sformatf("p1 in test phase %0d", phase));
+            require(power_downs_test[phase] >= 1, $sformatf("power-down in test phase %0d", phase));
+            require(wakes_test[phase] >= 1, $sformatf("waking into test phase %0d", phase));
             for (int running = 0; running < 4; running++)
                 require(entries[4 * phase + running] >= 1,
                         $sformatf("entering test phase %0d in phase %0d", phase, running));
@@ -317,6 +379,10 @@ module sequencer_tb;
         require(checked_periods >= 20, "the period");
         require(checked_quadrature >= 50, "quadrature");
         require(comparisons >= 4000, "comparison with the model");
+        require(power_downs_running >= 16, "power-down with the clock running");
+        require(power_downs_stopped >= 2 && wakes_stopped >= 2, "power-down and waking with the clock stopped");
+        require(wakes_normal >= 16, "waking into normal operation");
+        require(power_down_clocks >= 100, "clock edges in power-down");
 
         if ($test$plusargs("coverage")) begin
             for (int phase = 0; phase < 4; phase++)
@@ -325,6 +391,11 @@ module sequencer_tb;
                          entries[4 * phase], entries[4 * phase + 1], entries[4 * phase + 2], entries[4 * phase + 3]);
             $display("%0d mid-period resets, %0d phases, %0d periods, %0d quadrature edges, %0d comparisons",
                      mid_period_resets, checked_phases, checked_periods, checked_quadrature, comparisons);
+            $display("%0d power-downs with the clock running, %0d and %0d wakes with it stopped, %0d wakes into normal operation, %0d clock edges in power-down",
+                     power_downs_running, power_downs_stopped, wakes_stopped, wakes_normal, power_down_clocks);
+            $display("power-downs in test phases 0 to 3: %0d %0d %0d %0d, wakes into them: %0d %0d %0d %0d",
+                     power_downs_test[0], power_downs_test[1], power_downs_test[2], power_downs_test[3],
+                     wakes_test[0], wakes_test[1], wakes_test[2], wakes_test[3]);
         end
     endtask
 
@@ -388,7 +459,87 @@ module sequencer_tb;
         test_en = 0;
         wait_clocks(48, 0.3);
 
+        // power-down with the clock running, from every clock of the period
+        for (int step = 0; step < 16; step++) begin
+            wait_clocks(17 + step, step % 2 ? 0.7 : 0.3);
+            pd = 1;
+            wait_clocks(2 + step % 5, step % 3 ? 0.3 : 0.8);
+            pd = 0;
+        end
+        wait_clocks(40, 0.3);
+
+        // power-down in test mode, left into test mode and then into normal operation
+        for (int phase = 0; phase < 4; phase++) begin
+            test_phase = phase;
+            test_en = 1;
+            wait_clocks(6 + phase, 0.3);
+            pd = 1;
+            wait_clocks(5, 0.7);
+            pd = 0;
+            wait_clocks(9, 0.3);
+            test_en = 0;
+            wait_clocks(30, 0.7);
+            pd = 1;
+            test_en = 1;
+            wait_clocks(3, 0.3);
+            test_en = 0;
+            wait_clocks(2, 0.7);
+            pd = 0;
+            wait_clocks(35, 0.3);
+        end
+
+        // power-down entered and left with the clock stopped low, then high
+        for (int level = 0; level < 2; level++) begin
+            wait_clocks(23, 0.0);
+            if (level == 0)
+                @(negedge clk);
+            clock_stopped = 1;
+            #(3 * CLOCK);
+            pd = 1;
+            #(5 * CLOCK);
+            compare();
+            pd = 0;
+            #(2.3 * CLOCK);
+            clock_stopped = 0;
+            wait_clocks(40, 0.3);
+        end
+
+        // power-down entered with the clock stopped and left with it running, and the reverse
+        wait_clocks(9, 0.0);
+        clock_stopped = 1;
+        #(1.2 * CLOCK);
+        pd = 1;
+        #(4 * CLOCK);
+        clock_stopped = 0;
+        wait_clocks(12, 0.7);
+        pd = 0;
+        wait_clocks(40, 0.3);
+        pd = 1;
+        wait_clocks(6, 0.3);
+        clock_stopped = 1;
+        #(3 * CLOCK);
+        pd = 0;
+        #(3 * CLOCK);
+        clock_stopped = 0;
+        wait_clocks(40, 0.3);
+
+        // power-down over a reset, and a power-down pulse between two clock edges
+        wait_clocks(5, 0.3);
+        rst_n = 0;
+        wait_clocks(2, 0.3);
+        pd = 1;
+        wait_clocks(2, 0.7);
+        rst_n = 1;
+        wait_clocks(3, 0.3);
+        pd = 0;
+        wait_clocks(40, 0.7);
+        pd = 1;
+        #(0.1 * CLOCK);
+        pd = 0;
+        wait_clocks(40, 0.3);
+
         check_coverage();
+        $display("power_down_clock_edges = %0d", power_down_clock_edges);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -9,7 +9,7 @@ liege-square is a band-power detector IP for a vibration-sensor chip on SKY130 w
  xp,xn --[exchange X]--+--[gilbert: X pair, Y quad, cascodes, 4 uA tail, cascoded PMOS loads]--[exchange out]-- sum_p,sum_n --[averager: OTA chopped on so, Rf || Cf]-- outp,outn
  yp,yn --[exchange Y]--+                                                                                                                                |
                                                                                                                                       [cmfb: switched capacitors, DC path]
- clk 1.6 MHz, rst_n, test_en, test_phase --[sequencer]-- sx, sy, so, p1, p2
+ clk 1.6 MHz, rst_n, pd, test_en, test_phase --[sequencer]-- sx, sy, so, p1, p2
 ```
 
 ## Results
@@ -68,7 +68,7 @@ Two commands set the project up and run it, from the repository root:
 | `make crossings` | runs each block's shortest bench at the crossings of the supply and temperature ranges, outside CI (doc/crossings.md) |
 | `make records` | runs the model bench over -40 to 85 C at each process corner and writes doc/model_records.md, outside CI |
 | `make sequencer` | runs the sequencer's self-checking testbench and its reset test in Icarus |
-| `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd into `build/flow`, printing its route violations and slack |
+| `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd into `build/flow`, printing its route violations, slack and the logic's power-down current |
 | `make datasheet` | writes the datasheet's table and curves (doc/datasheet.md, doc/plots/) from the last `signoff run` of the channel |
 
 `.ci/run` installs what the tests need and calls `make test`.
@@ -85,7 +85,7 @@ The project needs ngspice 45 (with XSPICE d_cosim and KLU), Icarus Verilog, Pyth
 | `rtl/` | the phase sequencer and test-mode decoder (`sequencer.sv`), and under `rtl/tb/` its self-checking testbench, its reset test and the script that runs both |
 | `model/channel.py` | the channel's Python model, whose parameters come from block simulations |
 | `benches/` | ngspice testbenches of the channel, the model bench and its block decks, the flow's script, their shared interface and the measurement script |
-| `flow/` | the sequencer's configuration and constraints for the stock OpenROAD flow |
+| `flow/` | the sequencer's configuration, constraints and timing script for the stock OpenROAD flow, and the gate-level testbench and power script of its power-down figure |
 | `layout/` | the core's layout script and the script that draws its picture |
 | `scripts/` | gm/ID tables of the kit's devices (`make gmid`), from which the devices were sized, and the writers of the crossings, model records, datasheet table and plots |
 | `signoff/` | the locked limits, the configuration and the pending list |

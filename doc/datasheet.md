@@ -13,7 +13,7 @@ The channel is built on SKY130 with 1.8 V devices. At the typical corner it draw
  xp,xn --[exchange X]--+--[gilbert: X pair, Y quad, cascodes, 4 uA tail, cascoded PMOS loads]--[exchange out]-- sum_p,sum_n --[averager: chopped OTA, Rf || Cf]-- outp,outn
  yp,yn --[exchange Y]--+                                                                                                                          |
                                                                                                                                 [cmfb: switched capacitors, DC path]
- clk 1.6 MHz, rst_n, test_en, test_phase --[sequencer]-- sx, sy, so, p1, p2
+ clk 1.6 MHz, rst_n, pd, test_en, test_phase --[sequencer]-- sx, sy, so, p1, p2
 ```
 
 The drawn core contains the Gilbert cell with its loads and the output exchange matrix (doc/core_layout.png, 167.6 um by 231.7 um). The bias, the averager, the CMFB, the input matrices and the sequencer are not drawn yet.
