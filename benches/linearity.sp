@@ -8,7 +8,7 @@ vxd xd 0 dc 0
 vyd yd 0 dc 0
 .param amp=0.01
 vamp amplitude 0 dc {amp}
-xdut xp xn yp yn outp outn vxcm vycm ibias sx sy so p1 p2 vdd 0 detector
+xdut xp xn yp yn outp outn vxcm vycm ibias sx sy so p1 p2 pd vdd 0 detector
 
 .control
 * full scale from two operating points

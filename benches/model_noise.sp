@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 .include frozen.inc
 vxd xd 0 dc 0 ac 1
 vyd yd 0 dc 0
-xdut xp xn yp yn outp outn vxcm vycm ibias sx sy so p1 p2 vdd 0 detector
+xdut xp xn yp yn outp outn vxcm vycm ibias sx sy so p1 p2 pd vdd 0 detector
 
 .options sparse
 .control

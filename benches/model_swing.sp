@@ -2,11 +2,11 @@ model swing: bias, averager and cmfb in phase 0, output under a test current for
 .include interface.inc
 vdd vdd 0 {vdd}
 .include frozen.inc
-xbias ibias cascbias pcascbias vxcm vycm vcm iref vdd 0 bias
+xbias ibias cascbias pcascbias vxcm vycm vcm iref pd vdd 0 bias
 vgatep sum_p gate_p 0
 vgaten sum_n gate_n 0
-xaverager sum_p sum_n gate_p gate_n outp outn cmctl loadbias vcm iref vbcm vdc so vdd 0 averager
-xcmfb outp outn cmctl vcm vbcm vdc p1 p2 vdd 0 cmfb
+xaverager sum_p sum_n gate_p gate_n outp outn cmctl loadbias vcm iref vbcm vdc so pd vdd 0 averager
+xcmfb outp outn cmctl vcm vbcm vdc p1 p2 pd vdd 0 cmfb
 * estimated wiring
 cwsump sum_p 0 5f
 cwsumn sum_n 0 5f

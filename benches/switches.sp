@@ -46,10 +46,10 @@ vcmvcm cmvcm 0 {vdd/2}
 vcmout cmout 0 0.9
 vcmacp cmacp cmout 0 ac 1
 vcmacn cmacn cmout 0 ac 1
-xcm2p cmacp cmout cm2p cmvcm cmvcm cmvcm 0 vdd vdd 0 cmfb
-xcm1p cmacp cmout cm1p cmvcm cmvcm cmvcm vdd 0 vdd 0 cmfb
-xcm2n cmout cmacn cm2n cmvcm cmvcm cmvcm 0 vdd vdd 0 cmfb
-xcm1n cmout cmacn cm1n cmvcm cmvcm cmvcm vdd 0 vdd 0 cmfb
+xcm2p cmacp cmout cm2p cmvcm cmvcm cmvcm 0 vdd 0 vdd 0 cmfb
+xcm1p cmacp cmout cm1p cmvcm cmvcm cmvcm vdd 0 0 vdd 0 cmfb
+xcm2n cmout cmacn cm2n cmvcm cmvcm cmvcm 0 vdd 0 vdd 0 cmfb
+xcm1n cmout cmacn cm1n cmvcm cmvcm cmvcm vdd 0 0 vdd 0 cmfb
 vcm2p cm2p cmvcm 0
 vcm1p cm1p cmvcm 0
 vcm2n cm2n cmvcm 0

@@ -1,4 +1,4 @@
-.subckt averager sum_p sum_n gate_p gate_n outp outn cmctl loadbias vcm iref vbcm vdc chop vdd vss
+.subckt averager sum_p sum_n gate_p gate_n outp outn cmctl loadbias vcm iref vbcm vdc chop pd vdd vss
 
 * reference mirror
 xp0u1 iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ iref diode, same density as the folding sources
@@ -162,6 +162,27 @@ xpq loadbias vbpc ahuja vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 nf=1 ad=3.625 as=
 xccp ahuja sum_p sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF
 xccn ahuja sum_n sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF
 
+* power-down
+* No device of pd sits on the summing nodes, the gate links or the pair's gates, since its
+* leakage there would flow through R_f outside every ammeter. Those nodes settle through R_f
+* to the held outputs. The pull-ups are l=0.5, because a pfet of l=0.15 leaks a few nA at
+* fast_hot into the bias node that it faces in normal operation.
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in power-down, where a pfet of l=0.15 would leak about 30 nA at fast_hot
+xoffiref iref pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, reference mirror off
+xoffvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sinks, control and sense tails and the replicas' feeds off
+xoffvbnc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, nfet cascodes off and xrn without current
+xoffvbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, folding sources, xpt and xmf off
+xoffvbpc vbpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, pfet cascodes off and xrp without current
+xofftail vtb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, tail and its replica off
+xoffret cmret pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, return mirror off
+xoffsa sensea pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, sense mirror off
+xoffsb senseb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, sense mirror off
+xoffmirror mirror pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, xno off
+xoffload loadbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, gilbert loads off, which would otherwise source current through R_f into the held outputs
+xoffoutp outp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, outp held at vss
+xoffoutn outn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, outn held at vss
+
 * estimated wiring
 cwsp sum_p vss 5f
 cwsn sum_n vss 5f
@@ -172,4 +193,6 @@ cwct cmctl vss 3f
 cwchop chop vss 20f
 cwga ga vss 5f
 cwgb gb vss 5f
+cwpd pd vss 10f
+cwpdb pdb vss 20f
 .ends

@@ -1,4 +1,4 @@
-.subckt bias ibias cascbias pcascbias vxcm vycm vcm iref vdd vss
+.subckt bias ibias cascbias pcascbias vxcm vycm vcm iref pd vdd vss
 
 * reference diode, also the gilbert tail's master
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ one tail unit at 1 uA
@@ -37,10 +37,25 @@ xrptop vdd ptop vss sky130_fd_pr__res_xhigh_po w=0.35 l=54 $ 400 kohm, 0.4 V acr
 xdecx vxcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 
 * mid-supply
-xrtop0 vdd vcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=244 $ 1.8 Mohm, one body so that no node hangs between resistors
+xrtop0 vcmtop vcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=244 $ 1.8 Mohm, one body so that no node hangs between resistors
 xrbot0 vcm vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=244 $ matches xrtop0
 xdecm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 xdecy vycm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
+
+* power-down
+* The pull-ups are l=0.5, because a pfet of l=0.15 leaks a few nA at fast_hot into the node
+* that it faces in normal operation.
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in power-down, where a pfet of l=0.15 would leak about 30 nA at fast_hot
+xoffref ibias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, takes the reference diode's gate and every nfet mirrored from it to vss
+xoffpref pref pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, pfet master and its three sources off
+xoffcasc cascbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, cascode replica and xrclow without current
+xoffpcasc pcascbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, load cascodes off, and xrptop with vdd at both ends
+xoffx vxcm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, x replica and xrxlow without current
+xoffy vycm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, y replica and xrylow without current
+* The divider opens at its top, so vcm falls to vss through xrbot0. vdc follows it, and the
+* CMFB's DC path then has vss at every end.
+xoffcm vcmtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L of 8, a few kohm against the divider's 3.6 Mohm, which leaves vcm under 1 mV low
 
 * estimated wiring
 cwibias ibias vss 20f
@@ -51,4 +66,7 @@ cwvycm vycm vss 20f
 cwvxcm vxcm vss 20f
 cwvcm vcm vss 30f
 cwiref iref vss 20f
+cwpd pd vss 10f
+cwpdb pdb vss 10f
+cwvcmtop vcmtop vss 5f
 .ends bias

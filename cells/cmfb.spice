@@ -1,4 +1,4 @@
-.subckt cmfb outp outn cmctl vcm vbcm vdc p1 p2 vdd vss
+.subckt cmfb outp outn cmctl vcm vbcm vdc p1 p2 pd vdd vss
 
 * local complementary gates
 xi1n p1b p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
@@ -37,7 +37,11 @@ xrdp outp cmctl vss sky130_fd_pr__res_xhigh_po w=0.35 l=3390 $ 25 Mohm
 xrdn outn cmctl vss sky130_fd_pr__res_xhigh_po w=0.35 l=3390 $ 25 Mohm
 xrd1 cmctl vdc vss sky130_fd_pr__res_xhigh_po w=0.35 l=3390 $ the conductance of xrdp, so cmctl follows the output common mode by two thirds, as the sense capacitors do against the control gates
 
+* power-down
+xoffctl cmctl pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, an nfet alone, since a pfet of minimum size leaks over a hundred times more at fast_hot
+
 * estimated wiring
 cwp1 p1b vss 2f
 cwp2 p2b vss 2f
+cwpd pd vss 5f
 .ends
