@@ -3,8 +3,8 @@
 * summing-node currents, breaks the OTA's loops or reads the averager's current.
 .include ../cells/core.spice
 xbias ibias cascbias pcascbias vxcm vycm vcm iref pd vdd 0 bias
-xswapx xp xn xpi xni sx vdd 0 exchange wn=4 wp=4 lgn=0.35 lgp=0.35 wd=1
-xswapy yp yn ypi yni sy vdd 0 exchange wn=12 wp=12 lgn=0.35 lgp=0.35 wd=2
+xswapx xp xn xpi xni sx vdd 0 exchange wn=4 wp=4 lgn=0.35 lgp=0.35 wd=1 ldp=0.18 kdp=1.2
+xswapy yp yn ypi yni sy vdd 0 exchange wn=12 wp=12 lgn=0.35 lgp=0.35 wd=2 ldp=0.18 kdp=1.2
 xcore xpi xni ypi yni corep coren so ibias cascbias pcascbias coreload vdd 0 core
 vsump sum_p corep 0
 vsumn sum_n coren 0

@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 vxd xd 0 dc 0.01
 vyd yd 0 dc 0.01
 xbias ibias cascbias pcascbias vxcm vycm vcm iref pd vdd 0 bias
-xswapx xp xn xpi xni sx vdd 0 exchange wn=4 wp=4 lgn=0.35 lgp=0.35 wd=1
-xswapy yp yn ypi yni sy vdd 0 exchange wn=12 wp=12 lgn=0.35 lgp=0.35 wd=2
+xswapx xp xn xpi xni sx vdd 0 exchange wn=4 wp=4 lgn=0.35 lgp=0.35 wd=1 ldp=0.18 kdp=1.2
+xswapy yp yn ypi yni sy vdd 0 exchange wn=12 wp=12 lgn=0.35 lgp=0.35 wd=2 ldp=0.18 kdp=1.2
 xcore xpi xni ypi yni sum_p sum_n so ibias cascbias pcascbias loadbias vdd 0 core
 * estimated wiring
 cwxpi xpi 0 10f

@@ -15,21 +15,21 @@ vlevo levo 0 {vdd/2}
 vxsan xsan levx 2m
 vxsbp xsbp levx 1m
 vxsbn xsbn levx 1m
-xxs levx xsan xsbp xsbn vdd vdd 0 exchange wn=4 wp=4 lgn=0.35 lgp=0.35 wd=1
+xxs levx xsan xsbp xsbn vdd vdd 0 exchange wn=4 wp=4 lgn=0.35 lgp=0.35 wd=1 ldp=0.18 kdp=1.2
 vxcan xcan levx 2m
 vxcbp xcbp levx 1m
 vxcbn xcbn levx 1m
-xxc levx xcan xcbp xcbn 0 vdd 0 exchange wn=4 wp=4 lgn=0.35 lgp=0.35 wd=1
+xxc levx xcan xcbp xcbn 0 vdd 0 exchange wn=4 wp=4 lgn=0.35 lgp=0.35 wd=1 ldp=0.18 kdp=1.2
 
 * y matrix, straight and crossed
 vysan ysan levy 2m
 vysbp ysbp levy 1m
 vysbn ysbn levy 1m
-xys levy ysan ysbp ysbn vdd vdd 0 exchange wn=12 wp=12 lgn=0.35 lgp=0.35 wd=2
+xys levy ysan ysbp ysbn vdd vdd 0 exchange wn=12 wp=12 lgn=0.35 lgp=0.35 wd=2 ldp=0.18 kdp=1.2
 vycan ycan levy 2m
 vycbp ycbp levy 1m
 vycbn ycbn levy 1m
-xyc levy ycan ycbp ycbn 0 vdd 0 exchange wn=12 wp=12 lgn=0.35 lgp=0.35 wd=2
+xyc levy ycan ycbp ycbn 0 vdd 0 exchange wn=12 wp=12 lgn=0.35 lgp=0.35 wd=2 ldp=0.18 kdp=1.2
 
 * output matrix, straight and crossed
 vosan osan levo 2m

@@ -37,7 +37,7 @@ xtr trn vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.
 * core's phase ripple at the summing nodes.
 rinp gate_p inp sky130_fd_pr__res_generic_m1 w=0.5 l=1 $ metal link
 rinn gate_n inn sky130_fd_pr__res_generic_m1 w=0.5 l=1 $ metal link
-xchopgate inp inn ga gb chop vdd vss exchange wn=0.42 wp=0.42 lgn=0.35 lgp=0.35 wd=0.42 $ minimum for charge, 22 kohm at vcm against the gates
+xchopgate inp inn ga gb chop vdd vss exchange wn=0.42 wp=0.42 lgn=0.35 lgp=0.35 wd=0.42 ldp=0.18 kdp=1.2 $ minimum for charge, 22 kohm at vcm against the gates
 xm1a fa ga tail vss sky130_fd_pr__nfet_01v8 w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 25 um2, since the choppers take out its offset and the gate chopper switches its capacitance; gm/ID near 18 at 3 uA
 xm1b fb gb tail vss sky130_fd_pr__nfet_01v8 w=12.5 l=2 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 25 um2, since the choppers take out its offset and the gate chopper switches its capacitance; gm/ID near 18 at 3 uA
 xmt1 tail vtb vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 6 uA in units of the replica xtr
@@ -88,8 +88,8 @@ xnsb3 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.
 xnsb4 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of xnsb1
 
 * choppers at the folding nodes and the sinks' drains
-xchopfold fa fb ca cb chop vdd vss exchange wn=0.42 wp=2 lgn=0.35 lgp=0.35 wd=0.42 $ pfet carries the folds near vdd - 0.2 V, 2.2 kohm at fast_hot against the cascodes' 32 kohm
-xchopsink sa sb ya yb chop vdd vss exchange wn=1 wp=0.42 lgn=0.35 lgp=0.35 wd=0.42 $ nfet carries the sinks near 0.2 V, 1.7 kohm at fast_hot against the cascodes' 26 kohm
+xchopfold fa fb ca cb chop vdd vss exchange wn=0.42 wp=2 lgn=0.35 lgp=0.35 wd=0.42 ldp=0.18 kdp=1.2 $ pfet carries the folds near vdd - 0.2 V, 2.2 kohm at fast_hot against the cascodes' 32 kohm
+xchopsink sa sb ya yb chop vdd vss exchange wn=1 wp=0.42 lgn=0.35 lgp=0.35 wd=0.42 ldp=0.18 kdp=1.2 $ nfet carries the sinks near 0.2 V, 1.7 kohm at fast_hot against the cascodes' 26 kohm
 
 * common-mode control pair
 xrca fa da vss sky130_fd_pr__res_xhigh_po w=0.35 l=81 $ 0.6 Mohm, drops the drain to cmret's level at 1.5 uA so that xc1a and xc2a see the same V_DS
