@@ -306,6 +306,30 @@ def startup(values):
     return {"cm_error_mv": worst(deviations) * 1000} | step_response(values)
 
 
+POWERDOWN_RAILS = {"ibias": "vss", "iref": "vdd", "cascbias": "vss", "pcascbias": "vdd", "loadbias": "vdd",
+                   "vxcm": "vss", "vycm": "vss", "vcm": "vss", "cmctl": "vss", "outp": "vss", "outn": "vss",
+                   "sum_p": "vss", "sum_n": "vss"}
+POWERDOWN_LEVEL_LIMIT_V = 0.050
+
+
+def powerdown(values):
+    """Supply current in power-down in nA, once every bias node on a block's port sits within 50 mV of the rail that
+    power-down holds it at."""
+    current, supply = require(values, "supply_current_a", "supply_v")
+    if supply <= 0:
+        raise MeasureError(f"the supply came out at {supply:.4g} V")
+    worst = 0.0
+    for node, rail in POWERDOWN_RAILS.items():
+        level = require(values, f"level_{node}")[0]
+        error = level - (supply if rail == "vdd" else 0.0)
+        if abs(error) > POWERDOWN_LEVEL_LIMIT_V:
+            raise MeasureError(f"{node} sits at {level:.4g} V, {1000 * error:+.1f} mV from {rail} (limit 50 mV)")
+        worst = max(worst, abs(error))
+    if current < 0:
+        raise MeasureError(f"the supply current came out at {current:.4g} A, flowing into the supply")
+    return {"supply_current_na": current * 1e9, "level_error_mv": worst * 1000}
+
+
 def processor_seconds(path):
     """User plus system seconds from a file that /usr/bin/time -f 'cpu_seconds = %U + %S' wrote, or None."""
     path = Path(path)
@@ -330,7 +354,7 @@ def main(arguments):
         raise MeasureError(f"no run.log in {folder}")
     text = log.read_text(errors="replace")
     values = read_values(text)
-    if bench != "startup":
+    if bench not in ("startup", "powerdown"):
         if not any(name.startswith("cmdev_") for name in values):
             raise MeasureError("the run printed no common-mode check (cmdev_*)")
         check_common_modes(values)
@@ -343,6 +367,7 @@ def main(arguments):
         "sine": lambda: sine(values),
         "startup": lambda: startup(values),
         "cmstep": lambda: step_response(values),
+        "powerdown": lambda: powerdown(values),
     }
     if bench not in figures:
         raise MeasureError(f"no figures for bench {bench}")

@@ -497,3 +497,50 @@ def test_processor_seconds_from_a_time_file(tmp_path):
     path.write_text("Command exited with non-zero status 1\ncpu_seconds = 78.80 + 0.84\n")
     assert measure.processor_seconds(path) == pytest.approx(79.64)
     assert measure.processor_seconds(tmp_path / "missing.time") is None
+
+
+def powerdown_values(**changes):
+    values = {"supply_current_a": 42.5e-9, "supply_v": 1.89}
+    values |= {f"level_{node}": (1.89 if rail == "vdd" else 0.0) for node, rail in measure.POWERDOWN_RAILS.items()}
+    return values | changes
+
+
+def test_powerdown_current_in_nanoamperes():
+    figures = measure.powerdown(powerdown_values(level_sum_p=0.004, level_loadbias=1.883))
+    assert figures["supply_current_na"] == pytest.approx(42.5)
+    assert figures["level_error_mv"] == pytest.approx(7.0)
+    assert measure.powerdown(powerdown_values(supply_current_a=85e-9))["supply_current_na"] == pytest.approx(85.0)
+
+
+def test_powerdown_refuses_a_current_into_the_supply():
+    with pytest.raises(measure.MeasureError, match="into the supply"):
+        measure.powerdown(powerdown_values(supply_current_a=-42.5e-9))
+
+
+@pytest.mark.parametrize("node, level", [("loadbias", 0.0), ("vcm", 0.91), ("outp", 0.06), ("iref", 1.83)])
+def test_powerdown_refuses_a_node_off_its_rail(node, level):
+    with pytest.raises(measure.MeasureError, match=node):
+        measure.powerdown(powerdown_values(**{f"level_{node}": level}))
+
+
+@pytest.mark.parametrize("name", ["supply_current_a", "supply_v", "level_cmctl", "level_sum_n"])
+def test_powerdown_needs_every_value(name):
+    values = powerdown_values()
+    del values[name]
+    with pytest.raises(measure.MeasureError, match=name):
+        measure.powerdown(values)
+    with pytest.raises(measure.MeasureError, match=name):
+        measure.powerdown(powerdown_values(**{name: math.nan}))
+
+
+def test_main_reads_a_recorded_powerdown_log(tmp_path, capsys):
+    write_log(tmp_path, (CASES / "powerdown_run.txt").read_text())
+    measure.main(["powerdown", str(tmp_path)])
+    assert "supply_current_na = 76.0674" in capsys.readouterr().out
+
+
+def test_main_fails_on_a_garbled_powerdown_log(tmp_path):
+    text = (CASES / "powerdown_run.txt").read_text().replace("supply_current_a = ", "supply_current_a = x")
+    write_log(tmp_path, text)
+    with pytest.raises(measure.MeasureError, match="supply_current_a"):
+        measure.main(["powerdown", str(tmp_path)])
