@@ -19,7 +19,9 @@ meas tran supply_v avg v(vdd) from=2.8125u to=12.8125u
 echo "supply_v = $&supply_v"
 
 * levels on the blocks' ports
+* A failed meas keeps its old value, so each level is cleared first and a failure prints no number.
 foreach node ibias iref cascbias pcascbias loadbias vxcm vycm vcm cmctl outp outn sum_p sum_n
+  unlet level
   meas tran level avg v($node) from=2.8125u to=12.8125u
   echo "level_$node = $&level"
 end
