@@ -9,6 +9,10 @@ vdd vdd 0 {vdd}
 vxd xd 0 dc 0
 vyd yd 0 dc 0
 
+* vcm starts at mid-supply, since the divider's xhigh_po bodies have a false solution near -15.5 kV
+* that gmin stepping can walk into, as one test-mode draw at fast_hot did.
+.nodeset v(vcm)={vdd/2}
+
 * The outputs and the summing nodes are held together at the operating point and let
 * go 1 ns into the run, so C_f starts empty instead of holding phase 0's raw offset,
 * which the gate chopper would see through the OTA's finite gain for several R_f C_f.

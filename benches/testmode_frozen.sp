@@ -6,6 +6,10 @@ vdd vdd 0 {vdd}
 vxd xd 0 dc 0
 vyd yd 0 dc 0
 
+* vcm starts at mid-supply, since the divider's xhigh_po bodies have a false solution near -15.5 kV
+* that gmin stepping can walk into, as one test-mode draw at fast_hot did.
+.nodeset v(vcm)={vdd/2}
+
 .control
 alter vxd dc=0.01
 alter vyd dc=0.01
