@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked from the specification and the plan alone. The findings R1 to R8 came from a first round of hand analysis, and S1 to S3 from a second reading of the plan and the specification. T1 to T7 came from a review of the simulated channel, and T8 from the model's block simulations, which read the netlists and simulated a few cases at the three corners. V1, V2 and V5 came from a review of the plan to chop the OTA, by hand analysis of the netlists, benches and results. W1 and W5 came from a review of the plan for power-down and the drawing of every block, by hand analysis of the plan, the locked limits, the netlists and the benches. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the bench and row that cover it. No limit of the specification was eased for any of them.
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and worked from the specification and the plan alone. The findings R1 to R8 came from a first round of hand analysis, and S1 to S3 from a second reading of the plan and the specification. T1 to T7 came from a review of the simulated channel, and T8 from the model's block simulations, which read the netlists and simulated a few cases at the three corners. V1, V2, V4 and V5 came from a review of the plan to chop the OTA, by hand analysis of the netlists, benches and results. W1, W3 and W5 came from a review of the plan for power-down and the drawing of every block, by hand analysis of the plan, the locked limits, the netlists and the benches. The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the bench and row that cover it. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,11 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - serious
      - The averager brings its gate links out on ports of their own (gate_p, gate_n), which the detector ties to the summing nodes. The benches put zero-volt sources in series with them and count R_f times their averaged difference in every output-referred figure, and the model takes the OTA's offset from a clocked averager deck.
      - offset, function, test_mode and sine; the model bench; the tests of benches/measure.py with a known chopper current.
+   * - V4
+     - loadbias and pcascbias are driven only by devices that power-down turns off. If they float low, the Gilbert loads source about 175 nA a side through the output matrix and R_f into outputs held at vss at fast_hot, and the 1 uA reference taken to vss alone is ten times the power-down row.
+     - serious
+     - Every bias node that a loop or a replica drives is pulled to a stated rail in power-down: loadbias, pcascbias, iref, vbp, vbpc, cmret and the sense mirrors' gates to vdd, and ibias, cascbias, vxcm, vycm, vbn, vbnc, vtb, the sink mirror's gate and cmctl to vss. The vcm divider opens at its top, so vcm falls to vss, and the outputs are held at vss, so that R_f and the CMFB's DC path carry no current. The bench's reference steps to zero with pd. The pull-ups are long pfets, which leak under 0.1 pA into their nodes in normal operation at fast_hot.
+     - powerdown_current at fast_hot, whose bench gives no figure unless every bias level on a block's port lies within 50 mV of its rail; the fault with the divider's switch gate on vss (signoff/detector.toml).
    * - V5
      - The CI budget was stated below the measured baseline, and the additions for the chopper, power-down and the drawn blocks cost more than the room left.
      - moderate
@@ -127,6 +132,11 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - serious
      - The differential loop is broken at the bench's own zero-volt sources on the gate links (vgatep, vgaten in benches/channel.inc), by voltage and then current injection, and the input common-mode loop at vloadbias as before. The stability bench prints the averager's supply current from a zero-volt source in the channel's wiring in place of the pair's current. The switches bench reads every on-resistance at ports, the CMFB's as the refresh path from the output to cmctl, which includes the cmctl switch and is therefore stricter. No bench reads a device or node inside a leaf block.
      - phase_margin and cm_stability at every corner, equal to five digits before and after the change (`signoff sim signoff/detector.toml stability` on commits 54ad0e0 and 5febbef); the folding chopper's fault, which reads -95.5, -95.2 and -96.6 degrees; switch_x, switch_y, switch_out and switch_cmfb at every corner (design notes).
+   * - W3
+     - A power-down device on sum_p, sum_n, the gate links or the pair's gates leaks 0.05 to 0.1 nA (nfet) or far more (pfet) at 85 C through R_f, 0.5 to 1 mV a side, which no output-referred figure counts and mismatch makes unequal.
+     - serious
+     - No device of pd sits on those nodes. They settle through R_f to the held outputs, 0.36 mV above vss at fast_hot, and cmctl is pulled by an nfet alone.
+     - offset and offset_stretch with pd low, 30 samples at every corner; the powerdown bench's levels of sum_p and sum_n.
    * - W5
      - The CI budget did not close on the plan's own costs. From 159 processor-minutes, the wake-up bench, the power-down rows, four block configurations, the macro, a layout fault and the extracted blocks' parasitics add 60 to 100, against 190, and processor-minutes differ about threefold between machines (159 and 458 for commit 54ad0e0).
      - serious

@@ -125,6 +125,7 @@ The core (the Gilbert cell with its loads and the output exchange matrix) is dra
 | ibias | in | 1 uA into the reference diode |
 | clk | in | 1.6 MHz |
 | rst_n, test_en, test_phase[1:0] | in | logic levels; test mode freezes the exchange in one phase |
+| pd | in | logic level; high powers the channel down, with its outputs held at vss |
 | xp, xn, yp, yn | in | differential, +/-10 mV full scale, at vxcm and vycm |
 | vxcm, vycm | out | input common-mode references for the stage in front |
 | outp, outn | out | differential output at VDD/2, 0.60 V full scale at typical, 5 pF a side |

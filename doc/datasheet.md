@@ -32,6 +32,7 @@ The drawn core contains the Gilbert cell with its loads and the output exchange 
 | rst_n | in | asynchronous reset, active low, released through a two-stage synchronizer |
 | test_en | in | freezes the exchange in the phase given by test_phase |
 | test_phase[1:0] | in | frozen phase in test mode |
+| pd | in | power-down, active high: every bias current stops and the outputs are held at vss |
 
 ## Operating conditions
 

@@ -103,6 +103,20 @@ The offset's 3-sigma figure at fast_hot came out at 0.290% of full scale in thes
 
 The figures for commit 54ad0e0 come from its fresh-clone CI run, and those for commit 50bb83b from `signoff sim signoff/detector.toml offset --samples 30` at each corner. The other benches were run once at the three corners (`signoff sim` of function, stability, startup, noise, switches, linearity, sine and model, and testmode with 10 samples), and testmode_clocked at tt. Supply current at tt rose from 28.6 to 30.7 uA. The startup bench's cm_error went from -6.3, -6.7 and -6.2 mV to -2.6, -2.1 and -3.2 mV and its step overshoot from 4.2, 5.1 and 4.4% to 6.7, 7.8 and 6.0% at tt, slow_cold and fast_hot. The input common-mode loop's margin went from 56.0, 61.0 and 54.1 degrees to 59.0, 60.3 and 59.3 degrees, and the OTA's phase margin moved by less than 0.4 degrees. Noise (0.188% at fast_hot), full scale, the quadrant error, the effective gain, the p2 kicks, the switches' resistance and the nonlinearity (0.253% at slow_cold with the silicon swing, against 0.249%) moved by less than 2% of their values, and the sine mean and the model's error (0.024% of full scale at slow_cold) by less than 3%. The test-mode error's worst sample grew from 0.09, 0.06 and 0.11% to 0.16, 0.10 and 0.23% of full scale at tt, slow_cold and fast_hot, against 0.6%.
 
+**Power-down drew half a microampere in the exchange drivers at fast_hot.** With every bias off, the channel still drew 522 nA at fast_hot in phase 0 with p1 and p2 low, the levels that the sequencer holds in power-down (the powerdown deck with rst_n held low, run with ngspice on its composed netlist). In any static state one pfet of each inverter in the exchange cell's gate drive is off with the whole supply across it, and phase 0 holds every select high, so the input inverter's pfet and the cross driver's pfet are both off in each of the six matrices. The kit's ff model at 85 C makes such a pfet leak far more at l=0.15 than at any longer length, and far more than an nfet. Operating points of single devices at fast_hot with the supply across them gave these leakages in nA:
+
+| device | l=0.15 | l=0.18 | l=0.25 | l=0.5 |
+|---|---|---|---|---|
+| pfet_01v8, w=0.42 | 3.4 | 0.59 | 0.037 | 0.00006 |
+| pfet_01v8, w=0.84 | 31.8 | 1.23 | 0.0034 | 0.00002 |
+| pfet_01v8, w=2 | 80.9 | 1.01 | 0.0017 | 0.00001 |
+| pfet_01v8, w=4 | 122 | 0.83 | 0.0018 | 0.00001 |
+| nfet_01v8, w=0.42 | 0.014 | 0.0069 | 0.018 | 0.0069 |
+
+The exchange cell now takes the length of its drivers' pfets and a factor on their width as parameters (ldp and kdp), whose defaults keep the drawn core as it is (LVS of the core matches). The input matrices and the three choppers take l=0.18 with the pfets 1.2 times wider, which keeps their on-current (163 uA against 160 uA for the input inverter's pfet at fast_hot, at full gate drive and half the supply across it) and leaves about 1 nA a device. The core's own matrix still leaks 63.5 nA. The first power-down inverters in the bias and the averager, with a pfet of l=0.15 like the CMFB's, drew 32 nA each in power-down, and pull-ups of l=0.15 would leak 3.4 nA into their bias nodes in normal operation, 0.7% of the 0.5 uA at vbp. The inverters' pfets and the pull-ups are now l=0.5.
+
+**The vcm divider's switch lowered vcm by 2.3 mV.** A minimum pfet at the top of the divider gave cmdev_vcm of -2.07 mV at tt against +0.20 mV without it (stability bench), and in power-down it leaked 3.4 nA through the divider, which left vcm at 4.8 mV. A pfet of w=4 and l=0.5 lowers vcm by 0.60, 0.55 and 0.69 mV at tt, slow_cold and fast_hot and leaks next to nothing. With it, test-mode sample 5 at fast_hot took its phase-2 operating point on the divider's false solution (vcm near -15.5 kV), which the same draw with the divider tied straight to vdd did not. The test-mode decks now start vcm at mid-supply, as the offset bench does, and that sample then gives 0.166% of full scale, against 0.165% with the divider tied to vdd.
+
 ## Layout
 
 **The generators drew every device at the origin.** `sky130::sky130_fd_pr__nfet_01v8_draw` resets the box before it draws, so a device cannot be placed by the box. Each unit device is drawn into a cell of its own and placed as an instance, and the layout script reads its stripes and gate contacts back from the saved cell.
