@@ -309,24 +309,19 @@ def startup(values):
 POWERDOWN_RAILS = {"ibias": "vss", "iref": "vdd", "cascbias": "vss", "pcascbias": "vdd", "loadbias": "vdd",
                    "vxcm": "vss", "vycm": "vss", "vcm": "vss", "cmctl": "vss", "outp": "vss", "outn": "vss",
                    "sum_p": "vss", "sum_n": "vss"}
-POWERDOWN_LEVEL_LIMIT_V = 0.050
 
 
 def powerdown(values):
-    """Supply current in power-down in nA, once every bias node on a block's port sits within 50 mV of the rail that
-    power-down holds it at."""
+    """Supply current in power-down in nA, and the largest distance in mV of a bias node on a block's port from the
+    rail that power-down holds it at."""
     current, supply = require(values, "supply_current_a", "supply_v")
     if supply <= 0:
         raise MeasureError(f"the supply came out at {supply:.4g} V")
-    worst = 0.0
-    for node, rail in POWERDOWN_RAILS.items():
-        level = require(values, f"level_{node}")[0]
-        error = level - (supply if rail == "vdd" else 0.0)
-        if abs(error) > POWERDOWN_LEVEL_LIMIT_V:
-            raise MeasureError(f"{node} sits at {level:.4g} V, {1000 * error:+.1f} mV from {rail} (limit 50 mV)")
-        worst = max(worst, abs(error))
     if current < 0:
         raise MeasureError(f"the supply current came out at {current:.4g} A, flowing into the supply")
+    levels = require(values, *(f"level_{node}" for node in POWERDOWN_RAILS))
+    rails = [supply if rail == "vdd" else 0.0 for rail in POWERDOWN_RAILS.values()]
+    worst = max(abs(level - rail) for level, rail in zip(levels, rails))
     return {"supply_current_na": current * 1e9, "level_error_mv": worst * 1000}
 
 

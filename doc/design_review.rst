@@ -121,7 +121,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - loadbias and pcascbias are driven only by devices that power-down turns off. If they float low, the Gilbert loads source about 175 nA a side through the output matrix and R_f into outputs held at vss at fast_hot, and the 1 uA reference taken to vss alone is ten times the power-down row.
      - serious
      - Every bias node that a loop or a replica drives is pulled to a stated rail in power-down: loadbias, pcascbias, iref, vbp, vbpc, cmret and the sense mirrors' gates to vdd, and ibias, cascbias, vxcm, vycm, vbn, vbnc, vtb, the sink mirror's gate and cmctl to vss. The vcm divider opens at its top, so vcm falls to vss, and the outputs are held at vss, so that R_f and the CMFB's DC path carry no current. The bench's reference steps to zero with pd. The pull-ups are long pfets, which leak under 0.1 pA into their nodes in normal operation at fast_hot.
-     - powerdown_current at fast_hot, whose bench gives no figure unless every bias level on a block's port lies within 50 mV of its rail; the fault with the divider's switch gate on vss (signoff/detector.toml).
+     - powerdown_current and powerdown_levels at fast_hot, the second holding every bias level on a block's port within 50 mV of its rail; the fault with the divider's switch gate on vss (signoff/detector.toml).
    * - V5
      - The CI budget was stated below the measured baseline, and the additions for the chopper, power-down and the drawn blocks cost more than the room left.
      - moderate

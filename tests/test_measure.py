@@ -517,10 +517,12 @@ def test_powerdown_refuses_a_current_into_the_supply():
         measure.powerdown(powerdown_values(supply_current_a=-42.5e-9))
 
 
-@pytest.mark.parametrize("node, level", [("loadbias", 0.0), ("vcm", 0.91), ("outp", 0.06), ("iref", 1.83)])
-def test_powerdown_refuses_a_node_off_its_rail(node, level):
-    with pytest.raises(measure.MeasureError, match=node):
-        measure.powerdown(powerdown_values(**{f"level_{node}": level}))
+@pytest.mark.parametrize("node, level, error", [("loadbias", 0.0, 1890.0), ("vcm", 0.91, 910.0), ("outp", -0.06, 60.0),
+                                                ("iref", 1.83, 60.0)])
+def test_powerdown_gives_the_worst_level_from_its_rail(node, level, error):
+    figures = measure.powerdown(powerdown_values(**{f"level_{node}": level, "level_sum_p": 0.004}))
+    assert figures["level_error_mv"] == pytest.approx(error)
+    assert figures["supply_current_na"] == pytest.approx(42.5)
 
 
 @pytest.mark.parametrize("name", ["supply_current_a", "supply_v", "level_cmctl", "level_sum_n"])
