@@ -348,6 +348,25 @@ def startup(values):
     return {"cm_error_mv": worst(deviations) * 1000} | step_response(values)
 
 
+POWERDOWN_RAILS = {"ibias": "vss", "iref": "vdd", "cascbias": "vss", "pcascbias": "vdd", "loadbias": "vdd",
+                   "vxcm": "vss", "vycm": "vss", "vcm": "vss", "cmctl": "vss", "outp": "vss", "outn": "vss",
+                   "sum_p": "vss", "sum_n": "vss"}
+
+
+def powerdown(values):
+    """Supply current in power-down in nA, and the largest distance in mV of a bias node on a block's port from the
+    rail that power-down holds it at."""
+    current, supply = require(values, "supply_current_a", "supply_v")
+    if supply <= 0:
+        raise MeasureError(f"the supply came out at {supply:.4g} V")
+    if current < 0:
+        raise MeasureError(f"the supply current came out at {current:.4g} A, flowing into the supply")
+    levels = require(values, *(f"level_{node}" for node in POWERDOWN_RAILS))
+    rails = [supply if rail == "vdd" else 0.0 for rail in POWERDOWN_RAILS.values()]
+    worst = max(abs(level - rail) for level, rail in zip(levels, rails))
+    return {"supply_current_na": current * 1e9, "level_error_mv": worst * 1000}
+
+
 def processor_seconds(path):
     """User plus system seconds from a file that /usr/bin/time -f 'cpu_seconds = %U + %S' wrote, or None."""
     path = Path(path)
@@ -372,7 +391,7 @@ def main(arguments):
         raise MeasureError(f"no run.log in {folder}")
     text = log.read_text(errors="replace")
     values = read_values(text)
-    if bench != "startup":
+    if bench not in ("startup", "powerdown"):
         if not any(name.startswith("cmdev_") for name in values):
             raise MeasureError("the run printed no common-mode check (cmdev_*)")
         check_common_modes(values)
@@ -386,6 +405,7 @@ def main(arguments):
         "startup": lambda: startup(values),
         "cmstep": lambda: step_response(values),
         "wakeup": lambda: wakeup(values, text, corner_temperature()),
+        "powerdown": lambda: powerdown(values),
     }
     if bench not in figures:
         raise MeasureError(f"no figures for bench {bench}")
