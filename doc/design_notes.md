@@ -231,6 +231,7 @@ The offset bench's 90 samples now hold about half of CI's processor time, the mo
 Two fresh-clone runs of .ci/run with an empty HOME were made one after the other on this machine. Commit 54ad0e0 took 2143 s and 169.8 processor-minutes as .ci/run prints them, and its spec group took 1756 s and ended on the start-up bench's three runs (870 to 951 s each). Commit 1621312, the first with one thread a simulation, took 1386 s and 116.8 processor-minutes, 0.69 of the first, and its spec group took 989 s and ended on the model bench's three runs (about 325 s each). Both passed with both configurations in SIGNOFF PASS. Other work used one or two cores beside both runs for part of their time. The fresh-clone run of 54ad0e0 in the previous note, on a quiet machine, took 147.5 processor-minutes, against which 116.8 is 0.79. This machine's spread between runs of one tree is large (177 to 222 processor-minutes above), and the two runs of 54ad0e0 differ by 15%, more than the margin to 0.7, so the target stays in signoff/pending until a quiet side-by-side pair shows it.
 
 **An offset draw at tt fell onto the drain resistors' false operating point.** In a fresh-clone CI run of commit 706516a, which added pd to the sequencer and its bench wrapper, offset sample 25 at tt solved its operating point with the output common mode at -877 mV, and the bench refused it, so offset and output_cm failed. The same draw on a copy of commit 4cb05de, which carries the same change, put the control pair's drain node beyond 1e5 V and the folding node at -0.86 V, the false solution of the xhigh_po body that the divider met earlier. The control pair's drain resistors as linear high_po of 0.69 um width solve that draw normally. They save about 3% of an offset sample's processor time side by side and cost about 1,800 um2, and their rows were checked at the three corners but not yet in CI. Until they are, the sequencer's power-down waits on a branch of its own.
+
 **The control pair's drain resistors are high_po.** xrca and xrcb are now res_high_po bodies of w = 0.69 and l = 1290, 0.608 Mohm at tt, in place of xhigh_po bodies of w = 0.35 and l = 81. The kit models high_po as plain linear resistors with a temperature coefficient, while the xhigh_po body is a behavioural element whose voltage coefficient is evaluated at every iteration. A high_po body is 890 um2 against 28 um2. At w = 0.35 the poly CD of the ss and ff corners moves the body by about 3% against its res corner, and the drains parted from cmret by up to 0.050 V (l = 610), so the wider body was taken. Note that ngspice applies the high_po's coefficient (0.591, 0.608 and 0.628 Mohm at -40, 27 and 85 C in `signoff sim` at tt), so the match below needs no correction for silicon, unlike that of the xhigh_po bodies, whose coefficient ngspice drops (0.597 Mohm at all three).
 
 The drain levels come from a scratch operating-point deck with the stability bench's frozen phase 0 and nominal devices, run by `signoff sim` of a configuration that includes signoff/detector.toml, on commit 4cb05de (xhigh_po) and commit 0bd978c (high_po).
@@ -277,6 +278,18 @@ Replacing the xhigh_po bodies changes the mismatch draws of every device that fo
 | test_mode, worst of 10 samples | tt, slow_cold, fast_hot | 0.157, 0.096, 0.233% | 0.170, 0.104, 0.242% |
 
 output_cm at slow_cold moved by 0.35 mV, against 0.39 mV for a tenth of its margin, with its mean 0.14 mV lower, in the direction that the operating point gives (0.25 mV lower, with the drains 0.034 V above cmret) and its sigma 5% higher, well inside the sampling error of 30 draws. The other two corners moved the other way. The offset rows moved by at most 0.003% of full scale. The phase margin fell by 0.4 to 0.6 degrees and the effective gain by 0.2 to 0.3%. Each high_po body puts about 47 fF from each end to the substrate, one of them on a folding node, against 1.3 fF for the xhigh_po body, and the w = 0.35 body, with a quarter of the area, gave a phase margin of 84.14 and 83.01 degrees at tt and fast_hot (`signoff sim signoff/detector.toml stability`).
+
+**The zero-input window needs one period, as full scale does.** The offset bench averaged its zero-input window over four periods (7.8 to 47.8 us) and the test mode's equalized deck over the same four; both now average one period after the same half period of settling, and their transients are 32.9 and 17.9 us instead of 62.9 and 47.9 us. Each period's own average was first printed from one run of the old offset deck (samples 1 to 4 at fast_hot and 1 and 2 at tt): offset_pct moved from period to period by 0.0003 to 0.0008% of full scale, in one direction in each sample, and the first period alone lay within 0.002% of the four-period figure. Then the old and new decks were run side by side on the same seeds (`signoff sim ... --samples 4 --seed 1`, and `--samples 2` for test mode), the old one on commit e87322f:
+
+| Bench | Corner | Processor seconds, old and new | Largest move |
+|---|---|---|---|
+| offset, 4 samples | slow_cold | 201.8 and 97.8 | offset_pct by 0.00018%, full_scale_v by 1 uV, cm_out_mv by +0.16 to +0.20 mV |
+| offset, 4 samples | fast_hot | not timed (run apart) | offset_pct by 0.0007%, full_scale_v by 1 uV, cm_out_mv by +0.22 to +0.24 mV |
+| offset, 2 samples | tt | not timed (run apart) | offset_pct by 0.0002%, cm_out_mv by +0.25 mV |
+| test mode, 2 samples | fast_hot | 90.8 and 47.5 | testmode_error_pct by 0.0006% |
+| test mode, 2 samples | slow_cold | 93.5 and 45.4 | testmode_error_pct by 0.0002% |
+
+Every offset and test-mode figure stayed within 0.005% of full scale. cm_out_mv, the middle of the output common mode's lowest and highest values over the windows, moved by the same +0.16 to +0.25 mV in every sample, at most 0.07% of full scale (fast_hot): the output common mode still drifts down from its operating point with the CMFB's time constant of about 23 us (start-up bench), and the window now ends 30 us earlier. Its spread over the samples did not move, and that is what the output_cm row holds. The zero-input ripple, a datasheet figure, is now taken over the first period, where it rose by up to 0.12 mV.
 
 ## Sequencer verification
 
