@@ -117,6 +117,11 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - serious
      - The averager brings its gate links out on ports of their own (gate_p, gate_n), which the detector ties to the summing nodes. The benches put zero-volt sources in series with them and count R_f times their averaged difference in every output-referred figure, and the model takes the OTA's offset from a clocked averager deck.
      - offset, function, test_mode and sine; the model bench; the tests of benches/measure.py with a known chopper current.
+   * - V3
+     - With pd only stopping the analog bias, the sequencer keeps running on the clock, and the matrices' and the CMFB's switching alone draws about 0.6 uA at 1.89 V against the 100 nA row.
+     - serious
+     - pd enters the sequencer as a second reset through its synchronizer: it asserts at once, with the clock running or stopped, and is released through the synchronizer's two flops. While it is high, sx, sy and so hold phase 0 and p1 and p2 stay low, whatever test_en says, and on its fall the sequencer starts in phase 0 as after a reset. The benches' sequencer wrapper gives the reset levels at the operating point and while rst_n or pd is asserted (benches/sequencer.inc).
+     - powerdown_current at fast_hot, measured with the clock running over one whole equalization period; the sequencer's testbench against its reference model on every clock edge and every edge of pd, and the reset test with pd high from time zero and with the clock stopped (`make sequencer`, doc/sequencer.md); the logic fault, still caught.
    * - V4
      - loadbias and pcascbias are driven only by devices that power-down turns off. If they float low, the Gilbert loads source about 175 nA a side through the output matrix and R_f into outputs held at vss at fast_hot, and the 1 uA reference taken to vss alone is ten times the power-down row.
      - serious
@@ -137,6 +142,11 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - serious
      - No device of pd sits on those nodes. They settle through R_f to the held outputs, 0.36 mV above vss at fast_hot, and cmctl is pulled by an nfet alone.
      - offset and offset_stretch with pd low, 30 samples at every corner; the powerdown bench's levels of sum_p and sum_n.
+   * - W4
+     - pd only reset the sequencer, so its eleven flops kept toggling at 1.6 MHz, about 0.5 uA at ff and 1.89 V, which no bench sees, because d_cosim draws nothing from vdd.
+     - serious
+     - The synchronized pd gates the clock of every flop but the synchronizer's two, through a latch-based clock gate (a latch transparent while clk is low, then an AND). The clock tree is built on the gated clock alone. The datasheet gives the logic's power-down current from the flow's power report, from a gate-level run of the routed netlist with pd high and the clock running, beside the analog figure.
+     - the sequencer's testbench, which counts rising edges of the gated clock while pd is high (power_down_clock_edges, 0) and checks the gated clock against the reference model; the reset test; `make flow`, which prints pd_current_na from the routed netlist at the fast corner.
    * - W5
      - The CI budget did not close on the plan's own costs. From 159 processor-minutes, the wake-up bench, the power-down rows, four block configurations, the macro, a layout fault and the extracted blocks' parasitics add 60 to 100, against 190, and processor-minutes differ about threefold between machines (159 and 458 for commit 54ad0e0).
      - serious

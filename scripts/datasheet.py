@@ -67,7 +67,17 @@ CHARACTERISTICS = [
     ("resistance, CMFB refresh path", "kohm", "switches.ron_cmfb_kohm", "value", "schematic", 1),
     ("model against transistors, largest difference", "% of FS", "model.model_error_pct", "value", "model", 3),
     ("full scale predicted by the model", "V", "model.full_scale_v", "value", "model", 3),
+    # CI runs these at one corner each, as their rows say; the others come from runs outside CI
+    ("supply current in power-down, clock running", "nA", "powerdown.supply_current_na", "value", "extracted core",
+     1, ("fast_hot",)),
+    ("bias level farthest from its power-down rail", "mV", "powerdown.level_error_mv", "value", "extracted core", 2,
+     ("fast_hot",)),
+    ("wake-up to 1% of FS at +10/+10 mV, silicon's R_f", "us", "wakeup.wakeup_silicon_us", "value",
+     "extracted core", 0, ("slow_cold",)),
+    ("wake-up to 1% of FS at +10/+10 mV, as simulated", "us", "wakeup.wakeup_us", "value", "extracted core", 0,
+     ("slow_cold",)),
 ]
+NOT_RUN = "not in CI"
 
 LOGIC = [
     ("sequencer testbench mismatches", "sequencer", "failures"),
@@ -103,6 +113,11 @@ def run_folders(spec, bench, corner):
 def figures_of(characteristic):
     figures = characteristic[2]
     return (figures,) if isinstance(figures, str) else figures
+
+
+def corners_of(characteristic):
+    """The corners at which the sign-off run gives a characteristic: every corner unless the entry names some."""
+    return characteristic[6] if len(characteristic) > 6 else CORNERS
 
 
 def read_figure(spec, figure, corner):
@@ -166,10 +181,13 @@ def bench_note(figures, kind, counts):
 def characteristics(spec):
     lines = ["| characteristic | unit | tt | slow_cold | fast_hot | source | bench |", "|---|---|---|---|---|---|---|"]
     for characteristic in CHARACTERISTICS:
-        label, unit, _, kind, source, digits = characteristic
+        label, unit, _, kind, source, digits = characteristic[:6]
         figures = figures_of(characteristic)
         cells, counts = [], []
         for corner in CORNERS:
+            if corner not in corners_of(characteristic):
+                cells.append(NOT_RUN)
+                continue
             columns = [read_figure(spec, figure, corner) for figure in figures]
             cells.append(f"{statistic(kind, columns, figures, corner):.{digits}f}")
             counts.append([len(column) for column in columns])

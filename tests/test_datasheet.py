@@ -34,12 +34,13 @@ def write_run(folder, figures, log="run.log"):
 @pytest.fixture
 def spec(tmp_path):
     """A run tree with every nominal figure at 1.0 and the mismatch samples of SAMPLES."""
-    figures = {figure for entry in datasheet.CHARACTERISTICS for figure in datasheet.figures_of(entry)}
-    assert set(SAMPLES) <= figures
-    for figure in figures - set(SAMPLES):
+    corners = {figure: datasheet.corners_of(entry) for entry in datasheet.CHARACTERISTICS
+               for figure in datasheet.figures_of(entry)}
+    assert set(SAMPLES) <= set(corners)
+    for figure in set(corners) - set(SAMPLES):
         bench, name = figure.split(".")
         log = "command.log" if bench == "model" else "run.log"
-        for corner in datasheet.CORNERS:
+        for corner in corners[figure]:
             write_run(tmp_path / bench / corner, {name: 1.0}, log)
     for figure, corners in SAMPLES.items():
         bench, name = figure.split(".")
@@ -110,6 +111,24 @@ def test_ratio_without_spread_fails():
     with pytest.raises(measure.MeasureError):
         datasheet.statistic("sigma ratio", [np.array([1.0, 2.0, 3.0]), np.full(3, 0.2)],
                             ("testmode.raw_offset_pct", "offset.offset_pct"), "tt")
+
+
+def test_one_corner_figures_say_where_ci_has_no_run(spec):
+    lines = datasheet.characteristics(spec)
+    current = row(lines, "supply current in power-down, clock running", "nA")
+    assert "| not in CI | not in CI | 1.0 | extracted core | powerdown |" in current
+    wakeup = row(lines, "wake-up to 1% of FS at +10/+10 mV, silicon's R_f", "us")
+    assert "| not in CI | 1 | not in CI |" in wakeup
+
+
+@pytest.mark.parametrize("bench, corner", [("powerdown", "fast_hot"), ("wakeup", "slow_cold")])
+def test_a_one_corner_figure_without_its_run_fails(spec, bench, corner):
+    for path in sorted((spec / bench / corner).iterdir()):
+        path.unlink()
+    (spec / bench / corner).rmdir()
+    write_run(spec / bench / "tt", {"supply_current_na": 1.0, "wakeup_us": 1.0})
+    with pytest.raises(measure.MeasureError, match=f"no run of {bench} at {corner}"):
+        datasheet.characteristics(spec)
 
 
 def test_a_missing_run_fails(spec):

@@ -230,7 +230,7 @@ The offset bench's 90 samples now hold about half of CI's processor time, the mo
 
 Two fresh-clone runs of .ci/run with an empty HOME were made one after the other on this machine. Commit 54ad0e0 took 2143 s and 169.8 processor-minutes as .ci/run prints them, and its spec group took 1756 s and ended on the start-up bench's three runs (870 to 951 s each). Commit 1621312, the first with one thread a simulation, took 1386 s and 116.8 processor-minutes, 0.69 of the first, and its spec group took 989 s and ended on the model bench's three runs (about 325 s each). Both passed with both configurations in SIGNOFF PASS. Other work used one or two cores beside both runs for part of their time. The fresh-clone run of 54ad0e0 in the previous note, on a quiet machine, took 147.5 processor-minutes, against which 116.8 is 0.79. This machine's spread between runs of one tree is large (177 to 222 processor-minutes above), and the two runs of 54ad0e0 differ by 15%, more than the margin to 0.7, so the target stays in signoff/pending until a quiet side-by-side pair shows it.
 
-**An offset draw at tt fell onto the drain resistors' false operating point.** In a fresh-clone CI run of commit 706516a, which added pd to the sequencer and its bench wrapper, offset sample 25 at tt solved its operating point with the output common mode at -877 mV, and the bench refused it, so offset and output_cm failed. The same draw on a copy of commit 4cb05de, which carries the same change, put the control pair's drain node beyond 1e5 V and the folding node at -0.86 V, the false solution of the xhigh_po body that the divider met earlier. The control pair's drain resistors as linear high_po of 0.69 um width solve that draw normally. They save about 3% of an offset sample's processor time side by side and cost about 1,800 um2, and their rows were checked at the three corners but not yet in CI. Until they are, the sequencer's power-down waits on a branch of its own.
+**An offset draw at tt fell onto the drain resistors' false operating point.** In a fresh-clone CI run of commit 706516a, which added pd to the sequencer and its bench wrapper, offset sample 25 at tt solved its operating point with the output common mode at -877 mV, and the bench refused it, so offset and output_cm failed. The same draw on a copy of commit 4cb05de, which carries the same change, put the control pair's drain node beyond 1e5 V and the folding node at -0.86 V, the false solution of the xhigh_po body that the divider met earlier. The control pair's drain resistors as linear high_po of 0.69 um width solve that draw normally. They save about 3% of an offset sample's processor time side by side and cost about 1,800 um2, and the sequencer's power-down came back with them.
 
 **The control pair's drain resistors are high_po.** xrca and xrcb are now res_high_po bodies of w = 0.69 and l = 1290, 0.608 Mohm at tt, in place of xhigh_po bodies of w = 0.35 and l = 81. The kit models high_po as plain linear resistors with a temperature coefficient, while the xhigh_po body is a behavioural element whose voltage coefficient is evaluated at every iteration. A high_po body is 890 um2 against 28 um2. At w = 0.35 the poly CD of the ss and ff corners moves the body by about 3% against its res corner, and the drains parted from cmret by up to 0.050 V (l = 610), so the wider body was taken. Note that ngspice applies the high_po's coefficient (0.591, 0.608 and 0.628 Mohm at -40, 27 and 85 C in `signoff sim` at tt), so the match below needs no correction for silicon, unlike that of the xhigh_po bodies, whose coefficient ngspice drops (0.597 Mohm at all three).
 
