@@ -10,6 +10,11 @@ vyd yd 0 dc 0
 vamp amplitude 0 dc {amp}
 xdut xp xn yp yn outp outn vxcm vycm ibias sx sy so p1 p2 pd vdd 0 detector
 
+* One operating point of the sweep at fast_hot (x at +6 mV, y at +10 mV) took vcm to 15.5 kV,
+* the false solution of the divider's xhigh_po bodies that the offset and test-mode decks met.
+* Every operating point starts vcm at mid-supply.
+.nodeset v(xdut.vcm)={vdd/2}
+
 .control
 * full scale from two operating points
 op

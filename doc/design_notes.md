@@ -291,6 +291,8 @@ output_cm at slow_cold moved by 0.35 mV, against 0.39 mV for a tenth of its marg
 
 Every offset and test-mode figure stayed within 0.005% of full scale. cm_out_mv, the middle of the output common mode's lowest and highest values over the windows, moved by the same +0.16 to +0.25 mV in every sample, at most 0.07% of full scale (fast_hot): the output common mode still drifts down from its operating point with the CMFB's time constant of about 23 us (start-up bench), and the window now ends 30 us earlier. The sample-to-sample differences moved by under 0.05 mV, so the spread that the output_cm row holds stayed where it was, and its mean came 0.2 mV nearer vcm. The zero-input ripple, a datasheet figure, is now taken over the first period, where it rose by up to 0.13 mV.
 
+**The power-down switch moved a linearity point onto the divider's false solution.** In the fresh-clone CI run of commit 2fb5394, the first with the power-down devices, the linearity sweep at fast_hot solved the point with x at +6 mV and y at +10 mV with vcm at 15.5 kV, the false solution of the divider's xhigh_po bodies that the offset and test-mode decks met before; the bench refused it (common mode 15,514,000 mV from vcm), and the model bench, which reruns the same deck, gave a model error of 60% at fast_hot. The pfet that opens the divider's top in power-down adds a node between vdd and the upper body, and Newton's path from the deck's start changed with it. The deck now starts vcm at mid-supply (`.nodeset v(xdut.vcm)`), as the offset and test-mode decks do, and the sweep at fast_hot gives 0.091% nonlinearity and 0.108% for headroom_cold (`signoff sim signoff/detector.toml linearity --corner fast_hot`).
+
 ## Sequencer verification
 
 **vvp finished normally after a runtime error.** A `$display` of an unpacked array printed "ERROR: ... does not support argument type (vpiMemory)" and the simulation ran on to `$finish` with exit status 0. rtl/tb/sequencer.py therefore fails a run whose log holds an error or fatal line as well as one with a nonzero exit status.
