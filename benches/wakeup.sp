@@ -10,6 +10,11 @@ vdd vdd 0 {vdd}
 vxd xd 0 dc 10m
 vyd yd 0 dc 10m
 
+* The wake-up is read in whole periods and its settled value to 1% of full scale, so the bench
+* takes reltol 1e-3: at slow_cold the wake-up came out the same and the settled output 9 uV apart,
+* for 36% less processor time (design notes).
+.options reltol=1e-3
+
 .control
 save v(outp) v(outn) v(sum_p) v(sum_n) v(vcm) v(pd) v(rfsheet)
 * The first millisecond after pd falls must show the whole settling, so the run goes on

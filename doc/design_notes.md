@@ -293,6 +293,8 @@ Every offset and test-mode figure stayed within 0.005% of full scale. cm_out_mv,
 
 **The power-down switch moved a linearity point onto the divider's false solution.** In the fresh-clone CI run of commit 2fb5394, the first with the power-down devices, the linearity sweep at fast_hot solved the point with x at +6 mV and y at +10 mV with vcm at 15.5 kV, the false solution of the divider's xhigh_po bodies that the offset and test-mode decks met before; the bench refused it (common mode 15,514,000 mV from vcm), and the model bench, which reruns the same deck, gave a model error of 60% at fast_hot. The pfet that opens the divider's top in power-down adds a node between vdd and the upper body, and Newton's path from the deck's start changed with it. The deck now starts vcm at mid-supply (`.nodeset v(xdut.vcm)`), as the offset and test-mode decks do, and the sweep at fast_hot gives 0.091% nonlinearity and 0.108% for headroom_cold (`signoff sim signoff/detector.toml linearity --corner fast_hot`).
 
+**The wake-up bench takes reltol 1e-3.** The wake-up bench runs 1.2 ms of the clocked channel, the longest transient in CI, and in the fresh-clone CI run of commit 2fb5394 its one run at slow_cold took 808 s, against 38 s for an offset sample. Its figure is the end of the last 10 us period whose average lies outside 1% of full scale from the settled value, so it moves only in whole periods. The deck with reltol 1e-3 (`signoff sim signoff/detector.toml wakeup --corner slow_cold`) gave the same wakeup_us (520) and wakeup_silicon_us (614.5) as the deck without it, a settled output 9 uV apart (0.99916 V), and period averages at most 62 uV apart, 0.006% of full scale. The first 205 us of both decks, run side by side on the same cells, took 126.5 and 80.5 processor-seconds.
+
 ## Sequencer verification
 
 **vvp finished normally after a runtime error.** A `$display` of an unpacked array printed "ERROR: ... does not support argument type (vpiMemory)" and the simulation ran on to `$finish` with exit status 0. rtl/tb/sequencer.py therefore fails a run whose log holds an error or fatal line as well as one with a nonzero exit status.
