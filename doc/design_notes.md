@@ -218,6 +218,18 @@ Two fresh-clone runs of .ci/run with an empty HOME were made one after the other
 
 **An offset draw at tt fell onto the drain resistors' false operating point.** In a fresh-clone CI run of commit 706516a, which added pd to the sequencer and its bench wrapper, offset sample 25 at tt solved its operating point with the output common mode at -877 mV, and the bench refused it, so offset and output_cm failed. The same draw on a copy of commit 4cb05de, which carries the same change, put the control pair's drain node beyond 1e5 V and the folding node at -0.86 V, the false solution of the xhigh_po body that the divider met earlier. The control pair's drain resistors as linear high_po of 0.69 um width solve that draw normally. They save about 3% of an offset sample's processor time side by side and cost about 1,800 um2, and their rows were checked at the three corners but not yet in CI. Until they are, the sequencer's power-down waits on a branch of its own.
 
+**The zero-input window needs one period, as full scale does.** The offset bench averaged its zero-input window over four periods (7.8 to 47.8 us) and the test mode's equalized deck over the same four; both now average one period after the same half period of settling, and their transients are 32.9 and 17.9 us instead of 62.9 and 47.9 us. Each period's own average was first printed from one run of the old offset deck (samples 1 to 4 at fast_hot and 1 and 2 at tt): offset_pct moved from period to period by 0.0003 to 0.0008% of full scale, in one direction in each sample, and the first period alone lay within 0.002% of the four-period figure. Then the old and new decks were run side by side on the same seeds (`signoff sim ... --samples 4 --seed 1`, and `--samples 2` for test mode), the old one on commit e87322f:
+
+| Bench | Corner | Processor seconds, old and new | Largest move |
+|---|---|---|---|
+| offset, 4 samples | slow_cold | 201.8 and 97.8 | offset_pct by 0.00018%, full_scale_v by 1 uV, cm_out_mv by +0.16 to +0.20 mV |
+| offset, 4 samples | fast_hot | not timed (run apart) | offset_pct by 0.0007%, full_scale_v by 1 uV, cm_out_mv by +0.22 to +0.24 mV |
+| offset, 2 samples | tt | not timed (run apart) | offset_pct by 0.0002%, cm_out_mv by +0.25 mV |
+| test mode, 2 samples | fast_hot | 90.8 and 47.5 | testmode_error_pct by 0.0006% |
+| test mode, 2 samples | slow_cold | 93.5 and 45.4 | testmode_error_pct by 0.0002% |
+
+Every offset and test-mode figure stayed within 0.005% of full scale. cm_out_mv, the middle of the output common mode's lowest and highest values over the windows, moved by the same +0.16 to +0.25 mV in every sample, at most 0.07% of full scale (fast_hot): the output common mode still drifts down from its operating point with the CMFB's time constant of about 23 us (start-up bench), and the window now ends 30 us earlier. Its spread over the samples did not move, and that is what the output_cm row holds. The zero-input ripple, a datasheet figure, is now taken over the first period, where it rose by up to 0.12 mV.
+
 ## Sequencer verification
 
 **vvp finished normally after a runtime error.** A `$display` of an unpacked array printed "ERROR: ... does not support argument type (vpiMemory)" and the simulation ran on to `$finish` with exit status 0. rtl/tb/sequencer.py therefore fails a run whose log holds an error or fatal line as well as one with a nonzero exit status.
