@@ -228,7 +228,7 @@ Two fresh-clone runs of .ci/run with an empty HOME were made one after the other
 | test mode, 2 samples | fast_hot | 90.8 and 47.5 | testmode_error_pct by 0.0006% |
 | test mode, 2 samples | slow_cold | 93.5 and 45.4 | testmode_error_pct by 0.0002% |
 
-Every offset and test-mode figure stayed within 0.005% of full scale. cm_out_mv, the middle of the output common mode's lowest and highest values over the windows, moved by the same +0.16 to +0.25 mV in every sample, at most 0.07% of full scale (fast_hot): the output common mode still drifts down from its operating point with the CMFB's time constant of about 23 us (start-up bench), and the window now ends 30 us earlier. Its spread over the samples did not move, and that is what the output_cm row holds. The zero-input ripple, a datasheet figure, is now taken over the first period, where it rose by up to 0.12 mV.
+Every offset and test-mode figure stayed within 0.005% of full scale. cm_out_mv, the middle of the output common mode's lowest and highest values over the windows, moved by the same +0.16 to +0.25 mV in every sample, at most 0.07% of full scale (fast_hot): the output common mode still drifts down from its operating point with the CMFB's time constant of about 23 us (start-up bench), and the window now ends 30 us earlier. The sample-to-sample differences moved by under 0.05 mV, so the spread that the output_cm row holds stayed where it was, and its mean came 0.2 mV nearer vcm. The zero-input ripple, a datasheet figure, is now taken over the first period, where it rose by up to 0.13 mV.
 
 ## Sequencer verification
 
