@@ -295,18 +295,6 @@ Every offset and test-mode figure stayed within 0.005% of full scale. cm_out_mv,
 
 **The wake-up bench takes reltol 1e-3.** The wake-up bench runs 1.2 ms of the clocked channel, the longest transient in CI, and in the fresh-clone CI run of commit 2fb5394 its one run at slow_cold took 808 s, against 38 s for an offset sample. Its figure is the end of the last 10 us period whose average lies outside 1% of full scale from the settled value, so it moves only in whole periods. The deck with reltol 1e-3 (`signoff sim signoff/detector.toml wakeup --corner slow_cold`) gave the same wakeup_us (520) and wakeup_silicon_us (614.5) as the deck without it, a settled output 9 uV apart (0.99916 V), and period averages at most 62 uV apart, 0.006% of full scale. The first 205 us of both decks, run side by side on the same cells, took 126.5 and 80.5 processor-seconds.
 
-**The zero-input window needs one period, as full scale does.** The offset bench averaged its zero-input window over four periods (7.8 to 47.8 us) and the test mode's equalized deck over the same four; both now average one period after the same half period of settling, and their transients are 32.9 and 17.9 us instead of 62.9 and 47.9 us. Each period's own average was first printed from one run of the old offset deck (samples 1 to 4 at fast_hot and 1 and 2 at tt): offset_pct moved from period to period by 0.0003 to 0.0008% of full scale, in one direction in each sample, and the first period alone lay within 0.002% of the four-period figure. Then the old and new decks were run side by side on the same seeds (`signoff sim ... --samples 4 --seed 1`, and `--samples 2` for test mode), the old one on commit e87322f:
-
-| Bench | Corner | Processor seconds, old and new | Largest move |
-|---|---|---|---|
-| offset, 4 samples | slow_cold | 201.8 and 97.8 | offset_pct by 0.00018%, full_scale_v by 1 uV, cm_out_mv by +0.16 to +0.20 mV |
-| offset, 4 samples | fast_hot | not timed (run apart) | offset_pct by 0.0007%, full_scale_v by 1 uV, cm_out_mv by +0.22 to +0.24 mV |
-| offset, 2 samples | tt | not timed (run apart) | offset_pct by 0.0002%, cm_out_mv by +0.25 mV |
-| test mode, 2 samples | fast_hot | 90.8 and 47.5 | testmode_error_pct by 0.0006% |
-| test mode, 2 samples | slow_cold | 93.5 and 45.4 | testmode_error_pct by 0.0002% |
-
-Every offset and test-mode figure stayed within 0.005% of full scale. cm_out_mv, the middle of the output common mode's lowest and highest values over the windows, moved by the same +0.16 to +0.25 mV in every sample, at most 0.07% of full scale (fast_hot): the output common mode still drifts down from its operating point with the CMFB's time constant of about 23 us (start-up bench), and the window now ends 30 us earlier. The sample-to-sample differences moved by under 0.05 mV, so the spread that the output_cm row holds stayed where it was, and its mean came 0.2 mV nearer vcm. The zero-input ripple, a datasheet figure, is now taken over the first period, where it rose by up to 0.13 mV.
-
 ## Sequencer verification
 
 **vvp finished normally after a runtime error.** A `$display` of an unpacked array printed "ERROR: ... does not support argument type (vpiMemory)" and the simulation ran on to `$finish` with exit status 0. rtl/tb/sequencer.py therefore fails a run whose log holds an error or fatal line as well as one with a nonzero exit status.
