@@ -121,12 +121,12 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - With pd only stopping the analog bias, the sequencer keeps running on the clock, and the matrices' and the CMFB's switching alone draws about 0.6 uA at 1.89 V against the 100 nA row.
      - serious
      - pd enters the sequencer as a second reset through its synchronizer: it asserts at once, with the clock running or stopped, and is released through the synchronizer's two flops. While it is high, sx, sy and so hold phase 0 and p1 and p2 stay low, whatever test_en says, and on its fall the sequencer starts in phase 0 as after a reset. The benches' sequencer wrapper gives the reset levels at the operating point and while rst_n or pd is asserted (benches/sequencer.inc).
-     - powerdown_current at fast_hot, measured with the clock running over one whole equalization period; the sequencer's testbench against its reference model on every clock edge and every edge of pd, and the reset test with pd high from time zero and with the clock stopped (`make sequencer`, doc/sequencer.md); the logic fault, still caught.
+     - powerdown_current at fast_hot, measured with the clock running over one whole equalization period; the sequencer's testbench against its reference model on every clock edge and every edge of pd, and the reset test with pd high from time zero and with the clock stopped (`make sequencer`, doc/sequencer.md); the logic fault, still caught. In the fresh-clone CI run of commit 622355b, powerdown_current read 75.4 nA, the sequencer's testbench 0 failures and its reset test 0 unknown outputs.
    * - V4
      - loadbias and pcascbias are driven only by devices that power-down turns off. If they float low, the Gilbert loads source about 175 nA a side through the output matrix and R_f into outputs held at vss at fast_hot, and the 1 uA reference taken to vss alone is ten times the power-down row.
      - serious
      - Every bias node that a loop or a replica drives is pulled to a stated rail in power-down: loadbias, pcascbias, iref, vbp, vbpc, cmret and the sense mirrors' gates to vdd, and ibias, cascbias, vxcm, vycm, vbn, vbnc, vtb, the sink mirror's gate and cmctl to vss. The vcm divider opens at its top, so vcm falls to vss, and the outputs are held at vss, so that R_f and the CMFB's DC path carry no current. The bench's reference steps to zero with pd. The pull-ups are long pfets, which leak under 0.1 pA into their nodes in normal operation at fast_hot.
-     - powerdown_current and powerdown_levels at fast_hot, the second holding every bias level on a block's port within 50 mV of its rail; the fault with the divider's switch gate on vss (signoff/detector.toml).
+     - powerdown_current and powerdown_levels at fast_hot, the second holding every bias level on a block's port within 50 mV of its rail; the fault with the divider's switch gate on vss (signoff/detector.toml). In the fresh-clone CI run of commit 622355b they read 75.4 nA and 0.36 mV, and the fault was caught.
    * - V5
      - The CI budget was stated below the measured baseline, and the additions for the chopper, power-down and the drawn blocks cost more than the room left.
      - moderate
@@ -141,14 +141,14 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - A power-down device on sum_p, sum_n, the gate links or the pair's gates leaks 0.05 to 0.1 nA (nfet) or far more (pfet) at 85 C through R_f, 0.5 to 1 mV a side, which no output-referred figure counts and mismatch makes unequal.
      - serious
      - No device of pd sits on those nodes. They settle through R_f to the held outputs, 0.36 mV above vss at fast_hot, and cmctl is pulled by an nfet alone.
-     - offset and offset_stretch with pd low, 30 samples at every corner; the powerdown bench's levels of sum_p and sum_n.
+     - offset and offset_stretch with pd low, 30 samples at every corner; the powerdown bench's levels of sum_p and sum_n (0.36 mV above vss at fast_hot), both in the fresh-clone CI run of commit 622355b.
    * - W4
      - pd only reset the sequencer, so its eleven flops kept toggling at 1.6 MHz, about 0.5 uA at ff and 1.89 V, which no bench sees, because d_cosim draws nothing from vdd.
      - serious
      - The synchronized pd gates the clock of every flop but the synchronizer's two, through a latch-based clock gate (a latch transparent while clk is low, then an AND). The clock tree is built on the gated clock alone. The datasheet gives the logic's power-down current from the flow's power report, from a gate-level run of the routed netlist with pd high and the clock running, beside the analog figure.
-     - the sequencer's testbench, which counts rising edges of the gated clock while pd is high (power_down_clock_edges, 0) and checks the gated clock against the reference model; the reset test; `make flow`, which prints pd_current_na from the routed netlist at the fast corner.
+     - the sequencer's testbench, which counts rising edges of the gated clock while pd is high (power_down_clock_edges, 0) and checks the gated clock against the reference model; the reset test; `make flow`, which prints pd_current_na from the routed netlist at the fast corner. In the fresh-clone CI run of commit 622355b the count was 0 and pd_current_na 103.8 nA.
    * - W5
      - The CI budget did not close on the plan's own costs. From 159 processor-minutes, the wake-up bench, the power-down rows, four block configurations, the macro, a layout fault and the extracted blocks' parasitics add 60 to 100, against 190, and processor-minutes differ about threefold between machines (159 and 458 for commit 54ad0e0).
      - serious
-     - The budget is a ratio against commit 54ad0e0 measured on one machine, and the saving is banked before power-down: the start-up bench clocks for 342 us instead of 1092 us and stops its clock by a pulse count, the offset bench takes full scale over one period, and the sine and function benches loosen their step or tolerance where their figures held (design notes). Every ngspice run also takes one thread (num_threads=1), where the build's default of two had a spinning OpenMP worker beside each simulation. The ratio measured side by side is 0.69, and 0.79 against an earlier quiet run of 54ad0e0, so the target stands in signoff/pending until a quiet pair shows it.
-     - the processor time that .ci/run prints, in fresh-clone runs of commits 54ad0e0 and 78264c7 on one machine (147.5 and 138.7 processor-minutes), and of 54ad0e0 and 1621312 side by side (169.8 and 116.8).
+     - The budget is a ratio against commit 54ad0e0 measured on one machine, and the saving is banked before power-down: the start-up bench clocks for 342 us instead of 1092 us and stops its clock by a pulse count, the offset and test-mode benches take zero input and full scale over one period each, and the sine and function benches loosen their step or tolerance where their figures held (design notes). Every ngspice run also takes one thread (num_threads=1), where the build's default of two had a spinning OpenMP worker beside each simulation. Power-down then adds the wake-up bench at slow_cold alone, at reltol 1e-3, and the short power-down current bench at fast_hot alone. CI takes 0.66 of commit 54ad0e0's processor time before power-down and 0.74 with it, against 0.7 and 0.8.
+     - the processor time that .ci/run prints, in fresh-clone runs made one after the other on one machine: commits b858bc6, 54ad0e0 and 622355b took 111.4, 169.2 and 124.6 processor-minutes (design notes).

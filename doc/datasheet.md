@@ -60,37 +60,37 @@ Full scale goes as 1/T² through U_T and with R_f. ngspice drops the temperature
 Each figure is the value at the corner of the column, from the run named above the table. tt is typical process at 1.8 V and 27 C. slow_cold is slow process at 1.71 V and -40 C with high resistors and capacitors, and fast_hot is fast process at 1.89 V and 85 C with low resistors and capacitors. "extracted core" means the core simulated from its layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Offset is taken over 30 mismatch samples a corner and test mode over 10. The bench column names the bench that gives each figure and, for a statistic over mismatch samples, their number. At zero input the offset is the sum of three terms: R_f times the core's averaged current, R_f times the gate chopper's averaged current, and the chopped OTA remainder, which is the averaged differential voltage left between the summing nodes. The equalization ratio is the sigma of the raw offset over the test-mode samples divided by the sigma of the equalized offset over the offset samples at the same corner. Noise is an estimate from .noise in the frozen phase 0, because ngspice has no periodic noise analysis, with the thermal noise of R_f added by the bench.
 
 <!-- characteristics: written by scripts/datasheet.py -->
-From fresh-clone CI run (make test, signoff run of signoff/detector.toml) on commit 78264c7.
+From fresh-clone CI run (make test, signoff run of signoff/detector.toml) on commit 622355b.
 
 | characteristic | unit | tt | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
 | full scale, +10/+10 mV, equalized | V | 0.595 | 1.000 | 0.364 | extracted core | function |
 | quadrant error at +/-10 mV | % of FS | 0.23 | 0.16 | 0.29 | extracted core | function |
 | nonlinearity, each input over +/-10 mV | % of FS | 0.13 | 0.19 | 0.09 | extracted core | linearity |
-| offset plus feedthrough, 3 sigma | % of FS | -0.20 | -0.12 | -0.29 | extracted core | offset, 30 samples |
-| chopped OTA remainder, 3 sigma | % of FS | -0.01 | -0.01 | 0.04 | extracted core | offset, 30 samples |
-| gate chopper current times R_f, 3 sigma | % of FS | 0.10 | 0.05 | 0.16 | extracted core | offset, 30 samples |
-| offset with R_f at its silicon value, 3 sigma | % of FS | -0.20 | -0.12 | -0.29 | extracted core | offset, 30 samples |
-| offset predicted by the model, 3 sigma | % of FS | 0.09 | 0.04 | 0.14 | model | model |
-| output common mode from vcm, 3 sigma | mV | -6.0 | -6.1 | -6.5 | extracted core | offset, 30 samples |
-| raw offset, frozen phase 0 at zero input, sigma | % of FS | 19.12 | 15.37 | 23.27 | extracted core | testmode, 10 samples |
-| equalization ratio, raw sigma over equalized sigma | ratio | 313.1 | 393.0 | 260.6 | extracted core | testmode over offset, 10 and 30 samples |
-| test mode, four frozen phases less equalized, worst sample | % of FS | 0.16 | 0.10 | 0.23 | extracted core | testmode, 10 samples |
+| offset plus feedthrough, 3 sigma | % of FS | -0.20 | -0.12 | -0.28 | extracted core | offset, 30 samples |
+| chopped OTA remainder, 3 sigma | % of FS | -0.01 | -0.01 | -0.04 | extracted core | offset, 30 samples |
+| gate chopper current times R_f, 3 sigma | % of FS | -0.10 | -0.05 | -0.14 | extracted core | offset, 30 samples |
+| offset with R_f at its silicon value, 3 sigma | % of FS | -0.20 | -0.12 | -0.28 | extracted core | offset, 30 samples |
+| offset predicted by the model, 3 sigma | % of FS | 0.11 | 0.05 | 0.17 | model | model |
+| output common mode from vcm, 3 sigma | mV | -5.1 | -5.5 | -5.6 | extracted core | offset, 30 samples |
+| raw offset, frozen phase 0 at zero input, sigma | % of FS | 15.04 | 12.12 | 18.16 | extracted core | testmode, 10 samples |
+| equalization ratio, raw sigma over equalized sigma | ratio | 256.5 | 327.1 | 223.9 | extracted core | testmode over offset, 10 and 30 samples |
+| test mode, four frozen phases less equalized, worst sample | % of FS | 0.12 | 0.08 | 0.17 | extracted core | testmode, 10 samples |
 | output noise 1 to 100 Hz, frozen phase 0 | % of FS rms | 0.149 | 0.113 | 0.188 | extracted core | noise |
 | output noise 1 to 100 Hz, equalized estimate | % of FS rms | 0.032 | 0.021 | 0.045 | extracted core | noise |
 | output ripple at +10/+10 mV, peak to peak | mV | 4.93 | 6.98 | 3.74 | extracted core | function |
 | output ripple at +10/+10 mV, peak to peak | % of FS | 0.83 | 0.70 | 1.03 | extracted core | function |
-| output ripple at zero input, peak to peak, largest sample | mV | 9.27 | 9.62 | 9.20 | extracted core | offset, 30 samples |
-| output ripple at zero input, peak to peak, largest sample | % of FS | 1.57 | 0.97 | 2.52 | extracted core | offset, 30 samples |
-| output ripple at zero input, peak to peak, median sample | mV | 4.29 | 4.36 | 4.25 | extracted core | offset, 30 samples |
-| output ripple at zero input, peak to peak, median sample | % of FS | 0.72 | 0.44 | 1.17 | extracted core | offset, 30 samples |
-| OTA phase margin | degrees | 84.3 | 84.6 | 83.1 | extracted core | stability |
-| input common-mode loop phase margin | degrees | 59.0 | 60.3 | 59.3 | extracted core | stability |
-| OTA gain, equalized over frozen | ratio | 0.948 | 0.946 | 0.944 | extracted core | function |
+| output ripple at zero input, peak to peak, largest sample | mV | 9.65 | 10.07 | 9.67 | extracted core | offset, 30 samples |
+| output ripple at zero input, peak to peak, largest sample | % of FS | 1.63 | 1.01 | 2.68 | extracted core | offset, 30 samples |
+| output ripple at zero input, peak to peak, median sample | mV | 4.26 | 4.33 | 4.29 | extracted core | offset, 30 samples |
+| output ripple at zero input, peak to peak, median sample | % of FS | 0.73 | 0.44 | 1.20 | extracted core | offset, 30 samples |
+| OTA phase margin | degrees | 83.7 | 84.0 | 82.7 | extracted core | stability |
+| input common-mode loop phase margin | degrees | 59.5 | 60.5 | 59.7 | extracted core | stability |
+| OTA gain, equalized over frozen | ratio | 0.946 | 0.943 | 0.943 | extracted core | function |
 | output step at a p2 edge | % of FS | 0.145 | 0.156 | 0.132 | extracted core | function |
-| CMFB overshoot after a common-mode step | % of step | 6.7 | 7.8 | 6.0 | extracted core | startup |
-| common-mode error after start-up and a stopped clock | mV | -2.6 | -2.1 | -3.2 | extracted core | startup |
-| supply current, equalization running | uA | 30.7 | 29.6 | 31.9 | extracted core | function |
+| CMFB overshoot after a common-mode step | % of step | 6.8 | 7.6 | 6.0 | extracted core | startup |
+| common-mode error after start-up and a stopped clock | mV | -2.5 | -2.3 | -2.8 | extracted core | startup |
+| supply current, equalization running | uA | 30.7 | 29.6 | 31.5 | extracted core | function |
 | sine mean against half the DC full scale | % | 0.25 | 0.35 | 0.19 | extracted core | sine |
 | R_f as simulated (no temperature coefficient) | Mohm | 12.69 | 14.59 | 10.78 | extracted core | function |
 | X input common mode, vxcm | V | 0.663 | 0.766 | 0.568 | extracted core | stability |
@@ -101,14 +101,19 @@ From fresh-clone CI run (make test, signoff run of signoff/detector.toml) on com
 | resistance, CMFB refresh path | kohm | 41.2 | 75.8 | 30.9 | schematic | switches |
 | model against transistors, largest difference | % of FS | 0.014 | 0.024 | 0.011 | model | model |
 | full scale predicted by the model | V | 0.596 | 1.001 | 0.365 | model | model |
+| supply current in power-down, clock running | nA | not in CI | not in CI | 75.4 | extracted core | powerdown |
+| bias level farthest from its power-down rail | mV | not in CI | not in CI | 0.36 | extracted core | powerdown |
+| wake-up to 1% of FS at +10/+10 mV, silicon's R_f | us | not in CI | 614 | not in CI | extracted core | wakeup |
+| wake-up to 1% of FS at +10/+10 mV, as simulated | us | not in CI | 520 | not in CI | extracted core | wakeup |
 
 | logic and flow | value |
 |---|---|
 | sequencer testbench mismatches | 0 |
 | outputs unknown after reset | 0 |
 | detailed-route violations | 0 |
-| worst setup slack, slow and fast corners, 5% derate (ns) | 9.9849 |
-| worst hold slack, slow and fast corners, 5% derate (ns) | 0.1372 |
+| worst setup slack, slow and fast corners, 5% derate (ns) | 9.6294 |
+| worst hold slack, slow and fast corners, 5% derate (ns) | 0.1015 |
+| logic supply current in power-down, clock running, fast corner (nA) | 103.8 |
 <!-- end of characteristics -->
 
 ## Equalization
@@ -143,9 +148,23 @@ The output is a differential voltage at VDD/2. The channel itself averages with 
 
 Band power is the mean of the output over the next stage's averaging time, less the channel's residual offset.
 
+## Power-down
+
+pd high powers the channel down. It enters the sequencer as a second reset through its synchronizer, so sx, sy and so hold phase 0 and p1 and p2 stay low whether the clock runs or not, and the synchronized pd gates the clock of every flop but the synchronizer's two. In the analog blocks the reference diode's gate and every nfet mirror gate go to vss and every pfet mirror gate to vdd, the vcm divider opens at its top and the bias replicas lose their current. Every bias node that a loop or a replica drives is pulled to a rail: loadbias, pcascbias, iref and the pfet mirrors' gates to vdd, and ibias, cascbias, vxcm, vycm, the nfet mirrors' gates and cmctl to vss. The outputs, vcm and vdc then sit at vss, and the summing nodes settle through R_f to the outputs' level, since no power-down device sits on the summing nodes, the gate links or the OTA's input gates. The chip's reference current must be off in power-down too; the benches' 1 uA source steps to zero with pd. When pd falls, the sequencer starts in phase 0 as after a reset, whatever test_en says.
+
+| characteristic | tt | slow_cold | fast_hot | unit | source |
+|---|---|---|---|---|---|
+| analog supply current in power-down, clock running | | | 75.4 | nA | powerdown bench, CI run of commit 622355b |
+| bias level farthest from its power-down rail (sum_p and sum_n) | | | 0.36 | mV | powerdown bench, CI run of commit 622355b |
+| logic supply current in power-down, clock running, ff_n40C_1v95 | | | 103.8 | nA | `make flow`, CI run of commit 622355b |
+| wake-up to within 1% of full scale at +10/+10 mV, silicon's R_f | 408 | 614 | 270 | us | wakeup bench: slow_cold from the CI run of commit 622355b, tt and fast_hot from `make wakeup-corners` on commit 622355b |
+| wake-up as simulated, R_f without its temperature coefficient | 410 | 520 | 310 | us | the same runs |
+
+The wake-up is mostly the output settling with R_f C_f once the bias and the common-mode loops are up, so it is longest at slow_cold, where R_f C_f is largest. The bench scales the simulated time by silicon's R_f over the simulated R_f at the corner's temperature, which errs long where R_f rises on silicon. The logic figure leaves out the clk net itself, which its driver outside the block charges (about 39 nA at 1.95 V), and it comes from the fast Liberty at 1.95 V and -40 C, the corner that the flow times, not from a hot corner.
+
 ## Limits that stay open
 
-The stretch goal on offset (0.3% of full scale at 3 sigma) gates nothing, and the offset row of the table shows where the channel stands against it at each corner. The OTA, whose own offset would otherwise set most of the residual offset, is now chopped by three exchange matrices at the pair's gates, at the folding nodes and at the sinks' drains, all on so, so that test mode's four frozen phases hold each chopper state twice. Its remainder and the gate chopper's current term stand beside the offset row, with the model's 3-sigma offset. The noise figures are estimates from a frozen phase and exclude the folding of noise by the exchange. The effect of R_f's temperature coefficient on silicon is not seen by the simulator and is covered by the headroom and offset rows at silicon values and by the model's records over temperature. The bias, averager, CMFB, input matrices and sequencer are simulated as schematics with estimated wire loads and are not drawn.
+The stretch goal on offset (0.3% of full scale at 3 sigma) gates nothing, and the offset row of the table shows where the channel stands against it at each corner. The OTA, whose own offset would otherwise set most of the residual offset, is now chopped by three exchange matrices at the pair's gates, at the folding nodes and at the sinks' drains, all on so, so that test mode's four frozen phases hold each chopper state twice. Its remainder and the gate chopper's current term stand beside the offset row, with the model's 3-sigma offset. The noise figures are estimates from a frozen phase and exclude the folding of noise by the exchange. The effect of R_f's temperature coefficient on silicon is not seen by the simulator and is covered by the headroom and offset rows at silicon values and by the model's records over temperature. The bias, averager, CMFB and input matrices are simulated as schematics with estimated wire loads and are not drawn yet. The sequencer is simulated from its SystemVerilog in d_cosim, which draws no supply current, and its own figures come from the stock OpenROAD flow.
 
 ## Curves
 

@@ -295,6 +295,16 @@ Every offset and test-mode figure stayed within 0.005% of full scale. cm_out_mv,
 
 **The wake-up bench takes reltol 1e-3.** The wake-up bench runs 1.2 ms of the clocked channel, the longest transient in CI, and in the fresh-clone CI run of commit 2fb5394 its one run at slow_cold took 808 s, against 38 s for an offset sample. Its figure is the end of the last 10 us period whose average lies outside 1% of full scale from the settled value, so it moves only in whole periods. The deck with reltol 1e-3 (`signoff sim signoff/detector.toml wakeup --corner slow_cold`) gave the same wakeup_us (520) and wakeup_silicon_us (614.5) as the deck without it, a settled output 9 uV apart (0.99916 V), and period averages at most 62 uV apart, 0.006% of full scale. The first 205 us of both decks, run side by side on the same cells, took 126.5 and 80.5 processor-seconds.
 
+**CI's processor time is 0.66 of commit 54ad0e0's, and 0.74 with power-down.** Three fresh-clone runs of .ci/run with an empty HOME were made one after the other on this machine, with nothing else running, and all three ended with both configurations in SIGNOFF PASS.
+
+| run | what it holds | wall time | processor time | ratio | spec group | the run that ends it |
+|---|---|---|---|---|---|---|
+| commit b858bc6 | one-period windows in the offset and test-mode benches | 1427 s | 111.4 min | 0.66 | 889 s | the model bench's three runs, 405 to 412 s |
+| commit 54ad0e0 | the baseline | 2028 s | 169.2 min | 1 | 1589 s | the start-up bench's three runs, 792 to 878 s |
+| commit 622355b | power-down, its benches and the wake-up bench at reltol 1e-3 | 1660 s | 124.6 min | 0.74 | 1061 s | the wake-up bench's one run, 588 s, started at 470 s |
+
+Added up per bench, the runs of commit 622355b took 40.0 minutes for the offset bench (90 runs), 18.5 for the model, 13.4 for start-up, 10.1 for test mode (30 runs), 9.8 for the wake-up, 9.1 for function and 5.9 for sine, and its faults took 8.6 minutes, 7.6 of them the model bench's rerun at tt for the three-tail-unit fault. The power-down current bench and its fault took 4 and 6 s. Commit 54ad0e0 has now taken 147.5, 169.8 and 169.2 processor-minutes in three fresh-clone runs on this machine (the second with other work beside it), so runs of one tree spread by about 13% here, and each ratio above compares runs made one after the other.
+
 ## Sequencer verification
 
 **vvp finished normally after a runtime error.** A `$display` of an unpacked array printed "ERROR: ... does not support argument type (vpiMemory)" and the simulation ran on to `$finish` with exit status 0. rtl/tb/sequencer.py therefore fails a run whose log holds an error or fatal line as well as one with a nonzero exit status.
