@@ -54,9 +54,9 @@ Every figure below is the worst over the three corners of the specification (tt:
 | logic supply current in power-down, clock running, beside the analog figure | | 103.8 nA | ff_n40C_1v95 | OpenROAD, gate-level power |
 | wake-up from pd falling to within 1% of full scale, silicon's R_f (project row) | at most 1 ms | 614 us | slow_cold | extracted core |
 
-Each block's shortest bench was also run at the crossings of the supply and temperature ranges (`make crossings`, on the circuit of commit 135b918), where every row held at every corner is met (doc/crossings.md). The crossings were not rerun on the averager of commit 78264c7.
+Each block's shortest bench, with the power-down and wake-up benches, was also run at the crossings of the supply and temperature ranges (`make crossings`, on commit 622355b). Every row held at every corner is met there except two, which stand in `signoff/pending`: the CMFB's refresh path at 1.71 V, 85 C and fast process with the output at 1.40 to 1.50 V, and the linearity bench at tt and 85 C, whose operating point at full scale falls on a false solution of the xhigh_po resistor model (doc/crossings.md).
 
-Both configurations end in `SIGNOFF PASS` in that run. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints. It holds the averager, CMFB, bias and input matrices, which are schematics with estimated wire loads until they are drawn.
+Both configurations end in `SIGNOFF PASS` in that run. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints. It holds the averager, CMFB, bias and input matrices, which are schematics with estimated wire loads until they are drawn, and the two rows missed at the crossings.
 
 The datasheet (doc/datasheet.md) gives every figure at each corner, with its curves in doc/plots/, written by `make datasheet` from the same run.
 

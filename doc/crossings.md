@@ -22,10 +22,12 @@ ss_cold_1v71 is the slow_cold corner itself and is kept as the reference for the
 | whole clocked channel | function | function_tt, function, supply_current |
 | frozen-phase noise | noise | noise |
 | CMFB and bias start-up | startup | cmfb_stability, startup |
+| power-down, clock running | powerdown | powerdown_current, powerdown_levels |
+| wake-up from power-down | wakeup | wakeup |
 
 ## Running
 
-`make crossings` empties `build/crossings`, runs the 42 runs two at a time, prints a summary table and exits non-zero when a run leaves a row unmeasured. Each run is one `signoff sim` of one bench at one crossing, with `--samples 0 -j 1` and its own folder `build/crossings/CROSSING-BENCH`. Its printout, with the command on the first line, is kept in `build/crossings/CROSSING-BENCH.txt` and its processor time in the `.time` file beside it. One run can be repeated alone, for example `make build/crossings/tt_hot-noise.txt`.
+`make crossings` empties `build/crossings`, runs the 56 runs two at a time, prints a summary table and exits non-zero when a run leaves a row unmeasured. Each run is one `signoff sim` of one bench at one crossing, with `--samples 0 -j 1` and its own folder `build/crossings/CROSSING-BENCH`. Its printout, with the command on the first line, is kept in `build/crossings/CROSSING-BENCH.txt` and its processor time in the `.time` file beside it. One run can be repeated alone, for example `make build/crossings/tt_hot-noise.txt`.
 
 The passive crossings have no corner in `signoff/detector.toml`. `benches/crossings.toml` includes that configuration, and with it the locked limits, its cells and its benches, and adds the two corners. It lies outside `signoff/`, so CI never runs it.
 
@@ -37,59 +39,65 @@ A row that the specification holds at every corner is judged at each crossing as
 
 ## Results
 
-Every row that the specification holds at every corner is met at every crossing. The set below was made on the circuit of commit 135b918, with the chopped OTA, by one `make -j8 crossing-runs` in a fresh clone. Core-minutes are the processor time of each `signoff sim` and its simulations.
+Every row that the specification holds at every corner is met at every crossing but two: switch_cmfb at ff_hot_1v71, and nonlinearity with headroom_cold at tt_hot, whose runs gave no figure (Findings). The set below was made on the circuit of commit 622355b, with power-down, by one `make -j6 crossing-runs` in a work tree of the repository at that commit, beside `make wakeup-corners`. Core-minutes are the processor time of each `signoff sim` and its simulations.
 
 <!-- results: written by scripts/crossings.py -->
-The whole set took 111 core-minutes. In the overview, X marks a row held at every corner that is missed at the crossing, and -- a row that was not measured.
+The whole set took 141 core-minutes. In the overview, X marks a row held at every corner that is missed at the crossing, and -- a row that was not measured.
 
 | figure | ss_cold_1v71 | ss_cold_1v89 | ff_hot_1v71 | ss_cold_passives_low | ff_hot_passives_high | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|
-| full scale, V | 0.9997 | 1.003 | 0.3632 | 0.721 | 0.5128 | 0.8655 | 0.437 |
-| quadrant error, % of full scale | 0.1595 | 0.1603 | 0.2978 | 0.2502 | 0.1923 | 0.2005 | 0.2512 |
-| supply current, uA | 27.67 | 28.32 | 29.12 | 27.82 | 29.62 | 28.16 | 28.95 |
-| nonlinearity at 10 mV, % of full scale | 0.1941 | 0.1934 | 0.09084 | 0.1905 | 0.09412 | 0.1925 | 0.09282 |
-| nonlinearity at 10.87 mV (headroom_cold), % of full scale | 0.2488 | 0.2293 | 0.1073 | 0.2251 | 0.1111 | 0.2276 | 0.1097 |
-| on-resistance, x matrix, kohm | 1.287 | 0.6744 | 0.9937 | 1.287 | 0.7136 | 0.7203 | 0.9508 |
-| on-resistance, y matrix, kohm | 1.052 | 0.6646 | 0.5902 | 1.052 | 0.4826 | 0.6059 | 0.615 |
-| on-resistance, output matrix, kohm | 22.22 | 12.95 | 10.16 | 22.22 | 8.121 | 10.46 | 11.98 |
-| on-resistance, CMFB switches, kohm | 37.94 | 24.03 | 16.49 | 37.94 | 13.66 | 19.21 | 18.92 |
-| OTA phase margin, degrees | 84.8 | 85.26 | 83.22 | 82.28 | 85.78 | 84.55 | 84.6 |
-| input common-mode loop margin, degrees | 61.02 | 56.9 | 56.13 | 59.82 | 54.74 | 56.96 | 55.65 |
+| full scale, V | 0.9996 | 1.003 | 0.3632 | 0.7209 | 0.5128 | 0.8655 | 0.437 |
+| quadrant error, % of full scale | 0.1582 | 0.1589 | 0.3005 | 0.2498 | 0.1903 | 0.2011 | 0.2528 |
+| supply current, uA | 29.63 | 30.34 | 30.94 | 29.8 | 31.34 | 30.17 | 30.98 |
+| nonlinearity at 10 mV, % of full scale | 0.1943 | 0.1932 | 0.09087 | 0.1906 | 0.09414 | 0.1926 | -- |
+| nonlinearity at 10.87 mV (headroom_cold), % of full scale | 0.2525 | 0.2296 | 0.1074 | 0.2251 | 0.1112 | 0.2274 | -- |
+| on-resistance, x matrix, kohm | 1.294 | 0.676 | 0.9956 | 1.294 | 0.7145 | 0.7222 | 0.9523 |
+| on-resistance, y matrix, kohm | 1.052 | 0.665 | 0.5902 | 1.052 | 0.4828 | 0.6059 | 0.615 |
+| on-resistance, output matrix, kohm | 22.35 | 13 | 10.18 | 22.35 | 8.133 | 10.5 | 12 |
+| resistance, CMFB refresh path, kohm | 75.83 | 46.45 | 284.3 X | 80.62 | 29.18 | 39.11 | 43.16 |
+| OTA phase margin, degrees | 84.01 | 84.48 | 82.48 | 81.49 | 85.03 | 83.81 | 83.81 |
+| input common-mode loop margin, degrees | 60.51 | 61.36 | 59.87 | 58.04 | 57.63 | 59.62 | 60.06 |
 | output noise, frozen phase 0, % of full scale rms | 0.1132 | 0.1133 | 0.1885 | 0.113 | 0.1874 | 0.113 | 0.1882 |
-| CMFB overshoot after a common-mode step, % of the step | 5.058 | 5.206 | 5.153 | 6.453 | 3.866 | 4.786 | 3.738 |
-| common-mode error after start-up and a stopped clock, mV | -6.719 | -6.377 | -6.52 | -7.268 | -5.972 | -6.759 | -5.993 |
-| core-minutes | 15.4 | 15.6 | 16.2 | 15.2 | 16.2 | 15.4 | 16.5 |
+| CMFB overshoot after a common-mode step, % of the step | 7.596 | 8.547 | 5.822 | 8.776 | 14.12 | 7.928 | 6.839 |
+| common-mode error after start-up and a stopped clock, mV | -2.347 | -2.118 | -2.963 | -4.106 | 2.908 | -3.097 | -1.856 |
+| supply current in power-down, nA | 0.1846 | 0.232 | 55.79 | 0.1846 | 75.4 | 0.2077 | 12.23 |
+| wake-up time, silicon R_f, us | 614.5 | 614.5 | 269.9 | 371.9 | 434.8 | 480.5 | 353.2 |
+| core-minutes | 18.0 | 19.3 | 20.5 | 17.7 | 20.4 | 16.7 | 28.4 |
 
 ### ss_cold_1v71
 
-ss, 1.71 V, -40 C, passives high (the slow_cold corner), 15.4 core-minutes.
+ss, 1.71 V, -40 C, passives high (the slow_cold corner), 18.0 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
-| full scale | at least 0.54, at most 0.66 at tt only | 0.9997 | V | reported |
-| quadrant error | at most 3 | 0.1595 | % of full scale | met |
-| supply current | at most 40 at tt only | 27.67 | uA | reported |
-| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9459 | of the frozen gain | met |
+| full scale | at least 0.54, at most 0.66 at tt only | 0.9996 | V | reported |
+| quadrant error | at most 3 | 0.1582 | % of full scale | met |
+| supply current | at most 40 at tt only | 29.63 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.943 | of the frozen gain | met |
 | largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1557 | % of full scale | met |
 | the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.1009 | % of full scale | met |
 | R_f, the bench's copy |  | 14.59 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.1941 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2488 | % of full scale | met |
-| on-resistance, x matrix | at most 5 | 1.287 | kohm | met |
+| nonlinearity at 10 mV | at most 3 | 0.1943 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2525 | % of full scale | met |
+| on-resistance, x matrix | at most 5 | 1.294 | kohm | met |
 | on-resistance, y matrix | at most 5 | 1.052 | kohm | met |
-| on-resistance, output matrix | at most 100 | 22.22 | kohm | met |
-| on-resistance, CMFB switches | at most 100 | 37.94 | kohm | met |
-| OTA phase margin | at least 55 | 84.8 | degrees | met |
-| input common-mode loop margin | at least 45 | 61.02 | degrees | met |
+| on-resistance, output matrix | at most 100 | 22.35 | kohm | met |
+| resistance, CMFB refresh path | at most 100 | 75.83 | kohm | met |
+| OTA phase margin | at least 55 | 84.01 | degrees | met |
+| input common-mode loop margin | at least 45 | 60.51 | degrees | met |
 | x input level vxcm |  | 0.7657 | V | reported |
 | y input level vycm |  | 1.082 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.1132 | % of full scale rms | met |
 | output noise, equalized estimate |  | 0.02052 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 5.058 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.719 | mV | met |
-| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 5.058 | % of the step | met |
-| common-mode excursion of the step |  | 14.2 | mV | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 7.596 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -2.347 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 7.596 | % of the step | met |
+| common-mode excursion of the step |  | 8.739 | mV | reported |
 | common-mode refresh ripple, peak to peak |  |  | mV | reported |
+| supply current in power-down | at most 100 | 0.1846 | nA | met |
+| largest distance in power-down of a bias node on a block's port (ibias, iref, cascbias, pcascbias, loadbias, vxcm, vycm, vcm, cmctl, outp, outn, sum_p, sum_n) from the rail that power-down holds it at, from the same transient | at most 50 at fast_hot only | 0.2495 | mV | reported |
+| wake-up time, silicon R_f | at most 1000 | 614.5 | us | met |
+| wake-up time, simulated R_f |  | 520 | us | reported |
 
 ```
 signoff sim signoff/detector.toml function --corner slow_cold --at vdd=1.71 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v71-function
@@ -98,38 +106,44 @@ signoff sim signoff/detector.toml switches --corner slow_cold --at vdd=1.71 --at
 signoff sim signoff/detector.toml stability --corner slow_cold --at vdd=1.71 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v71-stability
 signoff sim signoff/detector.toml noise --corner slow_cold --at vdd=1.71 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v71-noise
 signoff sim signoff/detector.toml startup --corner slow_cold --at vdd=1.71 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v71-startup
+signoff sim signoff/detector.toml powerdown --corner slow_cold --at vdd=1.71 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v71-powerdown
+signoff sim signoff/detector.toml wakeup --corner slow_cold --at vdd=1.71 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v71-wakeup
 ```
 
 ### ss_cold_1v89
 
-ss, 1.89 V, -40 C, passives high, 15.6 core-minutes.
+ss, 1.89 V, -40 C, passives high, 19.3 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
 | full scale | at least 0.54, at most 0.66 at tt only | 1.003 | V | reported |
-| quadrant error | at most 3 | 0.1603 | % of full scale | met |
-| supply current | at most 40 at tt only | 28.32 | uA | reported |
-| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9468 | of the frozen gain | met |
+| quadrant error | at most 3 | 0.1589 | % of full scale | met |
+| supply current | at most 40 at tt only | 30.34 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9439 | of the frozen gain | met |
 | largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1577 | % of full scale | met |
-| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.1022 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.1021 | % of full scale | met |
 | R_f, the bench's copy |  | 14.59 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.1934 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2293 | % of full scale | met |
-| on-resistance, x matrix | at most 5 | 0.6744 | kohm | met |
-| on-resistance, y matrix | at most 5 | 0.6646 | kohm | met |
-| on-resistance, output matrix | at most 100 | 12.95 | kohm | met |
-| on-resistance, CMFB switches | at most 100 | 24.03 | kohm | met |
-| OTA phase margin | at least 55 | 85.26 | degrees | met |
-| input common-mode loop margin | at least 45 | 56.9 | degrees | met |
+| nonlinearity at 10 mV | at most 3 | 0.1932 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2296 | % of full scale | met |
+| on-resistance, x matrix | at most 5 | 0.676 | kohm | met |
+| on-resistance, y matrix | at most 5 | 0.665 | kohm | met |
+| on-resistance, output matrix | at most 100 | 13 | kohm | met |
+| resistance, CMFB refresh path | at most 100 | 46.45 | kohm | met |
+| OTA phase margin | at least 55 | 84.48 | degrees | met |
+| input common-mode loop margin | at least 45 | 61.36 | degrees | met |
 | x input level vxcm |  | 0.7701 | V | reported |
 | y input level vycm |  | 1.092 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.1133 | % of full scale rms | met |
 | output noise, equalized estimate |  | 0.02051 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 5.206 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.377 | mV | met |
-| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 5.206 | % of the step | met |
-| common-mode excursion of the step |  | 13.82 | mV | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 8.547 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -2.118 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 8.547 | % of the step | met |
+| common-mode excursion of the step |  | 8.489 | mV | reported |
 | common-mode refresh ripple, peak to peak |  |  | mV | reported |
+| supply current in power-down | at most 100 | 0.232 | nA | met |
+| largest distance in power-down of a bias node on a block's port (ibias, iref, cascbias, pcascbias, loadbias, vxcm, vycm, vcm, cmctl, outp, outn, sum_p, sum_n) from the rail that power-down holds it at, from the same transient | at most 50 at fast_hot only | 0.2758 | mV | reported |
+| wake-up time, silicon R_f | at most 1000 | 614.5 | us | met |
+| wake-up time, simulated R_f |  | 520 | us | reported |
 
 ```
 signoff sim signoff/detector.toml function --corner slow_cold --at vdd=1.89 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v89-function
@@ -138,38 +152,44 @@ signoff sim signoff/detector.toml switches --corner slow_cold --at vdd=1.89 --at
 signoff sim signoff/detector.toml stability --corner slow_cold --at vdd=1.89 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v89-stability
 signoff sim signoff/detector.toml noise --corner slow_cold --at vdd=1.89 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v89-noise
 signoff sim signoff/detector.toml startup --corner slow_cold --at vdd=1.89 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v89-startup
+signoff sim signoff/detector.toml powerdown --corner slow_cold --at vdd=1.89 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v89-powerdown
+signoff sim signoff/detector.toml wakeup --corner slow_cold --at vdd=1.89 --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_cold_1v89-wakeup
 ```
 
 ### ff_hot_1v71
 
-ff, 1.71 V, 85 C, passives low, 16.2 core-minutes.
+ff, 1.71 V, 85 C, passives low, 20.5 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
 | full scale | at least 0.54, at most 0.66 at tt only | 0.3632 | V | reported |
-| quadrant error | at most 3 | 0.2978 | % of full scale | met |
-| supply current | at most 40 at tt only | 29.12 | uA | reported |
-| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9434 | of the frozen gain | met |
+| quadrant error | at most 3 | 0.3005 | % of full scale | met |
+| supply current | at most 40 at tt only | 30.94 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.94 | of the frozen gain | met |
 | largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.131 | % of full scale | met |
-| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.08454 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.08456 | % of full scale | met |
 | R_f, the bench's copy |  | 10.78 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.09084 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 at slow_cold only | 0.1073 | % of full scale | reported |
-| on-resistance, x matrix | at most 5 | 0.9937 | kohm | met |
+| nonlinearity at 10 mV | at most 3 | 0.09087 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 at slow_cold only | 0.1074 | % of full scale | reported |
+| on-resistance, x matrix | at most 5 | 0.9956 | kohm | met |
 | on-resistance, y matrix | at most 5 | 0.5902 | kohm | met |
-| on-resistance, output matrix | at most 100 | 10.16 | kohm | met |
-| on-resistance, CMFB switches | at most 100 | 16.49 | kohm | met |
-| OTA phase margin | at least 55 | 83.22 | degrees | met |
-| input common-mode loop margin | at least 45 | 56.13 | degrees | met |
+| on-resistance, output matrix | at most 100 | 10.18 | kohm | met |
+| resistance, CMFB refresh path | at most 100 | 284.3 | kohm | missed |
+| OTA phase margin | at least 55 | 82.48 | degrees | met |
+| input common-mode loop margin | at least 45 | 59.87 | degrees | met |
 | x input level vxcm |  | 0.5656 | V | reported |
 | y input level vycm |  | 0.8297 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.1885 | % of full scale rms | met |
-| output noise, equalized estimate |  | 0.04453 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 5.153 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.52 | mV | met |
-| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 5.153 | % of the step | met |
-| common-mode excursion of the step |  | 18.96 | mV | reported |
+| output noise, equalized estimate |  | 0.04454 | % of full scale rms | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 5.822 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -2.963 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 5.822 | % of the step | met |
+| common-mode excursion of the step |  | 11.45 | mV | reported |
 | common-mode refresh ripple, peak to peak |  |  | mV | reported |
+| supply current in power-down | at most 100 | 55.79 | nA | met |
+| largest distance in power-down of a bias node on a block's port (ibias, iref, cascbias, pcascbias, loadbias, vxcm, vycm, vcm, cmctl, outp, outn, sum_p, sum_n) from the rail that power-down holds it at, from the same transient | at most 50 at fast_hot only | 0.336 | mV | reported |
+| wake-up time, silicon R_f | at most 1000 | 269.9 | us | met |
+| wake-up time, simulated R_f |  | 310 | us | reported |
 
 ```
 signoff sim signoff/detector.toml function --corner fast_hot --at vdd=1.71 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_1v71-function
@@ -178,38 +198,44 @@ signoff sim signoff/detector.toml switches --corner fast_hot --at vdd=1.71 --at 
 signoff sim signoff/detector.toml stability --corner fast_hot --at vdd=1.71 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_1v71-stability
 signoff sim signoff/detector.toml noise --corner fast_hot --at vdd=1.71 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_1v71-noise
 signoff sim signoff/detector.toml startup --corner fast_hot --at vdd=1.71 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_1v71-startup
+signoff sim signoff/detector.toml powerdown --corner fast_hot --at vdd=1.71 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_1v71-powerdown
+signoff sim signoff/detector.toml wakeup --corner fast_hot --at vdd=1.71 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_1v71-wakeup
 ```
 
 ### ss_cold_passives_low
 
-ss, 1.71 V, -40 C, passives low, 15.2 core-minutes.
+ss, 1.71 V, -40 C, passives low, 17.7 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
-| full scale | at least 0.54, at most 0.66 at tt only | 0.721 | V | reported |
-| quadrant error | at most 3 | 0.2502 | % of full scale | met |
-| supply current | at most 40 at tt only | 27.82 | uA | reported |
-| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9516 | of the frozen gain | met |
+| full scale | at least 0.54, at most 0.66 at tt only | 0.7209 | V | reported |
+| quadrant error | at most 3 | 0.2498 | % of full scale | met |
+| supply current | at most 40 at tt only | 29.8 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.949 | of the frozen gain | met |
 | largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1214 | % of full scale | met |
-| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.07839 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.07838 | % of full scale | met |
 | R_f, the bench's copy |  | 10.78 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.1905 | % of full scale | met |
+| nonlinearity at 10 mV | at most 3 | 0.1906 | % of full scale | met |
 | nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2251 | % of full scale | met |
-| on-resistance, x matrix | at most 5 | 1.287 | kohm | met |
+| on-resistance, x matrix | at most 5 | 1.294 | kohm | met |
 | on-resistance, y matrix | at most 5 | 1.052 | kohm | met |
-| on-resistance, output matrix | at most 100 | 22.22 | kohm | met |
-| on-resistance, CMFB switches | at most 100 | 37.94 | kohm | met |
-| OTA phase margin | at least 55 | 82.28 | degrees | met |
-| input common-mode loop margin | at least 45 | 59.82 | degrees | met |
+| on-resistance, output matrix | at most 100 | 22.35 | kohm | met |
+| resistance, CMFB refresh path | at most 100 | 80.62 | kohm | met |
+| OTA phase margin | at least 55 | 81.49 | degrees | met |
+| input common-mode loop margin | at least 45 | 58.04 | degrees | met |
 | x input level vxcm |  | 0.7127 | V | reported |
 | y input level vycm |  | 0.9495 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.113 | % of full scale rms | met |
 | output noise, equalized estimate |  | 0.02066 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 6.453 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -7.268 | mV | met |
-| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 6.453 | % of the step | met |
-| common-mode excursion of the step |  | 15.01 | mV | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 8.776 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -4.106 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 8.776 | % of the step | met |
+| common-mode excursion of the step |  | 8.89 | mV | reported |
 | common-mode refresh ripple, peak to peak |  |  | mV | reported |
+| supply current in power-down | at most 100 | 0.1846 | nA | met |
+| largest distance in power-down of a bias node on a block's port (ibias, iref, cascbias, pcascbias, loadbias, vxcm, vycm, vcm, cmctl, outp, outn, sum_p, sum_n) from the rail that power-down holds it at, from the same transient | at most 50 at fast_hot only | 0.1845 | mV | reported |
+| wake-up time, silicon R_f | at most 1000 | 371.9 | us | met |
+| wake-up time, simulated R_f |  | 320 | us | reported |
 
 ```
 signoff sim benches/crossings.toml function --corner slow_cold_passives_low --samples 0 -j 1 --out build/crossings/ss_cold_passives_low-function
@@ -218,38 +244,44 @@ signoff sim benches/crossings.toml switches --corner slow_cold_passives_low --sa
 signoff sim benches/crossings.toml stability --corner slow_cold_passives_low --samples 0 -j 1 --out build/crossings/ss_cold_passives_low-stability
 signoff sim benches/crossings.toml noise --corner slow_cold_passives_low --samples 0 -j 1 --out build/crossings/ss_cold_passives_low-noise
 signoff sim benches/crossings.toml startup --corner slow_cold_passives_low --samples 0 -j 1 --out build/crossings/ss_cold_passives_low-startup
+signoff sim benches/crossings.toml powerdown --corner slow_cold_passives_low --samples 0 -j 1 --out build/crossings/ss_cold_passives_low-powerdown
+signoff sim benches/crossings.toml wakeup --corner slow_cold_passives_low --samples 0 -j 1 --out build/crossings/ss_cold_passives_low-wakeup
 ```
 
 ### ff_hot_passives_high
 
-ff, 1.89 V, 85 C, passives high, 16.2 core-minutes.
+ff, 1.89 V, 85 C, passives high, 20.4 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
 | full scale | at least 0.54, at most 0.66 at tt only | 0.5128 | V | reported |
-| quadrant error | at most 3 | 0.1923 | % of full scale | met |
-| supply current | at most 40 at tt only | 29.62 | uA | reported |
-| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9431 | of the frozen gain | met |
+| quadrant error | at most 3 | 0.1903 | % of full scale | met |
+| supply current | at most 40 at tt only | 31.34 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9394 | of the frozen gain | met |
 | largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.166 | % of full scale | met |
 | the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.1075 | % of full scale | met |
 | R_f, the bench's copy |  | 14.59 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.09412 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 at slow_cold only | 0.1111 | % of full scale | reported |
-| on-resistance, x matrix | at most 5 | 0.7136 | kohm | met |
-| on-resistance, y matrix | at most 5 | 0.4826 | kohm | met |
-| on-resistance, output matrix | at most 100 | 8.121 | kohm | met |
-| on-resistance, CMFB switches | at most 100 | 13.66 | kohm | met |
-| OTA phase margin | at least 55 | 85.78 | degrees | met |
-| input common-mode loop margin | at least 45 | 54.74 | degrees | met |
+| nonlinearity at 10 mV | at most 3 | 0.09414 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 at slow_cold only | 0.1112 | % of full scale | reported |
+| on-resistance, x matrix | at most 5 | 0.7145 | kohm | met |
+| on-resistance, y matrix | at most 5 | 0.4828 | kohm | met |
+| on-resistance, output matrix | at most 100 | 8.133 | kohm | met |
+| resistance, CMFB refresh path | at most 100 | 29.18 | kohm | met |
+| OTA phase margin | at least 55 | 85.03 | degrees | met |
+| input common-mode loop margin | at least 45 | 57.63 | degrees | met |
 | x input level vxcm |  | 0.624 | V | reported |
 | y input level vycm |  | 0.9748 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.1874 | % of full scale rms | met |
 | output noise, equalized estimate |  | 0.044 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 3.866 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -5.972 | mV | met |
-| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 3.866 | % of the step | met |
-| common-mode excursion of the step |  | 17.38 | mV | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 14.12 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | 2.908 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 14.12 | % of the step | met |
+| common-mode excursion of the step |  | 20.63 | mV | reported |
 | common-mode refresh ripple, peak to peak |  |  | mV | reported |
+| supply current in power-down | at most 100 | 75.4 | nA | met |
+| largest distance in power-down of a bias node on a block's port (ibias, iref, cascbias, pcascbias, loadbias, vxcm, vycm, vcm, cmctl, outp, outn, sum_p, sum_n) from the rail that power-down holds it at, from the same transient | at most 50 at fast_hot only | 0.4797 | mV | reported |
+| wake-up time, silicon R_f | at most 1000 | 434.8 | us | met |
+| wake-up time, simulated R_f |  | 510 | us | reported |
 
 ```
 signoff sim benches/crossings.toml function --corner fast_hot_passives_high --samples 0 -j 1 --out build/crossings/ff_hot_passives_high-function
@@ -258,38 +290,44 @@ signoff sim benches/crossings.toml switches --corner fast_hot_passives_high --sa
 signoff sim benches/crossings.toml stability --corner fast_hot_passives_high --samples 0 -j 1 --out build/crossings/ff_hot_passives_high-stability
 signoff sim benches/crossings.toml noise --corner fast_hot_passives_high --samples 0 -j 1 --out build/crossings/ff_hot_passives_high-noise
 signoff sim benches/crossings.toml startup --corner fast_hot_passives_high --samples 0 -j 1 --out build/crossings/ff_hot_passives_high-startup
+signoff sim benches/crossings.toml powerdown --corner fast_hot_passives_high --samples 0 -j 1 --out build/crossings/ff_hot_passives_high-powerdown
+signoff sim benches/crossings.toml wakeup --corner fast_hot_passives_high --samples 0 -j 1 --out build/crossings/ff_hot_passives_high-wakeup
 ```
 
 ### tt_cold
 
-tt, 1.8 V, -40 C, passives typical, 15.4 core-minutes.
+tt, 1.8 V, -40 C, passives typical, 16.7 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
 | full scale | at least 0.54, at most 0.66 at tt only | 0.8655 | V | reported |
-| quadrant error | at most 3 | 0.2005 | % of full scale | met |
-| supply current | at most 40 at tt only | 28.16 | uA | reported |
-| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9535 | of the frozen gain | met |
+| quadrant error | at most 3 | 0.2011 | % of full scale | met |
+| supply current | at most 40 at tt only | 30.17 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9509 | of the frozen gain | met |
 | largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.141 | % of full scale | met |
-| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.09115 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.09114 | % of full scale | met |
 | R_f, the bench's copy |  | 12.69 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.1925 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2276 | % of full scale | met |
-| on-resistance, x matrix | at most 5 | 0.7203 | kohm | met |
+| nonlinearity at 10 mV | at most 3 | 0.1926 | % of full scale | met |
+| nonlinearity at 10.87 mV (headroom_cold) | at most 3 | 0.2274 | % of full scale | met |
+| on-resistance, x matrix | at most 5 | 0.7222 | kohm | met |
 | on-resistance, y matrix | at most 5 | 0.6059 | kohm | met |
-| on-resistance, output matrix | at most 100 | 10.46 | kohm | met |
-| on-resistance, CMFB switches | at most 100 | 19.21 | kohm | met |
-| OTA phase margin | at least 55 | 84.55 | degrees | met |
-| input common-mode loop margin | at least 45 | 56.96 | degrees | met |
+| on-resistance, output matrix | at most 100 | 10.5 | kohm | met |
+| resistance, CMFB refresh path | at most 100 | 39.11 | kohm | met |
+| OTA phase margin | at least 55 | 83.81 | degrees | met |
+| input common-mode loop margin | at least 45 | 59.62 | degrees | met |
 | x input level vxcm |  | 0.7269 | V | reported |
 | y input level vycm |  | 1.007 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.113 | % of full scale rms | met |
 | output noise, equalized estimate |  | 0.02055 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 4.786 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -6.759 | mV | met |
-| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 4.786 | % of the step | met |
-| common-mode excursion of the step |  | 14.15 | mV | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 7.928 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -3.097 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 7.928 | % of the step | met |
+| common-mode excursion of the step |  | 8.574 | mV | reported |
 | common-mode refresh ripple, peak to peak |  |  | mV | reported |
+| supply current in power-down | at most 100 | 0.2077 | nA | met |
+| largest distance in power-down of a bias node on a block's port (ibias, iref, cascbias, pcascbias, loadbias, vxcm, vycm, vcm, cmctl, outp, outn, sum_p, sum_n) from the rail that power-down holds it at, from the same transient | at most 50 at fast_hot only | 0.2292 | mV | reported |
+| wake-up time, silicon R_f | at most 1000 | 480.5 | us | met |
+| wake-up time, simulated R_f |  | 410 | us | reported |
 
 ```
 signoff sim signoff/detector.toml function --corner tt --at temp=-40 --samples 0 -j 1 --out build/crossings/tt_cold-function
@@ -298,38 +336,46 @@ signoff sim signoff/detector.toml switches --corner tt --at temp=-40 --samples 0
 signoff sim signoff/detector.toml stability --corner tt --at temp=-40 --samples 0 -j 1 --out build/crossings/tt_cold-stability
 signoff sim signoff/detector.toml noise --corner tt --at temp=-40 --samples 0 -j 1 --out build/crossings/tt_cold-noise
 signoff sim signoff/detector.toml startup --corner tt --at temp=-40 --samples 0 -j 1 --out build/crossings/tt_cold-startup
+signoff sim signoff/detector.toml powerdown --corner tt --at temp=-40 --samples 0 -j 1 --out build/crossings/tt_cold-powerdown
+signoff sim signoff/detector.toml wakeup --corner tt --at temp=-40 --samples 0 -j 1 --out build/crossings/tt_cold-wakeup
 ```
 
 ### tt_hot
 
-tt, 1.8 V, 85 C, passives typical, 16.5 core-minutes.
+tt, 1.8 V, 85 C, passives typical, 28.4 core-minutes.
 
 | row | limit | value | unit | verdict |
 |---|---|---|---|---|
 | full scale | at least 0.54, at most 0.66 at tt only | 0.437 | V | reported |
-| quadrant error | at most 3 | 0.2512 | % of full scale | met |
-| supply current | at most 40 at tt only | 28.95 | uA | reported |
-| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9449 | of the frozen gain | met |
+| quadrant error | at most 3 | 0.2528 | % of full scale | met |
+| supply current | at most 40 at tt only | 30.98 | uA | reported |
+| OTA gain -vout/vsum with equalization running, fitted to the period averages of the function bench, over its gain at the frozen +10/+10 mV operating point. The refresh capacitors load each output with R_L = 1/(400 kHz C_r) beside the OTA's output resistance R_o, so the ratio is R_L/(R_L + R_o), and R_L of at least ten times R_o gives at least 10/11 | at least 0.909 | 0.9413 | of the frozen gain | met |
 | largest step of the differential output at a p2 edge at +10/+10 mV. The kick grows with C_r (9.6% of full scale at 1 pF), and R_L = 1/(400 kHz C_r) of ten times R_o, which is highest at slow_cold (10.5 Mohm), allows C_r of 24 fF and so 0.21% | at most 0.21 | 0.1467 | % of full scale | met |
-| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.09484 | % of full scale | met |
+| the same step at the summing nodes, which see the output's kick through C_f: 5.3% of full scale at C_r of 1 pF, so 0.12% at the 24 fF that loading of ten times R_o allows | at most 0.12 | 0.09486 | % of full scale | met |
 | R_f, the bench's copy |  | 12.69 | Mohm | reported |
-| nonlinearity at 10 mV | at most 3 | 0.09282 | % of full scale | met |
-| nonlinearity at 10.87 mV (headroom_cold) | at most 3 at slow_cold only | 0.1097 | % of full scale | reported |
-| on-resistance, x matrix | at most 5 | 0.9508 | kohm | met |
+| nonlinearity at 10 mV |  |  | % of full scale | no figure |
+| nonlinearity at 10.87 mV (headroom_cold) |  at slow_cold only |  | % of full scale | no figure |
+| on-resistance, x matrix | at most 5 | 0.9523 | kohm | met |
 | on-resistance, y matrix | at most 5 | 0.615 | kohm | met |
-| on-resistance, output matrix | at most 100 | 11.98 | kohm | met |
-| on-resistance, CMFB switches | at most 100 | 18.92 | kohm | met |
-| OTA phase margin | at least 55 | 84.6 | degrees | met |
-| input common-mode loop margin | at least 45 | 55.65 | degrees | met |
+| on-resistance, output matrix | at most 100 | 12 | kohm | met |
+| resistance, CMFB refresh path | at most 100 | 43.16 | kohm | met |
+| OTA phase margin | at least 55 | 83.81 | degrees | met |
+| input common-mode loop margin | at least 45 | 60.06 | degrees | met |
 | x input level vxcm |  | 0.6092 | V | reported |
 | y input level vycm |  | 0.9156 | V | reported |
 | output noise, frozen phase 0 | at most 0.2 | 0.1882 | % of full scale rms | met |
 | output noise, equalized estimate |  | 0.04429 | % of full scale rms | reported |
-| CMFB overshoot after a common-mode step | at most 25 | 3.738 | % of the step | met |
-| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -5.993 | mV | met |
-| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 3.738 | % of the step | met |
-| common-mode excursion of the step |  | 18.05 | mV | reported |
+| CMFB overshoot after a common-mode step | at most 25 | 6.839 | % of the step | met |
+| common-mode error after start-up and a stopped clock | at least -20, at most 20 | -1.856 | mV | met |
+| the cmfb_stability row with margin: output common mode after a common-mode current step, SC CMFB clocked | at most 20 | 6.839 | % of the step | met |
+| common-mode excursion of the step |  | 11.45 | mV | reported |
 | common-mode refresh ripple, peak to peak |  |  | mV | reported |
+| supply current in power-down | at most 100 | 12.23 | nA | met |
+| largest distance in power-down of a bias node on a block's port (ibias, iref, cascbias, pcascbias, loadbias, vxcm, vycm, vcm, cmctl, outp, outn, sum_p, sum_n) from the rail that power-down holds it at, from the same transient | at most 50 at fast_hot only | 0.4004 | mV | reported |
+| wake-up time, silicon R_f | at most 1000 | 353.2 | us | met |
+| wake-up time, simulated R_f |  | 410 | us | reported |
+
+Not measured: nonlinearity: 1 of 1 runs gave no value: at tt temp=85.0, the post of bench linearity exited with 1: measure: cmdev_full_out is +2250780.0 mV from vcm (limit 20 mV), so the operating point is not the design's; see build/crossings/tt_hot-linearity/spec/linearity/tt_temp_85.0/post.log; headroom_cold: 1 of 1 runs gave no value: at tt amp=0.01087 temp=85.0, the post of bench linearity exited with 1: measure: sweep x_at_-1 has a common mode 2250780.0 mV from vcm (limit 20 mV); see build/crossings/tt_hot-linearity/spec/linearity/tt_amp_0.01087_temp_85.0/post.log.
 
 ```
 signoff sim signoff/detector.toml function --corner tt --at temp=85 --samples 0 -j 1 --out build/crossings/tt_hot-function
@@ -338,12 +384,22 @@ signoff sim signoff/detector.toml switches --corner tt --at temp=85 --samples 0 
 signoff sim signoff/detector.toml stability --corner tt --at temp=85 --samples 0 -j 1 --out build/crossings/tt_hot-stability
 signoff sim signoff/detector.toml noise --corner tt --at temp=85 --samples 0 -j 1 --out build/crossings/tt_hot-noise
 signoff sim signoff/detector.toml startup --corner tt --at temp=85 --samples 0 -j 1 --out build/crossings/tt_hot-startup
+signoff sim signoff/detector.toml powerdown --corner tt --at temp=85 --samples 0 -j 1 --out build/crossings/tt_hot-powerdown
+signoff sim signoff/detector.toml wakeup --corner tt --at temp=85 --samples 0 -j 1 --out build/crossings/tt_hot-wakeup
 ```
 <!-- end of results -->
 
 ## Findings
 
-The results above are from `make crossings` (run as `make -j8 crossing-runs`, then `python3 scripts/crossings.py build/crossings --doc doc/crossings.md`) on commit 135b918, with the OTA chopped by three exchange matrices on so, the load cascodes, the CMFB with 10 fF refresh capacitors and a divider of two thirds, and the extracted core. Every row that the specification holds at every corner is met at all seven crossings. Full scale and supply current are reported only. An earlier set on commit 0b97d9f, before the OTA was chopped and before the configurations gained `noopiter`, met the same rows.
+The results above are from `make crossings` (run as `make -j6 crossing-runs`, then `python3 scripts/crossings.py build/crossings --doc doc/crossings.md`) on commit 622355b, with the power-down devices, the power-down current and wake-up benches, the control pair's high_po drain resistors and the extracted core. Full scale and supply current are reported only. The power-down current is 55.8 nA at ff_hot_1v71 and 75.4 nA at ff_hot_passives_high, and the wake-up is longest at the two slow-cold crossings (614 us) and 481 us at tt_cold. Two rows are not met, and both stand in signoff/pending. The set on commit 135b918, before power-down and before the switches bench read the CMFB's path at its ports, met every row at all seven crossings.
+
+### The CMFB's refresh path at ff_hot_1v71
+
+switch_cmfb reads 284 kohm at ff_hot_1v71 against 100 kohm. The switches bench sweeps the output from 0.20 to 1.50 V, and the figure stays between 23 and 38 kohm up to 1.35 V, then rises to 50, 99 and 284 kohm at 1.40, 1.45 and 1.50 V (the deck of that run with each level printed). The bench takes the real part of the path's phase-2 transfer impedance at 10 and 100 MHz since the W1 change (commit 6f62225), after the 135b918 set, and through the 10 fF refresh capacitor that real part also carries any conductance across the capacitor, which a leak of about 0.1 uS at 10 MHz turns into about 250 kohm. In operation the outputs stay within half of the 0.36 V full scale of vcm at that supply, 0.67 to 1.04 V, and fast_hot at 1.89 V gives 30.9 kohm, but the row holds over the bench's whole range. The leak has not been traced to a device yet.
+
+### A false operating point at tt_hot
+
+At tt_hot the linearity bench's full-scale operating point (both inputs at +10 mV) solved with the outputs 2.25 kV from vcm, and the headroom run at 10.87 mV met the same solution at one sweep point, so nonlinearity and headroom_cold have no figure there. It is a false solution of the xhigh_po bodies, like the ones that the offset, test-mode and linearity decks met before and avoid by starting vcm at mid-supply. A deck that also starts the outputs at mid-supply (`.nodeset` on outp and outn) met the same solution at tt and 85 C, so the deck was left as it is.
 
 ### Common-mode step
 
