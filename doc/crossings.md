@@ -395,7 +395,7 @@ The results above are from `make crossings` (run as `make -j6 crossing-runs`, th
 
 ### The CMFB's refresh path at ff_hot_1v71
 
-switch_cmfb reads 284 kohm at ff_hot_1v71 against 100 kohm. The switches bench sweeps the output from 0.20 to 1.50 V, and the figure stays between 23 and 38 kohm up to 1.35 V, then rises to 50, 99 and 284 kohm at 1.40, 1.45 and 1.50 V (the deck of that run with each level printed). The bench takes the real part of the path's phase-2 transfer impedance at 10 and 100 MHz since the W1 change (commit 6f62225), after the 135b918 set, and through the 10 fF refresh capacitor that real part also carries any conductance across the capacitor, which a leak of about 0.1 uS at 10 MHz turns into about 250 kohm. In operation the outputs stay within half of the 0.36 V full scale of vcm at that supply, 0.67 to 1.04 V, and fast_hot at 1.89 V gives 30.9 kohm, but the row holds over the bench's whole range. The leak has not been traced to a device yet.
+switch_cmfb reads 284 kohm at ff_hot_1v71 against 100 kohm. The switches bench sweeps the output from 0.20 to 1.50 V, and the figure stays between 23 and 38 kohm up to 1.35 V, then rises to 50, 99 and 284 kohm at 1.40, 1.45 and 1.50 V (the deck of that run with each level printed). The bench takes the real part of the path's phase-2 transfer impedance at 10 and 100 MHz since the W1 change (commit 6f62225), after the 135b918 set, and through the 10 fF refresh capacitor that real part also carries any conductance across the capacitor, which a leak of about 0.1 uS at 10 MHz turns into about 250 kohm. In operation the outputs stay within half of the 0.36 V full scale of vcm at that supply, 0.67 to 1.04 V, and fast_hot at 1.89 V gives 30.9 kohm, but the row holds over the bench's whole range. In phase 1 the refresh capacitor is shorted and its plates are held by nothing else, so at 85 C they settle where the off switches' leakage puts them. In the deck of that run, with an operating point at each level, the phase-1 plates sat at 0.59 V with the output at 0.90 V, 1.06 V at 1.30 V, 1.39 V at 1.40 V and 1.50 V at 1.50 V. Once they follow the output, the off output switches (xs9, xs10) and the off cmctl switch (xs11) carry a conductance into the phase-1 admittance, which the bench subtracts as if it held only the sense capacitor and the DC path, and the real part of the phase-2 admittance at 10 MHz also doubles (5.4e-8 S at 0.90 V, 1.1e-7 S at 1.50 V). Whether the mend belongs in the bench or in the circuit (the plates held at a defined level in phase 1) is not decided yet.
 
 ### A false operating point at tt_hot
 
