@@ -305,6 +305,8 @@ Every offset and test-mode figure stayed within 0.005% of full scale. cm_out_mv,
 
 Added up per bench, the runs of commit 622355b took 40.0 minutes for the offset bench (90 runs), 18.5 for the model, 13.4 for start-up, 10.1 for test mode (30 runs), 9.8 for the wake-up, 9.1 for function and 5.9 for sine, and its faults took 8.6 minutes, 7.6 of them the model bench's rerun at tt for the three-tail-unit fault. The power-down current bench and its fault took 4 and 6 s. Commit 54ad0e0 has now taken 147.5, 169.8 and 169.2 processor-minutes in three fresh-clone runs on this machine (the second with other work beside it), so runs of one tree spread by about 13% here, and each ratio above compares runs made one after the other.
 
+**Two rows missed at the crossings of commit 622355b.** switch_cmfb read 284 kohm at ff_hot_1v71 with the output swept to 1.50 V. In phase 1 the refresh capacitor is shorted and held by nothing else, so at 85 C its plates follow the output through the off switches' leakage, and the switches bench subtracts the resulting phase-1 conductance as if phase 1 held only the sense capacitor and the DC path. At tt_hot the linearity bench's full-scale operating point took the outputs to 2.25 kV, a false solution of the xhigh_po bodies that starting vcm at mid-supply does not avoid, and a `.nodeset` on the outputs as well did not avoid it either. Neither is mended yet: both stand in signoff/pending, and doc/crossings.md gives the figures.
+
 ## Sequencer verification
 
 **vvp finished normally after a runtime error.** A `$display` of an unpacked array printed "ERROR: ... does not support argument type (vpiMemory)" and the simulation ran on to `$finish` with exit status 0. rtl/tb/sequencer.py therefore fails a run whose log holds an error or fatal line as well as one with a nonzero exit status.
