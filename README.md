@@ -135,4 +135,4 @@ The core (the Gilbert cell with its loads and the output exchange matrix) is dra
 | vxcm, vycm | out | input common-mode references for the stage in front |
 | outp, outn | out | differential output at VDD/2, 0.60 V full scale at typical, 5 pF a side |
 
-The output carries the mean square of the inputs with a first-order smoothing of R_f C_f = 80 us (a pole near 2 kHz). The double-frequency term of a band's signal is attenuated by that pole only, and the next stage averages it over the band's integration time. With a 2.5 kHz sine of 10 mV peak on both inputs, the ripple is about half of full scale peak to peak, and the mean is within 0.1% of half the DC full scale (sine bench, tt).
+The output carries the mean square of the inputs with a first-order smoothing of R_f C_f = 80 us (a pole near 2 kHz). The double-frequency term of a band's signal is attenuated by that pole only, and the next stage averages it over the band's integration time. With a 2.5 kHz sine of 10 mV peak on both inputs, the ripple is about half of full scale peak to peak, and the mean is within 0.35% of half the DC full scale over the three corners (0.25% at tt, sine bench, fresh-clone CI run of commit 622355b).
