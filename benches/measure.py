@@ -173,10 +173,15 @@ def silicon_resistance_factor(sheet_kohm, celsius):
     return 1 + (-1.47e-3 - 5e-7 * sheet_kohm * 1000) * rise + 2.7e-6 * rise**2
 
 
+def equalized_full_scale(values, resistance):
+    """Full scale with equalization running: the output at +10/+10 mV less that at zero input, each from the
+    summing-node currents and voltage of the offset deck's windows."""
+    return positive(output_referred(values, "full", resistance) - output_referred(values, "zero", resistance))
+
+
 def offset_pct(values, resistance):
-    zero = output_referred(values, "zero", resistance)
-    full_scale = positive(output_referred(values, "full", resistance) - zero)
-    return zero / full_scale * 100, full_scale
+    full_scale = equalized_full_scale(values, resistance)
+    return output_referred(values, "zero", resistance) / full_scale * 100, full_scale
 
 
 def output_common_mode(values):
@@ -315,12 +320,13 @@ def noise(values, folder, celsius):
     flicker = sum(value**2 for name, value in generators.items() if ".xcore." in name and name.endswith(".1overf"))
     if flicker <= 0:
         raise MeasureError("no 1/f noise was found in the core, so the generators' names are not the design's")
-    resistors = resistor_noise(feedback_resistance(values), celsius)
-    full_scale = full_scale_frozen(values)
+    resistance = feedback_resistance(values)
+    resistors = resistor_noise(resistance, celsius)
+    full_scale = equalized_full_scale(values, resistance)
     total = math.sqrt(simulated**2 + resistors**2)
     equalized = math.sqrt(simulated**2 - flicker + resistors**2)
     return {"noise_pct": total / full_scale * 100, "noise_uv": total * 1e6, "resistor_noise_uv": resistors * 1e6,
-            "noise_equalized_pct": equalized / full_scale * 100}
+            "noise_equalized_pct": equalized / full_scale * 100, "full_scale_v": full_scale}
 
 
 def worst(values):

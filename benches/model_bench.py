@@ -208,7 +208,7 @@ def figures(channel, details):
         "full_scale_v": full_scale,
         "full_scale_frozen_v": channel.frozen_full_scale(amplitude),
         "offset_3sigma_pct": 3 * channel.offset_sigma() / full_scale * 100,
-        "noise_pct": channel.noise_rms() / channel.frozen_full_scale(amplitude) * 100,
+        "noise_pct": channel.noise_rms() / full_scale * 100,
         "noise_uv": channel.noise_rms() * 1e6,
         "noise_simulated_uv": noise["noise_simulated"] * 1e6,
         "tanh_misfit_pct": core["misfit"] * 100,

@@ -12,18 +12,7 @@ xdut xp xn yp yn outp outn vxcm vycm ibias sx sy so p1 p2 pd vdd 0 detector
 .options sparse
 .control
 
-* full scale
-alter vxd dc=0.01
-alter vyd dc=0.01
-op
-let op_vout = v(outp) - v(outn)
-let cmdev_full_out = (v(outp) + v(outn))/2 - v(xdut.vcm)
-let cmdev_full_sum = (v(xdut.sum_p) + v(xdut.sum_n))/2 - v(xdut.vcm)
-echo "op_vout = $&op_vout"
-echo "cmdev_full_out = $&cmdev_full_out"
-echo "cmdev_full_sum = $&cmdev_full_sum"
-alter vxd dc=0
-alter vyd dc=0
+* operating point at zero input
 op
 let op_zero_vout = v(outp) - v(outn)
 let rf_ohms = -v(rfcopy)/i(vrfcopy)

@@ -63,7 +63,7 @@ def record(corner, celsius, run):
             "full_scale_simulated_v": channel.full_scale(AMPLITUDE_V), "full_scale_silicon_v": full_scale,
             "clip_onset_v": onset, "clip_margin": None if onset is None else onset / full_scale,
             "offset_3sigma_pct": 3 * silicon.offset_sigma() / full_scale * 100,
-            "noise_pct": silicon.noise_rms() / silicon.frozen_full_scale(AMPLITUDE_V) * 100,
+            "noise_pct": silicon.noise_rms() / full_scale * 100,
             "model_error_pct": figures["model_error_pct"],
             "cpu_minutes": None if run["cpu_s"] is None else run["cpu_s"] / 60}, silicon
 

@@ -283,14 +283,50 @@ GENERATORS = {
 }
 
 
+def noise_values(**changes):
+    """Noise at zero input, with the offset deck's windows giving an equalized full scale of 0.6 V and the frozen
+    operating point a larger one, as the equalized product loses gain in settling."""
+    values = {"noise_v": 0.5e-3, "rf_ohms": 12.5e6, "op_zero_vout": 0.0, "op_vout": 0.654,
+              "isum_zero": 0.0, "igate_zero": 0.0, "vsum_zero": 0.0, "isum_full": 47e-9, "igate_full": 1e-9,
+              "vsum_full": 0.0}
+    return values | changes
+
+
 def test_noise_in_percent_of_full_scale(tmp_path):
     write_raw(tmp_path, GENERATORS)
-    values = {"op_vout": 0.6, "op_zero_vout": 0.0, "noise_v": 0.5e-3, "rf_ohms": 12.7e6}
-    figures = measure.noise(values, tmp_path, 27.0)
-    resistors = (2 * 4 * 1.380649e-23 * 300.15 * 12.7e6 * 99) ** 0.5
+    figures = measure.noise(noise_values(), tmp_path, 27.0)
+    resistors = (2 * 4 * 1.380649e-23 * 300.15 * 12.5e6 * 99) ** 0.5
     assert figures["resistor_noise_uv"] == pytest.approx(resistors * 1e6)
+    assert figures["full_scale_v"] == pytest.approx(0.6)
     assert figures["noise_pct"] == pytest.approx((0.25e-6 + resistors**2) ** 0.5 / 0.6 * 100)
     assert figures["noise_equalized_pct"] == pytest.approx((0.09e-6 + resistors**2) ** 0.5 / 0.6 * 100)
+
+
+def test_noise_is_referred_to_the_equalized_full_scale_not_the_frozen_one(tmp_path):
+    write_raw(tmp_path, GENERATORS)
+    total = math.sqrt(0.25e-6 + measure.resistor_noise(12.5e6, 27.0) ** 2)
+    for frozen in (0.654, 0.9):
+        figures = measure.noise(noise_values(op_vout=frozen), tmp_path, 27.0)
+        assert figures["noise_pct"] == pytest.approx(total / 0.6 * 100)
+        assert figures["noise_pct"] > 1.05 * total / frozen * 100
+
+
+def test_noise_full_scale_is_less_the_zero_input_output(tmp_path):
+    write_raw(tmp_path, GENERATORS)
+    figures = measure.noise(noise_values(isum_zero=1e-9, isum_full=48e-9, vsum_zero=0.002, vsum_full=0.002),
+                            tmp_path, 27.0)
+    assert figures["full_scale_v"] == pytest.approx(0.6)
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        measure.noise(noise_values(isum_full=-47e-9, igate_full=-1e-9), tmp_path, 27.0)
+
+
+@pytest.mark.parametrize("name", ["isum_full", "igate_full", "vsum_full", "isum_zero", "igate_zero", "vsum_zero"])
+def test_noise_needs_the_equalized_windows(tmp_path, name):
+    write_raw(tmp_path, GENERATORS)
+    values = noise_values()
+    del values[name]
+    with pytest.raises(measure.MeasureError, match=name):
+        measure.noise(values, tmp_path, 27.0)
 
 
 def test_noise_finds_the_extracted_core(tmp_path):
@@ -299,20 +335,19 @@ def test_noise_finds_the_extracted_core(tmp_path):
                  "onoise_total.m.xdut.xcore.x17.msky130_fd_pr__nfet_01v8.1overf": 0.4e-3,
                  "onoise_total.m.xdut.xaverager.xm1a.msky130_fd_pr__nfet_01v8.1overf": 0.3e-3}
     write_raw(tmp_path, extracted)
-    values = {"op_vout": 0.6, "op_zero_vout": 0.0, "noise_v": 0.5e-3, "rf_ohms": 12.7e6}
-    figures = measure.noise(values, tmp_path, 27.0)
-    resistors = measure.resistor_noise(12.7e6, 27.0)
+    figures = measure.noise(noise_values(), tmp_path, 27.0)
+    resistors = measure.resistor_noise(12.5e6, 27.0)
     assert figures["noise_equalized_pct"] == pytest.approx((0.09e-6 + resistors**2) ** 0.5 / 0.6 * 100)
 
 
 def test_noise_refuses_shares_that_do_not_add_up(tmp_path):
     write_raw(tmp_path, GENERATORS | {"onoise_total.m.xdut.xcore.xcell.xypa0.msky130_fd_pr__nfet_01v8.1overf": 0.8e-3})
     with pytest.raises(measure.MeasureError):
-        measure.noise({"op_vout": 0.6, "op_zero_vout": 0.0, "noise_v": 0.5e-3, "rf_ohms": 12.7e6}, tmp_path, 27.0)
+        measure.noise(noise_values(), tmp_path, 27.0)
 
 
 def test_noise_needs_a_source_and_its_raw_file(tmp_path):
-    values = {"op_vout": 0.6, "op_zero_vout": 0.0, "noise_v": 0.0, "rf_ohms": 12.7e6}
+    values = noise_values(noise_v=0.0)
     write_raw(tmp_path, GENERATORS)
     with pytest.raises(measure.MeasureError):
         measure.noise(values, tmp_path, 27.0)
@@ -389,10 +424,14 @@ def test_main_fails_without_a_log(tmp_path):
         measure.main(["noise", str(tmp_path)])
 
 
+EQUALIZED = ("isum_zero = 0\nigate_zero = 0\nvsum_zero = 0\nisum_full = 4.7e-08\nigate_full = 1e-09\n"
+             "vsum_full = 0\n")
+
+
 def test_main_fails_without_a_common_mode_check(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     write_raw(tmp_path, GENERATORS)
-    write_log(tmp_path, "op_vout = 0.6\nop_zero_vout = 0.0\nnoise_v = 5e-4\nrf_ohms = 12.7e6\n")
+    write_log(tmp_path, "op_zero_vout = 0.0\nnoise_v = 5e-4\nrf_ohms = 12.5e6\n" + EQUALIZED)
     with pytest.raises(measure.MeasureError):
         measure.main(["noise", str(tmp_path)])
 
@@ -400,7 +439,7 @@ def test_main_fails_without_a_common_mode_check(tmp_path, monkeypatch):
 def test_main_fails_on_a_missing_value(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     write_raw(tmp_path, GENERATORS)
-    write_log(tmp_path, "op_vout = 0.6\ncmdev_out = 0.001\nnoise_v = 5e-4\nrf_ohms = 12.7e6\n")
+    write_log(tmp_path, "cmdev_out = 0.001\nnoise_v = 5e-4\nrf_ohms = 12.5e6\n" + EQUALIZED.replace("isum_full = 4.7e-08\n", ""))
     with pytest.raises(measure.MeasureError):
         measure.main(["noise", str(tmp_path)])
 
@@ -408,7 +447,7 @@ def test_main_fails_on_a_missing_value(tmp_path, monkeypatch):
 def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     write_raw(tmp_path, GENERATORS)
-    write_log(tmp_path, "op_vout = 0.6\nop_zero_vout = 0.0\ncmdev_out = 0.001\nnoise_v = 5e-4\nrf_ohms = 12.7e6\n")
+    write_log(tmp_path, "op_zero_vout = 0.0\ncmdev_out = 0.001\nnoise_v = 5e-4\nrf_ohms = 12.5e6\n" + EQUALIZED)
     measure.main(["noise", str(tmp_path)])
     assert "noise_pct = 0.0833" in capsys.readouterr().out
 
@@ -416,7 +455,7 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
 def test_main_needs_the_corner_temperature_for_noise(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     write_raw(tmp_path, GENERATORS)
-    write_log(tmp_path, "op_vout = 0.6\nop_zero_vout = 0.0\ncmdev_out = 0.001\nnoise_v = 5e-4\nrf_ohms = 12.7e6\n")
+    write_log(tmp_path, "op_zero_vout = 0.0\ncmdev_out = 0.001\nnoise_v = 5e-4\nrf_ohms = 12.5e6\n" + EQUALIZED)
     with pytest.raises(measure.MeasureError):
         measure.main(["noise", str(tmp_path)])
 

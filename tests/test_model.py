@@ -370,6 +370,14 @@ def test_noise_parameters_of_the_recorded_run():
 
 
 
+def test_model_noise_is_referred_to_the_equalized_full_scale():
+    details = {"core": {"amplitude": 0.01, "misfit": 0.001}, "averager": {"sheet_kohm": 2.0},
+               "noise": {"noise_simulated": 700e-6}}
+    figures = bench.figures(CHOPPED, details)
+    assert figures["full_scale_v"] < 0.95 * figures["full_scale_frozen_v"]
+    assert figures["noise_pct"] == pytest.approx(CHOPPED.noise_rms() / figures["full_scale_v"] * 100)
+
+
 # missing and garbled block results
 
 def without(text, pattern):
