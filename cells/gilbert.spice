@@ -13,22 +13,22 @@ xxn0 xb xn tail vss sky130_fd_pr__nfet_01v8 l=2 w=50 ad=14.5 as=14.5 pd=101 ps=1
 xxn1 xb xn tail vss sky130_fd_pr__nfet_01v8 l=2 w=50 ad=14.5 as=14.5 pd=101 ps=101 $ 200 um2 a side at IC near 0.1, gm/ID 25 at tt
 
 * y quad, four units a device
-xypa0 ya yp xa vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
-xypa1 ya yp xa vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
-xypa2 ya yp xa vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
-xypa3 ya yp xa vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
-xyna0 yb yn xa vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
-xyna1 yb yn xa vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
-xyna2 yb yn xa vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
-xyna3 yb yn xa vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
-xynb0 ya yn xb vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
-xynb1 ya yn xb vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
-xynb2 ya yn xb vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
-xynb3 ya yn xb vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
-xypb0 yb yp xb vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
-xypb1 yb yp xb vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
-xypb2 yb yp xb vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
-xypb3 yb yp xb vss sky130_fd_pr__nfet_01v8 l=10 w=25 ad=7.25 as=7.25 pd=50.6 ps=50.6 $ 1000 um2 a device for 1/f noise, IC near 0.1
+xypa0 ya yp xa vss sky130_fd_pr__nfet_01v8 l=10 w=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 1500 um2 a device for 1/f noise, IC near 0.07
+xypa1 ya yp xa vss sky130_fd_pr__nfet_01v8 l=10 w=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 1500 um2 a device for 1/f noise, IC near 0.07
+xypa2 ya yp xa vss sky130_fd_pr__nfet_01v8 l=10 w=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 1500 um2 a device for 1/f noise, IC near 0.07
+xypa3 ya yp xa vss sky130_fd_pr__nfet_01v8 l=10 w=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 1500 um2 a device for 1/f noise, IC near 0.07
+xyna0 yb yn xa vss sky130_fd_pr__nfet_01v8 l=10 w=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 1500 um2 a device for 1/f noise, IC near 0.07
+xyna1 yb yn xa vss sky130_fd_pr__nfet_01v8 l=10 w=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 1500 um2 a device for 1/f noise, IC near 0.07
+xyna2 yb yn xa vss sky130_fd_pr__nfet_01v8 l=10 w=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 1500 um2 a device for 1/f noise, IC near 0.07
+xyna3 yb yn xa vss sky130_fd_pr__nfet_01v8 l=10 w=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 1500 um2 a device for 1/f noise, IC near 0.07
+xynb0 ya yn xb vss sky130_fd_pr__nfet_01v8 l=10 w=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 1500 um2 a device for 1/f noise, IC near 0.07
+xynb1 ya yn xb vss sky130_fd_pr__nfet_01v8 l=10 w=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 1500 um2 a device for 1/f noise, IC near 0.07
+xynb2 ya yn xb vss sky130_fd_pr__nfet_01v8 l=10 w=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 1500 um2 a device for 1/f noise, IC near 0.07
+xynb3 ya yn xb vss sky130_fd_pr__nfet_01v8 l=10 w=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 1500 um2 a device for 1/f noise, IC near 0.07
+xypb0 yb yp xb vss sky130_fd_pr__nfet_01v8 l=10 w=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 1500 um2 a device for 1/f noise, IC near 0.07
+xypb1 yb yp xb vss sky130_fd_pr__nfet_01v8 l=10 w=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 1500 um2 a device for 1/f noise, IC near 0.07
+xypb2 yb yp xb vss sky130_fd_pr__nfet_01v8 l=10 w=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 1500 um2 a device for 1/f noise, IC near 0.07
+xypb3 yb yp xb vss sky130_fd_pr__nfet_01v8 l=10 w=37.5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 1500 um2 a device for 1/f noise, IC near 0.07
 
 * cascodes on the y drains
 xcp0 outp cascbias ya vss sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow to keep the output node near 10 fF

@@ -2,7 +2,7 @@
 set units {
     tail    {nfet_01v8 10 4  1 4}
     x       {nfet_01v8 50 2  4 2}
-    y       {nfet_01v8 25 10 2 4}
+    y       {nfet_01v8 37.5 10 2 4}
     cascode {nfet_01v8 4  1  1 2}
     pcascode {pfet_01v8_lvt 4 1 1 2}
     load    {pfet_01v8 10 20 1 4}
