@@ -15,9 +15,18 @@ xdut xp xn yp yn outp outn vxcm vycm ibias sx sy so p1 p2 pd vdd 0 detector
 * Every operating point starts vcm at mid-supply.
 .nodeset v(xdut.vcm)={vdd/2}
 
+* The nodeset is not always enough (x at +6 mV, y at +10 mV at fast_hot and 1.71 V), and one full-scale
+* point at tt and 85 C took the outputs to 2.25 kV. A point that lands more than 0.1 V off mid-supply is
+* solved again by source stepping alone, and the default dynamic gmin stepping is then restored.
+
 .control
 * full scale from two operating points
 op
+if abs(v(xdut.vcm) - v(vdd)/2) gt 0.1 or abs((v(outp) + v(outn))/2 - v(vdd)/2) gt 0.1
+  option gminsteps=0
+  op
+  option gminsteps=1
+end
 let amplitude = v(amplitude)
 set amp = "$&amplitude"
 let op_zero_vout = v(outp) - v(outn)
@@ -31,6 +40,11 @@ echo "cmdev_vcm = $&cmdev_vcm"
 alter vxd dc=$amp
 alter vyd dc=$amp
 op
+if abs(v(xdut.vcm) - v(vdd)/2) gt 0.1 or abs((v(outp) + v(outn))/2 - v(vdd)/2) gt 0.1
+  option gminsteps=0
+  op
+  option gminsteps=1
+end
 let op_vout = v(outp) - v(outn)
 let cmdev_full_out = (v(outp) + v(outn))/2 - v(xdut.vcm)
 let cmdev_full_sum = (v(xdut.sum_p) + v(xdut.sum_n))/2 - v(xdut.vcm)
@@ -47,6 +61,11 @@ foreach other 1 -1
     let level = $step*$amp
     alter vxd dc=$&level
     op
+    if abs(v(xdut.vcm) - v(vdd)/2) gt 0.1 or abs((v(outp) + v(outn))/2 - v(vdd)/2) gt 0.1
+      option gminsteps=0
+      op
+      option gminsteps=1
+    end
     * the operating point starts a new plot, which no longer holds level
     let level = $step*$amp
     let vout = v(outp) - v(outn)
@@ -62,6 +81,11 @@ foreach other 1 -1
     let level = $step*$amp
     alter vyd dc=$&level
     op
+    if abs(v(xdut.vcm) - v(vdd)/2) gt 0.1 or abs((v(outp) + v(outn))/2 - v(vdd)/2) gt 0.1
+      option gminsteps=0
+      op
+      option gminsteps=1
+    end
     * the operating point starts a new plot, which no longer holds level
     let level = $step*$amp
     let vout = v(outp) - v(outn)

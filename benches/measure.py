@@ -262,8 +262,8 @@ def sine(values):
     return {"sine_mean_error_pct": (2 * mean / full_scale - 1) * 100, "sine_ripple_pct": ripple / full_scale * 100}
 
 
-def linearity(values, text):
-    full_scale = full_scale_frozen(values)
+def checked_sweeps(text):
+    """The linearity deck's four sweeps of 11 points, each point's common modes within 20 mV of vcm."""
     sweeps = read_sweeps(text)
     if len(sweeps) != 4 or any(len(rows) != 11 for rows in sweeps.values()):
         raise MeasureError(f"expected four sweeps of 11 points, found {[len(rows) for rows in sweeps.values()]}")
@@ -271,6 +271,12 @@ def linearity(values, text):
         worst = np.max(np.abs(rows[:, 2:]))
         if worst > CM_LIMIT_V:
             raise MeasureError(f"sweep {name} has a common mode {1000 * worst:.1f} mV from vcm (limit 20 mV)")
+    return sweeps
+
+
+def linearity(values, text):
+    full_scale = full_scale_frozen(values)
+    sweeps = checked_sweeps(text)
     worst = max(best_line_error(rows[:, 0], rows[:, 1]) for rows in sweeps.values())
     return {"nonlinearity_pct": worst / full_scale * 100}
 

@@ -237,7 +237,7 @@ def main(environment, records=False):
     text = run.deck("linearity.sp")
     values = checked_values(text)
     transistors = measure.full_scale_frozen(values)
-    results["model_error_pct"] = sweep_error_pct(channel, measure.read_sweeps(text), transistors)
+    results["model_error_pct"] = sweep_error_pct(channel, measure.checked_sweeps(text), transistors)
     results["transistor_full_scale_frozen_v"] = transistors
     for name, value in results.items():
         print(f"{name} = {value:.6g}")

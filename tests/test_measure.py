@@ -412,6 +412,15 @@ def test_linearity_refuses_a_point_off_the_common_mode():
         measure.linearity({"op_vout": 0.3, "op_zero_vout": 0.0}, sweep_text(CURVES, cm=0.03))
 
 
+def test_sweeps_refuse_one_point_on_a_false_solution():
+    lines = sweep_text(CURVES).splitlines()
+    assert len(measure.checked_sweeps("\n".join(lines))) == 4
+    words = lines[8].split()
+    lines[8] = " ".join(words[:4] + ["15513.9", "15514"])
+    with pytest.raises(measure.MeasureError, match="x_at_0.01"):
+        measure.checked_sweeps("\n".join(lines))
+
+
 def test_garbled_sweep_fails():
     with pytest.raises(measure.MeasureError):
         measure.read_sweeps("sweep x_at_0.01 0.0 abc 0 0\n")
