@@ -35,7 +35,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - R5
      - The Y quad's 1/f noise with first-cut devices is several times the noise limit.
      - serious
-     - Y quad of 1,000 um2 a device, loads of 800 um2 a side, input matrices sized for the larger Y gates.
+     - Y quad of 1,500 um2 a device, loads of 800 um2 a side, input matrices sized for the larger Y gates.
      - noise at every corner.
    * - R6
      - A start-up check alone passes a common-mode loop with little margin.
@@ -98,10 +98,10 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - The file is removed and ignored, and the gm/ID script runs ngspice in its build folder.
      - none needed.
    * - T7
-     - The frozen-phase noise at fast_hot is 0.190% against 0.2%, 80% of it the Y quad's 1/f noise, and neither layout nor mismatch moves it.
+     - The noise bench divided by the frozen output, 10% above full scale at fast_hot, so 0.207% read as 0.188%.
      - minor
-     - The Y quad keeps 1,000 um2 a device, since twice the area would double the Y gates that the Y matrix settles in every phase. The decision and its figures are in the design notes.
-     - noise at every corner and at the crossings.
+     - Equalized full scale in the bench, Y quad at 1,500 um2 a device.
+     - noise at every corner and the crossings.
    * - T8
      - With the output matrix switching, the core puts 16 to 17 Mohm between the summing nodes, where the offset budget assumed 40 Mohm or more from 30 fF on each core output. The extracted core outputs carry about 65 fF, so the OTA's offset reaches the output 1.6 to 1.9 times over instead of 1.25.
      - moderate

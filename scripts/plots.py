@@ -39,12 +39,16 @@ def sample_folders(spec, bench, corner):
 
 
 def run_temperature(folder):
-    """The temperature in the title line that signoff writes into each run's deck ('* run at tt, 1.8 V, 27 C')."""
-    title = (folder / "run.sp").read_text().splitlines()[0]
-    match = re.search(rf",\s*({measure.NUMBER})\s*C\b", title)
-    if not match:
-        raise measure.MeasureError(f"{folder / 'run.sp'}: no temperature in its title line")
-    return float(match[1])
+    """The temperature of a run, from the .temp line of the header that signoff writes into a deck bench's run.sp, or
+    beside a command bench's decks as header.spice."""
+    for name in ("run.sp", "header.spice"):
+        path = folder / name
+        if path.is_file():
+            match = re.search(rf"^\.temp\s+({measure.NUMBER})\s*$", path.read_text(), re.MULTILINE | re.IGNORECASE)
+            if not match:
+                raise measure.MeasureError(f"{path}: no .temp line")
+            return float(match[1])
+    raise measure.MeasureError(f"{folder} holds neither run.sp nor header.spice")
 
 
 def read_spectrum(path):

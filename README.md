@@ -14,36 +14,36 @@ liege-square is a band-power detector IP for a vibration-sensor chip on SKY130 w
 
 ## Results
 
-Every figure below is the worst over the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), from one fresh-clone run of `.ci/run` with an empty HOME (`make test`, which runs `signoff run` on signoff/detector.toml and signoff/core.toml) on commit 622355b. The core is simulated as extracted from its layout (Magic, capacitance only), and the bias, averager, CMFB and input matrices as schematics with junction areas and estimated wire loads. Offset uses 30 mismatch samples a corner and test mode 10. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice. The power-down rows run at fast_hot alone, the leakiest corner, and the wake-up at slow_cold alone, the slowest. That run took 1660 s on 8 cores and 124.6 processor-minutes, as .ci/run prints them, 0.74 of the 169.2 processor-minutes of commit 54ad0e0 run just before it on the same machine. Without power-down, commit b858bc6 took 111.4 processor-minutes in the same series, 0.66 of commit 54ad0e0's (doc/design_notes.md).
+Every figure below is the worst over the three corners of the specification (tt: 1.8 V, 27 C; slow_cold: ss, 1.71 V, -40 C, high resistors and capacitors; fast_hot: ff, 1.89 V, 85 C, low resistors and capacitors), from `signoff run` of signoff/detector.toml and signoff/core.toml on commit 0d2ac29, in a work tree rather than a fresh clone. The core is simulated as extracted from its layout (Magic, capacitance only), and the bias, averager, CMFB and input matrices as schematics with junction areas and estimated wire loads. Offset uses 30 mismatch samples a corner and test mode 10. Noise is an estimate from .noise in the frozen phase 0, with R_f's thermal noise added by the bench because the kit's poly resistors make no noise in ngspice, and it is given in percent of the equalized full scale at the same corner, as every other row is. The power-down rows run at fast_hot alone, the leakiest corner, and the wake-up at slow_cold alone, the slowest. A fresh-clone run of `.ci/run` with an empty HOME (`make test`) on commit 622355b took 1660 s on 8 cores and 124.6 processor-minutes, as .ci/run prints them, 0.74 of the 169.2 processor-minutes of commit 54ad0e0 run just before it on the same machine (doc/design_notes.md).
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| full scale (+10/+10 mV, equalized) | 0.54 to 0.66 V at tt | 0.595 V | tt | extracted core |
-| quadrant error | at most 3% | 0.29% | fast_hot | extracted core |
+| full scale (+10/+10 mV, equalized) | 0.54 to 0.66 V at tt | 0.593 V | tt | extracted core |
+| quadrant error | at most 3% | 0.30% | fast_hot | extracted core |
 | nonlinearity, each input over +/-10 mV | at most 3% | 0.19% | slow_cold | extracted core |
 | nonlinearity, core alone in signoff/core.toml | at most 3% | 0.19% | slow_cold | extracted core |
-| nonlinearity with silicon's R_f at -40 C (headroom_cold) | at most 3% | 0.25% | slow_cold | extracted core |
-| offset plus feedthrough, 3 sigma of 30 samples | within 1% | -0.28% | fast_hot | extracted core |
-| offset, stretch row | within 0.3% | -0.28%, met | fast_hot | extracted core |
+| nonlinearity with silicon's R_f at -40 C (headroom_cold) | at most 3% | 0.27% | slow_cold | extracted core |
+| offset plus feedthrough, 3 sigma of 30 samples | within 1% | -0.27% | fast_hot | extracted core |
+| offset, stretch row | within 0.3% | -0.27%, met | fast_hot | extracted core |
 | offset with R_f at its silicon value, 85 C | within 1% | -0.28% | fast_hot | extracted core |
 | chopped OTA remainder and gate chopper's current, 3 sigma | part of the offset | 0.04% and 0.14% | fast_hot | extracted core |
 | offset predicted by the model, 3 sigma (the chopped OTA alone) | | 0.17% | fast_hot | model, from block simulations |
 | output common mode from vcm, 3 sigma of 30 samples (project row) | within 10 mV | -5.6 mV | fast_hot | extracted core |
-| equalization ratio, raw frozen sigma over equalized sigma | | 224 to 327 | fast_hot to slow_cold | extracted core |
-| output noise 1 to 100 Hz, frozen phase 0 | at most 0.2% rms | 0.188% | fast_hot | extracted core |
-| test mode, four frozen phases less equalized | within 0.6% | 0.17% | fast_hot | extracted core |
+| equalization ratio, raw frozen sigma over equalized sigma | | 229 to 355 | fast_hot to slow_cold | extracted core |
+| output noise 1 to 100 Hz, frozen phase 0, of the equalized full scale | at most 0.2% rms | 0.186% | fast_hot | extracted core |
+| test mode, four frozen phases less equalized | within 0.6% | 0.15% | fast_hot | extracted core |
 | OTA phase margin, voltage and current injection at the gate links, choppers in the loop | at least 55 degrees | 82.7 | fast_hot | extracted core |
 | input common-mode loop margin | at least 45 degrees | 59.5 | tt | extracted core |
-| OTA gain with equalization running, of its frozen gain | at least 0.909 | 0.943 | fast_hot | extracted core |
-| output kick at a p2 edge, at the output / at the summing nodes | at most 0.21% / 0.12% | 0.156% / 0.101% | slow_cold | extracted core |
-| output ripple peak to peak over one period, +10/+10 mV / zero input (largest of 30) | | 1.03% / 2.68% of full scale (3.7 / 9.7 mV) | fast_hot | extracted core |
+| OTA gain with equalization running, of its frozen gain | at least 0.909 | 0.942 | fast_hot | extracted core |
+| output kick at a p2 edge, at the output / at the summing nodes | at most 0.21% / 0.12% | 0.159% / 0.103% | slow_cold | extracted core |
+| output ripple peak to peak over one period, +10/+10 mV / zero input (largest of 30) | | 1.41% / 2.26% of full scale (5.1 / 8.2 mV) | fast_hot | extracted core |
 | CMFB overshoot after a common-mode step | at most 25% (20% project row) | 7.6% | slow_cold | extracted core |
 | common-mode error after start-up and a stopped clock | within 20 mV | -2.8 mV | fast_hot | extracted core |
 | supply current, equalization running | at most 40 uA | 30.7 uA | tt | extracted core |
 | switch on-resistance X / Y / output matrix, CMFB refresh path resistance | 5 / 5 / 100 / 100 kohm | 1.29 / 1.05 / 22.4 / 75.8 | slow_cold | schematic |
-| sine mean against half the DC full scale | within 3% | 0.35% | slow_cold | extracted core |
-| Python model against the transistors on the linearity sweep | at most 2% | 0.024% | slow_cold | model, from block simulations |
-| full scale predicted by the model (project row) | 0.54 to 0.66 V at tt | 0.596 V | tt | model, from block simulations |
+| sine mean against half the DC full scale | within 3% | 0.37% | slow_cold | extracted core |
+| Python model against the transistors on the linearity sweep | at most 2% | 0.021% | slow_cold | model, from block simulations |
+| full scale predicted by the model (project row) | 0.54 to 0.66 V at tt | 0.594 V | tt | model, from block simulations |
 | test mode in a clocked transient: exchange edges, p1 and p2 pulses | 0, 8 and 8 | 0, 8 and 8 | tt | extracted core |
 | sequencer testbench against its reference model | no mismatch | 0 | | Icarus |
 | sequencer outputs unknown after reset | none | 0 | | Icarus |
@@ -54,9 +54,9 @@ Every figure below is the worst over the three corners of the specification (tt:
 | logic supply current in power-down, clock running, beside the analog figure | | 103.8 nA | ff_n40C_1v95 | OpenROAD, gate-level power |
 | wake-up from pd falling to within 1% of full scale, silicon's R_f (project row) | at most 1 ms | 614 us | slow_cold | extracted core |
 
-Each block's shortest bench, with the power-down and wake-up benches, was also run at the crossings of the supply and temperature ranges (`make crossings`, on commit 622355b). Every row held at every corner is met there except two, which stand in `signoff/pending`: the CMFB's refresh path at 1.71 V, 85 C and fast process with the output at 1.40 to 1.50 V, and the linearity bench at tt and 85 C, whose operating point at full scale falls on a false solution of the xhigh_po resistor model (doc/crossings.md).
+Each block's shortest bench, with the power-down and wake-up benches, was also run at the crossings of the supply and temperature ranges (`make crossings`, on commit 9f90e07 with the linearity runs repeated on commit ef10602). Every row held at every corner is met there except one, which stands in `signoff/pending`: the CMFB's refresh path at 1.71 V, 85 C and fast process with the output at 1.40 to 1.50 V (doc/crossings.md).
 
-Both configurations end in `SIGNOFF PASS` in that run. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints. It holds the averager, CMFB, bias and input matrices, which are schematics with estimated wire loads until they are drawn, and the two rows missed at the crossings.
+Every row of both configurations is met in the sign-off run named above. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints. It holds the averager, CMFB, bias and input matrices, which are schematics with estimated wire loads until they are drawn, and the row missed at the crossings.
 
 The datasheet (doc/datasheet.md) gives every figure at each corner, with its curves in doc/plots/, written by `make datasheet` from the same run.
 
@@ -117,10 +117,10 @@ The core (the Gilbert cell with its loads and the output exchange matrix) is dra
 
 | figure | value |
 |---|---|
-| size | 167.6 by 231.7 um (38,847 um2) |
+| size | 167.6 by 256.7 um (43,038 um2) |
 | DRC in the kit's KLayout deck and in Magic's full rules | no errors |
 | LVS | matched |
-| nonlinearity at tt, slow_cold and fast_hot (at most 3%) | 0.129%, 0.194%, 0.091% |
+| nonlinearity at tt, slow_cold and fast_hot (at most 3%) | 0.128%, 0.195%, 0.091% |
 
 ## Interface
 
@@ -135,4 +135,4 @@ The core (the Gilbert cell with its loads and the output exchange matrix) is dra
 | vxcm, vycm | out | input common-mode references for the stage in front |
 | outp, outn | out | differential output at VDD/2, 0.60 V full scale at typical, 5 pF a side |
 
-The output carries the mean square of the inputs with a first-order smoothing of R_f C_f = 80 us (a pole near 2 kHz). The double-frequency term of a band's signal is attenuated by that pole only, and the next stage averages it over the band's integration time. With a 2.5 kHz sine of 10 mV peak on both inputs, the ripple is about half of full scale peak to peak, and the mean is within 0.35% of half the DC full scale over the three corners (0.25% at tt, sine bench, fresh-clone CI run of commit 622355b).
+The output carries the mean square of the inputs with a first-order smoothing of R_f C_f = 80 us (a pole near 2 kHz). The double-frequency term of a band's signal is attenuated by that pole only, and the next stage averages it over the band's integration time. With a 2.5 kHz sine of 10 mV peak on both inputs, the ripple is about half of full scale peak to peak, and the mean is within 0.37% of half the DC full scale over the three corners (0.26% at tt, sine bench).

@@ -16,7 +16,7 @@ The channel is built on SKY130 with 1.8 V devices. At the typical corner it draw
  clk 1.6 MHz, rst_n, pd, test_en, test_phase --[sequencer]-- sx, sy, so, p1, p2
 ```
 
-The drawn core contains the Gilbert cell with its loads and the output exchange matrix (doc/core_layout.png, 167.6 um by 231.7 um). The bias, the averager, the CMFB, the input matrices and the sequencer are not drawn yet.
+The drawn core contains the Gilbert cell with its loads and the output exchange matrix (doc/core_layout.png, 167.6 um by 256.7 um). The bias, the averager, the CMFB, the input matrices and the sequencer are not drawn yet.
 
 ## Pins
 
@@ -57,41 +57,41 @@ Full scale goes as 1/T² through U_T and with R_f. ngspice drops the temperature
 
 ## Electrical characteristics
 
-Each figure is the value at the corner of the column, from the run named above the table. tt is typical process at 1.8 V and 27 C. slow_cold is slow process at 1.71 V and -40 C with high resistors and capacitors, and fast_hot is fast process at 1.89 V and 85 C with low resistors and capacitors. "extracted core" means the core simulated from its layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Offset is taken over 30 mismatch samples a corner and test mode over 10. The bench column names the bench that gives each figure and, for a statistic over mismatch samples, their number. At zero input the offset is the sum of three terms: R_f times the core's averaged current, R_f times the gate chopper's averaged current, and the chopped OTA remainder, which is the averaged differential voltage left between the summing nodes. The equalization ratio is the sigma of the raw offset over the test-mode samples divided by the sigma of the equalized offset over the offset samples at the same corner. Noise is an estimate from .noise in the frozen phase 0, because ngspice has no periodic noise analysis, with the thermal noise of R_f added by the bench.
+Each figure is the value at the corner of the column, from the run named above the table. tt is typical process at 1.8 V and 27 C. slow_cold is slow process at 1.71 V and -40 C with high resistors and capacitors, and fast_hot is fast process at 1.89 V and 85 C with low resistors and capacitors. "extracted core" means the core simulated from its layout (Magic, capacitance only) with the other blocks as schematics with junction areas and estimated wire loads. Offset is taken over 30 mismatch samples a corner and test mode over 10. The bench column names the bench that gives each figure and, for a statistic over mismatch samples, their number. At zero input the offset is the sum of three terms: R_f times the core's averaged current, R_f times the gate chopper's averaged current, and the chopped OTA remainder, which is the averaged differential voltage left between the summing nodes. The equalization ratio is the sigma of the raw offset over the test-mode samples divided by the sigma of the equalized offset over the offset samples at the same corner. Noise is an estimate from .noise in the frozen phase 0, because ngspice has no periodic noise analysis, with the thermal noise of R_f added by the bench. It is given in percent of the equalized full scale at the same corner, which the noise bench measures with the offset bench's deck.
 
 <!-- characteristics: written by scripts/datasheet.py -->
-From fresh-clone CI run (make test, signoff run of signoff/detector.toml) on commit 622355b.
+From the sign-off run of signoff/detector.toml on commit 0d2ac29 (signoff run in a work tree, not a fresh clone).
 
 | characteristic | unit | tt | slow_cold | fast_hot | source | bench |
 |---|---|---|---|---|---|---|
-| full scale, +10/+10 mV, equalized | V | 0.595 | 1.000 | 0.364 | extracted core | function |
-| quadrant error at +/-10 mV | % of FS | 0.23 | 0.16 | 0.29 | extracted core | function |
+| full scale, +10/+10 mV, equalized | V | 0.593 | 1.006 | 0.359 | extracted core | function |
+| quadrant error at +/-10 mV | % of FS | 0.24 | 0.16 | 0.30 | extracted core | function |
 | nonlinearity, each input over +/-10 mV | % of FS | 0.13 | 0.19 | 0.09 | extracted core | linearity |
-| offset plus feedthrough, 3 sigma | % of FS | -0.20 | -0.12 | -0.28 | extracted core | offset, 30 samples |
+| offset plus feedthrough, 3 sigma | % of FS | -0.19 | -0.11 | -0.27 | extracted core | offset, 30 samples |
 | chopped OTA remainder, 3 sigma | % of FS | -0.01 | -0.01 | -0.04 | extracted core | offset, 30 samples |
-| gate chopper current times R_f, 3 sigma | % of FS | -0.10 | -0.05 | -0.14 | extracted core | offset, 30 samples |
-| offset with R_f at its silicon value, 3 sigma | % of FS | -0.20 | -0.12 | -0.28 | extracted core | offset, 30 samples |
+| gate chopper current times R_f, 3 sigma | % of FS | -0.09 | -0.05 | -0.14 | extracted core | offset, 30 samples |
+| offset with R_f at its silicon value, 3 sigma | % of FS | -0.19 | -0.11 | -0.28 | extracted core | offset, 30 samples |
 | offset predicted by the model, 3 sigma | % of FS | 0.11 | 0.05 | 0.17 | model | model |
 | output common mode from vcm, 3 sigma | mV | -5.1 | -5.5 | -5.6 | extracted core | offset, 30 samples |
-| raw offset, frozen phase 0 at zero input, sigma | % of FS | 15.04 | 12.12 | 18.16 | extracted core | testmode, 10 samples |
-| equalization ratio, raw sigma over equalized sigma | ratio | 256.5 | 327.1 | 223.9 | extracted core | testmode over offset, 10 and 30 samples |
-| test mode, four frozen phases less equalized, worst sample | % of FS | 0.12 | 0.08 | 0.17 | extracted core | testmode, 10 samples |
-| output noise 1 to 100 Hz, frozen phase 0 | % of FS rms | 0.149 | 0.113 | 0.188 | extracted core | noise |
-| output noise 1 to 100 Hz, equalized estimate | % of FS rms | 0.032 | 0.021 | 0.045 | extracted core | noise |
-| output ripple at +10/+10 mV, peak to peak | mV | 4.93 | 6.98 | 3.74 | extracted core | function |
-| output ripple at +10/+10 mV, peak to peak | % of FS | 0.83 | 0.70 | 1.03 | extracted core | function |
-| output ripple at zero input, peak to peak, largest sample | mV | 9.65 | 10.07 | 9.67 | extracted core | offset, 30 samples |
-| output ripple at zero input, peak to peak, largest sample | % of FS | 1.63 | 1.01 | 2.68 | extracted core | offset, 30 samples |
-| output ripple at zero input, peak to peak, median sample | mV | 4.26 | 4.33 | 4.29 | extracted core | offset, 30 samples |
-| output ripple at zero input, peak to peak, median sample | % of FS | 0.73 | 0.44 | 1.20 | extracted core | offset, 30 samples |
+| raw offset, frozen phase 0 at zero input, sigma | % of FS | 15.23 | 12.30 | 18.47 | extracted core | testmode, 10 samples |
+| equalization ratio, raw sigma over equalized sigma | ratio | 270.7 | 355.4 | 229.2 | extracted core | testmode over offset, 10 and 30 samples |
+| test mode, four frozen phases less equalized, worst sample | % of FS | 0.09 | 0.06 | 0.15 | extracted core | testmode, 10 samples |
+| output noise 1 to 100 Hz, frozen phase 0 | % of FS rms | 0.143 | 0.106 | 0.186 | extracted core | noise |
+| output noise 1 to 100 Hz, equalized estimate | % of FS rms | 0.034 | 0.022 | 0.049 | extracted core | noise |
+| output ripple at +10/+10 mV, peak to peak | mV | 6.60 | 9.29 | 5.06 | extracted core | function |
+| output ripple at +10/+10 mV, peak to peak | % of FS | 1.11 | 0.92 | 1.41 | extracted core | function |
+| output ripple at zero input, peak to peak, largest sample | mV | 8.19 | 8.59 | 8.19 | extracted core | offset, 30 samples |
+| output ripple at zero input, peak to peak, largest sample | % of FS | 1.37 | 0.84 | 2.26 | extracted core | offset, 30 samples |
+| output ripple at zero input, peak to peak, median sample | mV | 4.40 | 4.46 | 4.38 | extracted core | offset, 30 samples |
+| output ripple at zero input, peak to peak, median sample | % of FS | 0.74 | 0.44 | 1.22 | extracted core | offset, 30 samples |
 | OTA phase margin | degrees | 83.7 | 84.0 | 82.7 | extracted core | stability |
-| input common-mode loop phase margin | degrees | 59.5 | 60.5 | 59.7 | extracted core | stability |
-| OTA gain, equalized over frozen | ratio | 0.946 | 0.943 | 0.943 | extracted core | function |
-| output step at a p2 edge | % of FS | 0.145 | 0.156 | 0.132 | extracted core | function |
+| input common-mode loop phase margin | degrees | 59.5 | 60.5 | 59.6 | extracted core | stability |
+| OTA gain, equalized over frozen | ratio | 0.946 | 0.947 | 0.942 | extracted core | function |
+| output step at a p2 edge | % of FS | 0.148 | 0.159 | 0.134 | extracted core | function |
 | CMFB overshoot after a common-mode step | % of step | 6.8 | 7.6 | 6.0 | extracted core | startup |
 | common-mode error after start-up and a stopped clock | mV | -2.5 | -2.3 | -2.8 | extracted core | startup |
 | supply current, equalization running | uA | 30.7 | 29.6 | 31.5 | extracted core | function |
-| sine mean against half the DC full scale | % | 0.25 | 0.35 | 0.19 | extracted core | sine |
+| sine mean against half the DC full scale | % | 0.26 | 0.37 | 0.20 | extracted core | sine |
 | R_f as simulated (no temperature coefficient) | Mohm | 12.69 | 14.59 | 10.78 | extracted core | function |
 | X input common mode, vxcm | V | 0.663 | 0.766 | 0.568 | extracted core | stability |
 | Y input common mode, vycm | V | 0.958 | 1.082 | 0.835 | extracted core | stability |
@@ -99,8 +99,8 @@ From fresh-clone CI run (make test, signoff run of signoff/detector.toml) on com
 | on-resistance, Y matrix | kohm | 0.61 | 1.05 | 0.48 | schematic | switches |
 | on-resistance, output matrix | kohm | 11.3 | 22.4 | 8.1 | schematic | switches |
 | resistance, CMFB refresh path | kohm | 41.2 | 75.8 | 30.9 | schematic | switches |
-| model against transistors, largest difference | % of FS | 0.014 | 0.024 | 0.011 | model | model |
-| full scale predicted by the model | V | 0.596 | 1.001 | 0.365 | model | model |
+| model against transistors, largest difference | % of FS | 0.013 | 0.021 | 0.011 | model | model |
+| full scale predicted by the model | V | 0.594 | 1.007 | 0.360 | model | model |
 | supply current in power-down, clock running | nA | not in CI | not in CI | 75.4 | extracted core | powerdown |
 | bias level farthest from its power-down rail | mV | not in CI | not in CI | 0.36 | extracted core | powerdown |
 | wake-up to 1% of FS at +10/+10 mV, silicon's R_f | us | not in CI | 614 | not in CI | extracted core | wakeup |
@@ -137,13 +137,13 @@ With test_en high the sequencer holds sx, sy and so in the phase given by test_p
 
 ## Input common modes
 
-The stage in front must drive each input pair at the common mode that the channel gives on its own reference pin, from a source of 5 kohm or less a side. vxcm is low, where the nfet switches of the X matrix conduct at every corner, and vycm is high, where the pfet switches of the Y matrix conduct. The table gives both at each corner. Each reference comes from a replica stack in the bias block and can drive no DC load. The X and Y matrices need their on-resistance plus the source resistance to be 10 kohm or less, because they settle about 7 pF of Y gates after every swap, and the time lost to settling lowers the equalized gain.
+The stage in front must drive each input pair at the common mode that the channel gives on its own reference pin, from a source of 5 kohm or less a side. vxcm is low, where the nfet switches of the X matrix conduct at every corner, and vycm is high, where the pfet switches of the Y matrix conduct. The table gives both at each corner. Each reference comes from a replica stack in the bias block and can drive no DC load. The X and Y matrices need their on-resistance plus the source resistance to be 10 kohm or less, because they settle about 10 pF of Y gates after every swap, and the time lost to settling lowers the equalized gain.
 
 ## Output and averaging
 
 The output is a differential voltage at VDD/2. The channel itself averages with one pole at 1/(2 pi R_f C_f), about 2 kHz. Two components of the output must be averaged further by the next stage.
 
-- The square of a sine of frequency f has a component at 2f, which the channel's pole attenuates to 1/sqrt(1 + (4 pi f R_f C_f)^2) of the mean. At 2.5 kHz this is about 0.37 of the mean. In the sine bench of the run named above the table (2.5 kHz, 10 mV peak on both inputs), the output's mean is half the DC full scale and its ripple is 42 to 50% of full scale peak to peak over the three corners, so the next stage must average over many signal periods or filter far below 2f.
+- The square of a sine of frequency f has a component at 2f, which the channel's pole attenuates to 1/sqrt(1 + (4 pi f R_f C_f)^2) of the mean. At 2.5 kHz this is about 0.37 of the mean. In the sine bench of the run named above the table (2.5 kHz, 10 mV peak on both inputs), the output's mean is half the DC full scale and its ripple is 43 to 50% of full scale peak to peak over the three corners, so the next stage must average over many signal periods or filter far below 2f.
 - The equalization leaves a triangular ripple at the phase rate (400 kHz) and its subharmonics down to the 100 kHz period, and the chopped OTA adds a square wave of its own at the chop rate (200 kHz, on so). Both ripples are measured as the output's peak to peak over one settled period, at +10/+10 mV in the function bench and at zero input over the 30 offset samples of each corner, and the table gives them in the rows "output ripple at +10/+10 mV" and "output ripple at zero input". The next stage must average over whole 10 us periods, in step with the sequencer, or filter well below 100 kHz.
 
 Band power is the mean of the output over the next stage's averaging time, less the channel's residual offset.
@@ -154,10 +154,10 @@ pd high powers the channel down. It enters the sequencer as a second reset throu
 
 | characteristic | tt | slow_cold | fast_hot | unit | source |
 |---|---|---|---|---|---|
-| analog supply current in power-down, clock running | | | 75.4 | nA | powerdown bench, CI run of commit 622355b |
-| bias level farthest from its power-down rail (sum_p and sum_n) | | | 0.36 | mV | powerdown bench, CI run of commit 622355b |
-| logic supply current in power-down, clock running, ff_n40C_1v95 | | | 103.8 | nA | `make flow`, CI run of commit 622355b |
-| wake-up to within 1% of full scale at +10/+10 mV, silicon's R_f | 408 | 614 | 270 | us | wakeup bench: slow_cold from the CI run of commit 622355b, tt and fast_hot from `make wakeup-corners` on commit 622355b |
+| analog supply current in power-down, clock running | | | 75.4 | nA | powerdown bench, sign-off run of commit 0d2ac29 |
+| bias level farthest from its power-down rail (sum_p and sum_n) | | | 0.36 | mV | powerdown bench, sign-off run of commit 0d2ac29 |
+| logic supply current in power-down, clock running, ff_n40C_1v95 | | | 103.8 | nA | `make flow`, sign-off run of commit 0d2ac29 |
+| wake-up to within 1% of full scale at +10/+10 mV, silicon's R_f | 408 | 614 | 270 | us | wakeup bench: slow_cold from the sign-off run of commit 0d2ac29, tt and fast_hot from `make wakeup-corners` on commit 9f90e07 |
 | wake-up as simulated, R_f without its temperature coefficient | 410 | 520 | 310 | us | the same runs |
 
 The wake-up is mostly the output settling with R_f C_f once the bias and the common-mode loops are up, so it is longest at slow_cold, where R_f C_f is largest. The bench scales the simulated time by silicon's R_f over the simulated R_f at the corner's temperature, which errs long where R_f rises on silicon. The logic figure leaves out the clk net itself, which its driver outside the block charges (about 39 nA at 1.95 V), and it comes from the fast Liberty at 1.95 V and -40 C, the corner that the flow times, not from a hot corner.

@@ -46,7 +46,18 @@ Each entry is a failure met while the channel was designed, with its cause and t
 
 **The overshoot figure divided by the refresh ripple.** The step bench took the swing below the final value over the peak's excursion above it, which suits a loop that returns the common mode to its level before the step. With the DC path setting the loop's gain, the common mode settles 13 to 22 mV higher and peaks only about 1 mV above its final value, about as much as the refresh ripple, so the old figure read 37 to 84% at the crossings for a response with no ringing. The benches now take the largest swing past the final value over the largest departure from it. That is the old figure where the common mode departs upward from its final value, and the usual overshoot of a step where it departs from the base below it. The overshoot is 3.1 to 3.6% at the four corners run.
 
-**The Y quad stays at 1,000 um2 a device.** The frozen-phase noise at fast_hot is 0.188% of full scale against 0.2%, 79% of it the Y quad's 1/f noise and 20% the loads' (noise bench at fast_hot, shares of its generators). Layout and mismatch do not move this figure, and on silicon R_f's lower value at 85 C scales the noise and full scale alike. Twice the area would bring the figure near 0.15%, but it would double the 7 pF of Y gates that the Y matrix must settle in every phase, and with it the equalized gain lost to settling, and it would add 4,000 um2 to the core. The area is kept, with the figure 6% inside the limit at fast_hot and at its crossings. The equalized estimate is 0.044%.
+**The Y quad has 1,500 um2 a device.** At zero input the frozen-phase noise is the core's 1/f noise, about four fifths of it from the Y quad and the rest from the loads (noise bench at fast_hot, shares of its generators). It is highest at fast_hot, where 85 C raises U_T and so lowers the product against the quad's noise. Each Y unit is 37.5 um wide and 10 um long. A wider gate at the same length lowers the 1/f noise and keeps the quad in weak inversion, but it adds gate capacitance that the Y matrix must settle in every phase, which costs equalized gain. A longer unit leaves weak inversion and loses gain faster, and the loads cannot be made longer, because the kit's pfet_01v8 model bins end at 20 um. The widths below were run on the schematic core at fast_hot (`signoff sim` of the noise bench, which divides by the equalized full scale of its own offset deck):
+
+| Y unit, w by l (um) | area a device (um2) | noise, % of full scale rms | equalized full scale (V) |
+|---|---|---|---|
+| 25 by 10 | 1,000 | 0.206 | 0.365 |
+| 31 by 10 | 1,240 | 0.194 | 0.364 |
+| 37.5 by 10 | 1,500 | 0.185 | 0.360 |
+| 45 by 10 | 1,800 | 0.178 | 0.355 |
+| 50 by 10 | 2,000 | 0.175 | 0.351 |
+| 25 by 15 | 1,500 | 0.189 | 0.337 |
+
+37.5 um leaves the figure 7% inside the limit for 1.3% of full scale and 4,191 um2 of core. In the sign-off run of commit 0d2ac29 the extracted core gives 0.143%, 0.106% and 0.186% at tt, slow_cold and fast_hot, and the equalized estimate 0.049% at fast_hot. The output ripple at +10/+10 mV rose from 4.9 to 6.6 mV peak to peak at tt (function bench). The longer settling of the larger Y gates after each swap would explain it, but the ripple was not traced further.
 
 **The gate chopper drew ten times the offset that it took out.** The first chopped OTA had its three matrices on sx and kept the 400 um2 input pair. In the offset bench at fast_hot (`signoff sim` with 8 samples) the summing-node voltage term fell to 0.09% of full scale at 1 sigma, but R_f times the current in the gate links came to 1% at 1 sigma and 2% in one sample. A transient of one sample with the gate voltages saved showed two causes. Each swap moves the pair's gate charge, about 1.8 pF a gate, between the summing nodes, so the gate matrix puts 1/(4 C_g f) of about 1.4 Mohm between them, against 10.8 Mohm of R_f. On sx every chopper edge also follows a phase with so low, and the summing-node voltage at the end of those phases carries the core's raw phase current through the OTA's finite transconductance (about 0.55 mV in that sample), so the gate matrix rectified it. The matrices now run on so, which toggles at every phase edge, so the chopped offset and the core's phase term change sign together and drop out of the switched charge. The pair is now 25 um2 a side (w = 12.5, l = 2), which raises the switched resistance about fourfold. Its 1/f noise does not show in the noise figure (0.188% at fast_hot before and after).
 
@@ -130,6 +141,12 @@ The exchange cell now takes the length of its drivers' pfets and a factor on the
 **The test-mode decks held two cores.** The testmode bench composes its decks itself, and channel.inc brought in the schematic core after the extracted one that signoff supplies. The deck runner now leaves out an include whose subcircuits the netlist already holds, as signoff does for a plain deck.
 
 ## Benches and logic
+
+**The noise row was referred to the frozen output.** The noise bench divided its frozen-phase noise by the phase-0 operating point's output at +10/+10 mV. At fast_hot that output is about 10% above the equalized full scale that every other row takes (0.400 V against 0.364 V), because the equalized product loses gain while the input matrices settle after each swap and the refresh capacitors load the OTA. The noise therefore read 0.188% of full scale where it was 0.207%, against 0.2%, and the model's noise did the same. The noise bench now runs the offset deck beside its noise deck and divides by the equalized full scale of the offset deck's two windows, and the model divides by its own equalized full scale. A unit test holds the figure to the equalized full scale whatever the frozen output. The Y quad was then widened (see its note under Circuits).
+
+**The linearity bench's false solution moved with the wider Y quad.** In the crossings run of commit 9f90e07 the point x = +6 mV, y = +10 mV at fast process, 1.71 V and 85 C solved with vcm at 15.5 kV, the vcm divider's false solution, in spite of the deck's nodeset. tt at 85 C, whose full-scale point had solved with the outputs at 2.25 kV on commit 622355b, now solved correctly. The records runs at tt and 55 C and at slow_cold and 0 C met the same false solution in the model bench, which took it into its model error (20% and 60% of full scale). Every change of the netlist moves the path of gmin stepping, so no nodeset settles this for good. The linearity deck now solves a point again by source stepping alone when vcm or the output common mode lands more than 0.1 V from mid-supply, and the model bench refuses a sweep point off its common mode as the linearity bench does. The retry acts only on such a point, so the linearity figures at the three corners are unchanged (0.090875% at fast_hot before and after).
+
+**The noise plot read its temperature from a deck that the noise bench no longer has.** scripts/plots.py took each run's temperature from the title line of run.sp, which signoff writes for a deck bench only. Once the noise bench became a command bench of two decks, `scripts/plots.py` stopped with no run.sp in the noise folders of the sign-off run of commit 0d2ac29. The script now reads the `.temp` line of run.sp, or of header.spice, which signoff writes beside a command bench's decks.
 
 **A simulator's diagnostic file was committed.** ngspice writes bsim4v5.out into its working folder when a model parameter draws a warning, and the gm/ID script ran it in the repository's root. The script now runs ngspice in its build folder, and the file is removed and ignored by git.
 
@@ -305,7 +322,7 @@ Every offset and test-mode figure stayed within 0.005% of full scale. cm_out_mv,
 
 Added up per bench, the runs of commit 622355b took 40.0 minutes for the offset bench (90 runs), 18.5 for the model, 13.4 for start-up, 10.1 for test mode (30 runs), 9.8 for the wake-up, 9.1 for function and 5.9 for sine, and its faults took 8.6 minutes, 7.6 of them the model bench's rerun at tt for the three-tail-unit fault. The power-down current bench and its fault took 4 and 6 s. Commit 54ad0e0 has now taken 147.5, 169.8 and 169.2 processor-minutes in three fresh-clone runs on this machine (the second with other work beside it), so runs of one tree spread by about 13% here, and each ratio above compares runs made one after the other.
 
-**Two rows missed at the crossings of commit 622355b.** switch_cmfb read 284 kohm at ff_hot_1v71 with the output swept to 1.50 V. In phase 1 the refresh capacitor is shorted and held by nothing else, so at 85 C its plates follow the output through the off switches' leakage, and the switches bench subtracts the resulting phase-1 conductance as if phase 1 held only the sense capacitor and the DC path. At tt_hot the linearity bench's full-scale operating point took the outputs to 2.25 kV, a false solution of the xhigh_po bodies that starting vcm at mid-supply does not avoid, and a `.nodeset` on the outputs as well did not avoid it either. Neither is mended yet: both stand in signoff/pending, and doc/crossings.md gives the figures.
+**Two rows missed at the crossings of commit 622355b.** switch_cmfb read 284 kohm at ff_hot_1v71 with the output swept to 1.50 V. In phase 1 the refresh capacitor is shorted and held by nothing else, so at 85 C its plates follow the output through the off switches' leakage, and the switches bench subtracts the resulting phase-1 conductance as if phase 1 held only the sense capacitor and the DC path. At tt_hot the linearity bench's full-scale operating point took the outputs to 2.25 kV, a false solution of the xhigh_po bodies that starting vcm at mid-supply does not avoid, and a `.nodeset` on the outputs as well did not avoid it either. The first is not mended and stands in signoff/pending. The second did not recur on commit 9f90e07, and the linearity deck now solves such a point again (see the note on the linearity bench's false solution). doc/crossings.md gives the figures.
 
 ## Sequencer verification
 

@@ -65,28 +65,28 @@ The noise of the whole frozen channel is referred to the summing nodes as a curr
 
 ## Results
 
-The model bench of the fresh-clone CI run on commit 135b918 (`make test`, `signoff run` of signoff/detector.toml). Full scale, offset and noise are the model's. The transistors' full scale is the linearity bench's, with ngspice's R_f.
+The model bench of the sign-off run of signoff/detector.toml on commit 0d2ac29 (`signoff run` in a work tree, not a fresh clone). Full scale, offset and noise are the model's, and offset and noise are in percent of the model's equalized full scale. The transistors' full scale is the linearity bench's, with ngspice's R_f.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| model error on the linearity sweep (at most 2% of full scale) | 0.014% | 0.024% | 0.010% |
-| full scale, equalized (0.54 to 0.66 V at tt) | 0.596 V | 1.001 V | 0.365 V |
-| full scale, frozen: model / transistors | 0.6463 / 0.6463 V | 1.0794 / 1.0795 V | 0.4000 / 0.4000 V |
-| offset, 3 sigma | 0.098% | 0.048% | 0.167% |
-| noise, 1 to 100 Hz, phase 0 | 0.149% | 0.113% | 0.189% |
-| I_T | 3.790 uA | 3.764 uA | 3.835 uA |
-| n_x / n_y | 1.601 / 1.717 | 1.666 / 1.863 | 1.608 / 1.671 |
-| equalized factor g | 0.9247 | 0.9296 | 0.9155 |
+| model error on the linearity sweep (at most 2% of full scale) | 0.013% | 0.021% | 0.011% |
+| full scale, equalized (0.54 to 0.66 V at tt) | 0.594 V | 1.007 V | 0.360 V |
+| full scale, frozen: model / transistors | 0.6656 / 0.6656 V | 1.1193 / 1.1194 V | 0.4096 / 0.4096 V |
+| offset, 3 sigma | 0.110% | 0.049% | 0.170% |
+| noise, 1 to 100 Hz, phase 0 | 0.143% | 0.106% | 0.185% |
+| I_T | 3.790 uA | 3.764 uA | 3.836 uA |
+| n_x / n_y | 1.605 / 1.662 | 1.666 / 1.795 | 1.614 / 1.626 |
+| equalized factor g | 0.8952 | 0.9019 | 0.8819 |
 | R_f | 12.68 Mohm | 14.58 Mohm | 10.78 Mohm |
-| OTA gain, frozen / effective | 489 / 462 | 643 / 603 | 356 / 336 |
-| R_0 / R_e | 317 / 17.2 Mohm | 232 / 16.4 Mohm | 315 / 17.2 Mohm |
-| R_g | 9.58 Mohm | 9.21 Mohm | 9.83 Mohm |
-| remainder gain G | 3.06 | 3.48 | 2.72 |
-| sigma_r | 23.2 uV | 16.6 uV | 46.1 uV |
-| sigma_i, rho | 14.3 pA, -0.01 | 9.7 pA, 0.14 | 14.4 pA, 0.04 |
-| noise current at 1 Hz, exponent | 29.2 pA/sqrt(Hz), 0.842 | 32.5 pA/sqrt(Hz), 0.847 | 26.9 pA/sqrt(Hz), 0.839 |
+| OTA gain, frozen / effective | 487 / 459 | 634 / 591 | 354 / 333 |
+| R_0 / R_e | 298 / 16.8 Mohm | 220 / 16.0 Mohm | 286 / 16.6 Mohm |
+| R_g | 9.58 Mohm | 9.19 Mohm | 9.85 Mohm |
+| remainder gain G | 3.08 | 3.50 | 2.74 |
+| sigma_r | 26.2 uV | 19.5 uV | 49.6 uV |
+| sigma_i, rho | 15.0 pA, 0.17 | 8.9 pA, 0.29 | 13.6 pA, 0.04 |
+| noise current at 1 Hz, exponent | 25.8 pA/sqrt(Hz), 0.844 | 28.5 pA/sqrt(Hz), 0.849 | 23.8 pA/sqrt(Hz), 0.839 |
 
-A straight-line fit of I_gate against V_sum over the 30 draws gives 10.1, 5.2 and 8.9 Mohm at tt, slow_cold and fast_hot, below R_g of the loaded averager, because each draw's injected current moves I_gate as well as its remainder does. The model's split into V_r / R_g and I_inj holds for either. R_g also loads the OTA's input, which lowers the equalized full scale by under 0.2% at every corner.
+A straight-line fit of I_gate against V_sum over the 30 draws of the same run gives 4.9, 4.2 and 8.9 Mohm at tt, slow_cold and fast_hot, below R_g of the loaded averager, because each draw's injected current moves I_gate as well as its remainder does. The model's split into V_r / R_g and I_inj holds for either. R_g also loads the OTA's input, which lowers the equalized full scale by under 0.2% at every corner.
 
 The 30 clocked draws took 7 to 8 s of processor time each in `signoff sim` runs of the bench, which took 288 to 317 s a corner with the chopper on sx, against under 1 s for each static draw of the averager deck that the offset term used before the OTA was chopped, when the bench took 91, 93 and 87 s at the three corners (commit 7056a73). The bench exits non-zero when a simulation fails, when a block result is missing, garbled or off its common mode by more than 20 mV, or when a fit does not converge.
 
