@@ -2,7 +2,6 @@ noise: output noise from 1 to 100 Hz at zero input, phase 0 frozen
 .include ../cells/core.spice
 .include ../cells/detector.spice
 .include interface.inc
-.include rf_replica.inc
 vdd vdd 0 {vdd}
 .include frozen.inc
 vxd xd 0 dc 0 ac 1
@@ -12,15 +11,11 @@ xdut xp xn yp yn outp outn vxcm vycm ibias sx sy so p1 p2 pd vdd 0 detector
 .options sparse
 .control
 
-* operating point at zero input
+* common modes at zero input
 op
-let op_zero_vout = v(outp) - v(outn)
-let rf_ohms = -v(rfcopy)/i(vrfcopy)
-echo "rf_ohms = $&rf_ohms"
 let cmdev_out = (v(outp) + v(outn))/2 - v(xdut.vcm)
 let cmdev_sum = (v(xdut.sum_p) + v(xdut.sum_n))/2 - v(xdut.vcm)
 let cmdev_vcm = v(xdut.vcm) - v(vdd)/2
-echo "op_zero_vout = $&op_zero_vout"
 echo "cmdev_out = $&cmdev_out"
 echo "cmdev_sum = $&cmdev_sum"
 echo "cmdev_vcm = $&cmdev_vcm"
